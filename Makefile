@@ -1,0 +1,32 @@
+# Crusa build, tests and sign-off
+
+PYTHON ?= .venv/bin/python
+IVERILOG ?= iverilog
+
+RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
+
+.PHONY: all venv test signoff clean
+
+all: build/crusa_ctrl.vvp
+
+# Build the logic that ngspice loads through d_cosim
+build/crusa_ctrl.vvp: $(RTL)
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ rtl/crusa_ctrl_cosim.sv rtl/crusa_ctrl.sv
+
+# Install the pinned Python packages of the scripts and tests
+venv: .venv/bin/python
+
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	@touch $@
+
+test: venv
+	$(PYTHON) -m pytest -v tests
+
+signoff: all venv
+	signoff run signoff/crusa.toml
+
+clean:
+	rm -rf build
