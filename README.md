@@ -12,7 +12,7 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-No whole sign-off run has given figures yet. The reference and bias block is not built, so every transistor bench stands in signoff/pending with its reason.
+The last whole run was `.ci/run` on a clean clone of commit dd396a1. It ended SIGNOFF OPEN with 0 of the 19 specification items passed and gave no figures. The reference and bias block is not built yet, so every transistor bench stops before it simulates, and every row stands in signoff/pending with its reason.
 
 ## Set-up
 
