@@ -15,6 +15,13 @@ rinn inn0 inn 1k
 
 * Amplifier with next-stage and tester loads
 xamp inp inn outp outn tpp tpn vdda vddd amp_static
+
+* Tie each x to vx through 1 TH
+* x has no DC path while the switches are static, so .op would leave it at the level
+* of leakage and gmin. The inductor carries the SAFR's DC level, is open above 1 Hz
+* (6 TOhm against 29 GOhm for C_x at 1 Hz) and makes no noise.
+lxp xamp.xcore.xp xamp.vx 1T
+lxn xamp.xcore.xn xamp.vx 1T
 cop outp 0 1p
 con outn 0 1p
 ctpp tpp 0 50p
@@ -24,24 +31,17 @@ rtpn tpn 0 1meg
 
 .control
 op
-
-* Check that x sits at vx
-let xerr = 1000*((v(xamp.xcore.xp) + v(xamp.xcore.xn))/2 - v(xamp.vx))
-set xerr = $&xerr
-echo "x_vs_vx_mv = $&xerr"
+let x_mv = 1000*v(xamp.xcore.xp)
+let vx_mv = 1000*v(xamp.vx)
+print x_mv vx_mv
 
 * Integrate 100 Hz to 10 kHz
 * ngspice has no periodic noise analysis, so the switches are held static
 * and the figure is an estimate that leaves out sampled kT/C noise
 noise v(outp,outn) vinp dec 50 100 10k
 setplot noise2
-let vn = 1e6*inoise_total
-let xerrnow = $xerr
-if abs(xerrnow) > 20
-  echo "error: x is $xerr mV from vx, beyond 20 mV, so no figure is reported"
-else
-  echo "note: vn_uvrms is an estimate from .noise with the switches static"
-  echo "vn_uvrms = $&vn"
-end
+let vn_uvrms = 1e6*inoise_total
+echo "note: vn_uvrms is an estimate from .noise with the switches static"
+print vn_uvrms
 .endc
 .end

@@ -14,6 +14,13 @@ rinn inn0 inn 1k
 
 * Amplifier with next-stage and tester loads
 xamp inp inn outp outn tpp tpn vdda vddd amp_static
+
+* Tie each x to vx through 1 TH
+* x has no DC path while the switches are static, so .op would leave it at the level
+* of leakage and gmin. The inductor carries the SAFR's DC level, is open above 1 Hz
+* (6 TOhm against 29 GOhm for C_x at 1 Hz) and makes no noise.
+lxp xamp.xcore.xp xamp.vx 1T
+lxn xamp.xcore.xn xamp.vx 1T
 cop outp 0 1p
 con outn 0 1p
 ctpp tpp 0 50p
@@ -25,26 +32,23 @@ rtpn tpn 0 1meg
 save all
 op
 
-* Check that x sits at vx
-let xerr = 1000*((v(xamp.xcore.xp) + v(xamp.xcore.xn))/2 - v(xamp.vx))
-let xdiff = 1000*(v(xamp.xcore.xp) - v(xamp.xcore.xn))
-set xerr = $&xerr
-echo "x_vs_vx_mv = $&xerr"
-echo "x_diff_mv = $&xdiff"
+* Print the input window and the swing margins
+* Each tail and each cascode keeps 0.1 V (4 U_T) to stay saturated.
+let tailp = v(xamp.xcore.xota.tailp)
+let tailn = v(xamp.xcore.xota.tailn)
+let win_lo_mv = 1000*(tailn - 0.1)
+let win_hi_mv = 1000*(v(vdda) - 0.1 - tailp)
+let swing_hi_mv = 1000*(v(xamp.xcore.xota.dpp) - 0.1 - v(outp))
+let swing_lo_mv = 1000*(v(outp) - v(xamp.xcore.xota.dnp) - 0.1)
+let x_mv = 1000*v(xamp.xcore.xp)
+let vx_mv = 1000*v(xamp.vx)
+let vcm_mv = 1000*v(xamp.vcm)
+print x_mv vx_mv vcm_mv win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
 ac dec 40 1 1meg
 let gdb = db(v(outp) - v(outn))
-meas ac gain1k find gdb at=1e3
-let edge = gain1k - 3
-meas ac bw when gdb=edge fall=last
-
-* Report only with x at its operating point
-let xerrnow = $xerr
-if abs(xerrnow) > 20
-  echo "error: x is $xerr mV from vx, beyond 20 mV, so no figure is reported"
-else
-  echo "gain_db = $&gain1k"
-  echo "bw_hz = $&bw"
-end
+meas ac gain_db find gdb at=1e3
+let edge = gain_db - 3
+meas ac bw_hz when gdb=edge fall=last
 .endc
 .end
