@@ -3,30 +3,48 @@ Crusa test-mode step response
 .param testlevel={vddd}
 .include $ROOT/benches/include/drive.spice
 
-* Differential 20 mV step through 1 kOhm, after ready
-.param tstep=2.5m
+* Differential 20 mV step through 1 kOhm
+* The step comes after ready, which rises near 5.09 ms once the fast settle is in.
+.param tstep=5.2m
 vinp inp0 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1u} {vdd/2+0.01})
 vinn inn0 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1u} {vdd/2-0.01})
 rinp inp0 inp 1k
 rinn inn0 inn 1k
 
-.tran 1u 14.5m
+.tran 1u 17.3m
 .control
-save v(tpp) v(tpn) v(ready) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
+save v(tpp) v(tpn) v(outp) v(ready) v(vdda) v(xdut.vx) v(xdut.xcore.xp) v(xdut.xcore.xn)
++ v(xdut.xcore.xota.tailp) v(xdut.xcore.xota.tailn) v(xdut.xcore.xota.dpp) v(xdut.xcore.xota.dnp)
 run
 
 * Check the state at the step
-meas tran rdy find v(ready) at=2.5m
-meas tran xp0 find v(xdut.xcore.xp) at=2.5m
-meas tran xn0 find v(xdut.xcore.xn) at=2.5m
-meas tran vx0 find v(xdut.vx) at=2.5m
-let xerr = 1000*((xp0 + xn0)/2 - vx0)
-echo "x_vs_vx_mv = $&xerr"
+let t0 = 5.2m
+meas tran rdy find v(ready) at=$&t0
+meas tran xp0 find v(xdut.xcore.xp) at=$&t0
+meas tran xn0 find v(xdut.xcore.xn) at=$&t0
+meas tran vx0 find v(xdut.vx) at=$&t0
+let x_vs_vx_mv = 1000*((xp0 + xn0)/2 - vx0)
+print x_vs_vx_mv
+
+* Print the input window and the swing margins at the step
+meas tran tailp0 find v(xdut.xcore.xota.tailp) at=$&t0
+meas tran tailn0 find v(xdut.xcore.xota.tailn) at=$&t0
+meas tran dpp0 find v(xdut.xcore.xota.dpp) at=$&t0
+meas tran dnp0 find v(xdut.xcore.xota.dnp) at=$&t0
+meas tran outp0 find v(outp) at=$&t0
+meas tran vdda0 find v(vdda) at=$&t0
+let win_lo_mv = 1000*(tailn0 - 0.1)
+let win_hi_mv = 1000*(vdda0 - 0.1 - tailp0)
+let swing_lo_mv = 1000*(outp0 - dnp0 - 0.1)
+let swing_hi_mv = 1000*(dpp0 - 0.1 - outp0)
+print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
 * Write the pad voltage for the corner fit
+* Nothing is written unless x sits within 10 mV of vx and ready is high, so the fit
+* then fails and the bench gives no figure.
 let vtp = v(tpp) - v(tpn)
-if abs(xerr) > 10
-  echo "error: x is $&xerr mV from vx at the step, beyond 10 mV"
+if abs(x_vs_vx_mv) > 10
+  echo "error: x is off vx by more than 10 mV at the step"
 else
   if rdy < 0.8
     echo "error: ready is low at the step"

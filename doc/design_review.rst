@@ -42,3 +42,58 @@ The plan was reviewed before design work, by reading and hand calculation only, 
      - high
      - The logic keeps hold high for 64 clock periods (2 ms) after rst_n rises, and hold then falls at a sample-period boundary. The input common mode must be settled by then.
      - Every transient bench releases rst_n 40 us after the supply is up and checks x against vx at its window. A supply ramp with early release stands in the pending list.
+
+First cut
+---------
+
+The first landed cut was simulated with ideal bias currents in place of the reference block, in a scratch copy. Those runs measured the core alone. The cases below came out of them and out of a second reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - With the switches static, x has no DC path, so the operating point of the response and noise benches put x 40 mV below vx at tt, 237 mV above it at ss_cold and 665 mV below it at ff_hot, far outside the input window.
+     - high
+     - The static benches tie each x to vx through 1 TH, which carries the SAFR's DC level and is open above 1 Hz. The transient benches keep their 10 mV check on x.
+     - response and noise at every corner of their rows, and loop.
+   * - L2
+     - The weak-inversion CM sense pairs saturated at 300 mVrms, so the output common mode rose 26 to 174 mV above vcm and x drifted 10 mV within 5 ms.
+     - high
+     - A MOS-only CM sense with a wide linear range, on the feedback side of the outputs.
+     - thd at every corner prints the output common mode against vcm and x against vx, and gives no figure beyond 20 mV and 10 mV. cmsense sweeps the sense alone.
+   * - L3
+     - The reference block was missing, and the test buffer's bias branches draw current whenever their bias is live (324 nA in all at tt).
+     - high
+     - crusa_bias pulls vbufp to vdda and vbufn to vssa while bufen is low and keeps within 60 nA at tt.
+     - power at tt, startup at every corner.
+   * - L4
+     - The distortion bench rescaled its input with alterparam and reset, and the co-simulated logic came back with no ports, so hold never fell.
+     - medium
+     - One transient a process, at a fixed input amplitude. The bench prints the output amplitude and gives no figure unless it is within 3 % of 300 mVrms.
+     - thd at every corner.
+   * - V1
+     - At power-up x starts near 0 V and only vx charges it, about 6 pF a side. A 2 nA replica needs 3.6 ms, longer than hold.
+     - high
+     - vx and vcm are driven by followers whose current grows with their error.
+     - early_release_fast and early_release_slow at every corner print x against vx when hold falls, at most 10 mV.
+   * - V2
+     - Both loops close inside the core, so a drawn and extracted core would leave the loop bench nowhere to break them.
+     - high
+     - crusa_core has the feedback-side ports fbp and fbn apart from the OTA outputs, and the top level joins them.
+     - loop at every corner.
+   * - V3
+     - C_A's switched-capacitor resistance sits in series with C_C's, so the test-mode corner falls about 7 % below the simple formula and the normal one 0.5 %.
+     - medium
+     - The formula and the model carry the term. C_A and C_B grow with the corner closure.
+     - step at every corner and its 16 mismatch samples, and the model's corner rows once built.
+   * - V5
+     - Once the fast settle lands, ready rises near 5.09 ms, so a step at 2.5 ms would find ready low.
+     - medium
+     - The step comes at 5.2 ms and the run ends at 17.3 ms.
+     - step at every corner.

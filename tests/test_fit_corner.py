@@ -1,0 +1,252 @@
+"""Tests of the corner fit"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+from scipy.optimize import curve_fit
+
+SCRIPT = Path(__file__).resolve().parents[1] / "tools" / "fit_corner.py"
+STEP = 5.2e-3
+LENGTH = 12e-3
+
+
+def write_wave(path, time, value, header=False):
+    with open(path, "w") as handle:
+        if header:
+            handle.write("time vtp\n")
+        for t, v in zip(time, value):
+            handle.write(f"{t:.9e} {v:.9e}\n")
+
+
+def run(path, *args):
+    command = [sys.executable, str(SCRIPT), str(path),
+               "--step", str(STEP), "--length", str(LENGTH), *map(str, args)]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def figures(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        name, _, number = line.partition(" = ")
+        found[name] = float(number)
+    return found
+
+
+def record_times(seed, stop=STEP + LENGTH, density=1.25e6):
+    """Unevenly spaced times from 0 to stop, with the step's corner and the end."""
+    rng = np.random.default_rng(seed)
+    inner = rng.uniform(0, stop, int(density * stop))
+    return np.unique(np.concatenate([[0.0, STEP, stop], inner]))
+
+
+def response(time, numerator, denominator, amplitude=0.2, offset=0.01):
+    """Response of a rational H(s) to an impulse at STEP, summed over its distinct poles."""
+    residues, poles, _ = signal.residue(numerator, denominator)
+    delay = np.clip(time - STEP, 0, None)
+    shape = np.real(np.exp(np.outer(delay, poles)) @ residues)
+    return np.where(time >= STEP, offset + amplitude * shape, offset)
+
+
+def corner_model(f_hp, f_p, f_amp=None):
+    w_hp, w_p = 2 * np.pi * f_hp, 2 * np.pi * f_p
+    numerator, denominator = [1, w_p], [1, w_p, w_hp * w_p]
+    if f_amp:
+        w_amp = 2 * np.pi * f_amp
+        numerator = np.polymul(numerator, [w_amp])
+        denominator = np.polymul(denominator, [1, w_amp])
+    return numerator, denominator
+
+
+def noisy_record(path, seed, numerator, denominator, amplitude=0.2, noise=0.2e-3):
+    time = record_times(seed)
+    value = response(time, numerator, denominator, amplitude)
+    value += np.random.default_rng(seed + 100).normal(0, noise, len(time))
+    write_wave(path, time, value, header=seed % 2 == 0)
+
+
+@pytest.mark.parametrize("f_hp, f_p, guess_order", [
+    (16, 200, "right"), (16, 200, "swapped"),
+    (16, 100, "right"), (16, 100, "swapped"),
+    (16, 45, "right"), (16, 45, "swapped"),
+    (12, 150, "right"), (20, 150, "swapped"),
+])
+def test_known_corners(tmp_path, f_hp, f_p, guess_order):
+    guess_fhp, guess_fp = (16, 150) if guess_order == "right" else (150, 16)
+    print(f"checking f_hp {f_hp} Hz and f_p {f_p} Hz within 1 %, with 0.2 mV noise "
+          f"and guesses {guess_fhp} Hz and {guess_fp} Hz")
+    path = tmp_path / "step.txt"
+    noisy_record(path, f_hp + f_p, *corner_model(f_hp, f_p))
+    result = run(path, "--guess-fhp", guess_fhp, "--guess-fp", guess_fp)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["fhp_hz"] == pytest.approx(f_hp, rel=0.01)
+    assert found["fp_hz"] == pytest.approx(f_p, rel=0.01)
+
+
+def test_double_pole(tmp_path):
+    print("checking f_hp 16 Hz and f_p 64 Hz, a double pole, within 1 %")
+    time = record_times(19)
+    grid = np.linspace(0, LENGTH, 120001)
+    shape = signal.impulse(corner_model(16, 64), T=grid)[1]
+    value = np.where(time >= STEP, 0.01 + 0.2 * np.interp(time - STEP, grid, shape), 0.01)
+    value += np.random.default_rng(20).normal(0, 0.2e-3, len(time))
+    path = tmp_path / "step.txt"
+    write_wave(path, time, value)
+    result = run(path)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
+    assert found["fp_hz"] == pytest.approx(64, rel=0.01)
+
+
+def test_amplifier_bandwidth_is_skipped(tmp_path):
+    print("checking f_hp 16 Hz within 1 % and f_p 150 Hz within 5 % "
+          "behind a 5 kHz amplifier pole")
+    path = tmp_path / "step.txt"
+    noisy_record(path, 3, *corner_model(16, 150, f_amp=5e3))
+    result = run(path)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
+    assert found["fp_hz"] == pytest.approx(150, rel=0.05)
+
+
+def test_negative_step(tmp_path):
+    print("checking f_hp 16 Hz and f_p 150 Hz within 1 % from a -0.2 V step")
+    path = tmp_path / "step.txt"
+    noisy_record(path, 5, *corner_model(16, 150), amplitude=-0.2)
+    result = run(path)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
+    assert found["fp_hz"] == pytest.approx(150, rel=0.01)
+
+
+@pytest.mark.parametrize("amplitude, seed", [(0.2, 7), (-0.2, 8), (0.2, 9)])
+def test_first_order_response(tmp_path, amplitude, seed):
+    print(f"checking f_hp 16 Hz within 1 % and no f_p from a plain exponential "
+          f"of {amplitude} V, seed {seed}")
+    path = tmp_path / "step.txt"
+    noisy_record(path, seed, [1], [1, 2 * np.pi * 16], amplitude)
+    result = run(path)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
+    assert "fp_hz" not in found
+
+
+def test_far_second_pole_reads_first_order(tmp_path):
+    print("checking f_hp 16 Hz within 1 % and no f_p with f_p at 100 kHz")
+    path = tmp_path / "step.txt"
+    noisy_record(path, 10, *corner_model(16, 1e5))
+    result = run(path)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
+    assert "fp_hz" not in found
+
+
+def test_single_exponential_would_be_biased(tmp_path):
+    print("checking that a single exponential with an offset misreads f_hp 16 Hz "
+          "and f_p 150 Hz by over 20 %, and the fit does not")
+    path = tmp_path / "step.txt"
+    noisy_record(path, 9, *corner_model(16, 150))
+    time, value = np.loadtxt(path, unpack=True)
+    window = time > STEP + 0.2e-3
+
+    def exponential(delay, amplitude, rate, offset):
+        return amplitude * np.exp(-rate * delay) + offset
+
+    rate = curve_fit(exponential, time[window] - STEP, value[window], p0=[0.2, 100, 0])[0][1]
+    print(f"a single exponential reads {rate / (2 * np.pi):.3g} Hz")
+    assert abs(rate / (2 * np.pi) / 16 - 1) > 0.2
+    found = figures(run(path).stdout)
+    assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
+
+
+def test_flat_step_fails(tmp_path):
+    print("checking that a step that never decays puts a pole on its bound and fails")
+    path = tmp_path / "step.txt"
+    time = record_times(11)
+    value = np.where(time >= STEP, 0.2, 0.0)
+    value += np.random.default_rng(12).normal(0, 0.2e-3, len(time))
+    write_wave(path, time, value)
+    result = run(path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_flat_record_fails(tmp_path):
+    print("checking that a record of zeros fails")
+    path = tmp_path / "step.txt"
+    time = record_times(17)
+    write_wave(path, time, np.zeros_like(time))
+    result = run(path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_short_record_fails(tmp_path):
+    print("checking that a record ending before the window ends fails")
+    path = tmp_path / "step.txt"
+    time = record_times(13, stop=STEP + 10e-3)
+    write_wave(path, time, response(time, *corner_model(16, 150)))
+    result = run(path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    print("checking that a missing file fails")
+    result = run(tmp_path / "none.txt")
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_empty_file_fails(tmp_path):
+    print("checking that an empty file fails")
+    path = tmp_path / "step.txt"
+    path.write_text("")
+    result = run(path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_garbled_line_fails(tmp_path):
+    print("checking that a garbled line fails")
+    path = tmp_path / "step.txt"
+    time = record_times(15)
+    write_wave(path, time, response(time, *corner_model(16, 150)))
+    lines = path.read_text().splitlines()
+    lines[8000] = "9.6e-3 0.1x3"
+    path.write_text("\n".join(lines) + "\n")
+    result = run(path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_too_few_points_fails(tmp_path):
+    print("checking that 60 samples over the record fail")
+    path = tmp_path / "step.txt"
+    time = np.linspace(0, STEP + LENGTH, 60)
+    write_wave(path, time, response(time, *corner_model(16, 150)))
+    result = run(path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
