@@ -31,9 +31,13 @@ rtpn tpn 0 1meg
 
 .control
 op
-let x_mv = 1000*v(xamp.xcore.xp)
-let vx_mv = 1000*v(xamp.vx)
-print x_mv vx_mv
+
+* Print the input window and the swing margins
+let win_lo_mv = 1000*(v(xamp.xcore.xota.tailn) - 0.1)
+let win_hi_mv = 1000*(v(vdda) - 0.1 - v(xamp.xcore.xota.tailp))
+let swing_hi_mv = 1000*(v(xamp.xcore.xota.dpp) - 0.1 - v(outp))
+let swing_lo_mv = 1000*(v(outp) - v(xamp.xcore.xota.dnp) - 0.1)
+print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
 * Integrate 100 Hz to 10 kHz
 * ngspice has no periodic noise analysis, so the switches are held static

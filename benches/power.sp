@@ -11,7 +11,8 @@ rinn inn0 inn 1k
 
 .tran 1u 7.2m
 .control
-save vdda#branch v(vdda) v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
+save vdda#branch v(vdda) v(outp) v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
++ v(xdut.xcore.xota.tailp) v(xdut.xcore.xota.tailn) v(xdut.xcore.xota.dpp) v(xdut.xcore.xota.dnp)
 run
 
 * Average vdda over 1 ms to 5 ms after hold falls
@@ -23,13 +24,27 @@ meas tran vavg avg v(vdda) from=$&t1 to=$&t2
 meas tran xp1 find v(xdut.xcore.xp) at=$&t1
 meas tran xn1 find v(xdut.xcore.xn) at=$&t1
 meas tran vx1 find v(xdut.vx) at=$&t1
-let xerr = 1000*((xp1 + xn1)/2 - vx1)
-let pnw = -1e9*iavg*vavg
-echo "x_vs_vx_mv = $&xerr"
-if abs(xerr) > 10
-  echo "error: x is $&xerr mV from vx at the window, beyond 10 mV"
+let x_vs_vx_mv = 1000*((xp1 + xn1)/2 - vx1)
+print x_vs_vx_mv
+
+* Print the input window and the swing margins at the window's start
+meas tran tailp1 find v(xdut.xcore.xota.tailp) at=$&t1
+meas tran tailn1 find v(xdut.xcore.xota.tailn) at=$&t1
+meas tran dpp1 find v(xdut.xcore.xota.dpp) at=$&t1
+meas tran dnp1 find v(xdut.xcore.xota.dnp) at=$&t1
+meas tran outp1 find v(outp) at=$&t1
+let win_lo_mv = 1000*(tailn1 - 0.1)
+let win_hi_mv = 1000*(vavg - 0.1 - tailp1)
+let swing_lo_mv = 1000*(outp1 - dnp1 - 0.1)
+let swing_hi_mv = 1000*(dpp1 - 0.1 - outp1)
+print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
+
+* Report power only with x at its operating point
+let p_analog_nw = -1e9*iavg*vavg
+if abs(x_vs_vx_mv) > 10
+  echo "error: x is off vx by more than 10 mV at the window"
 else
-  echo "p_analog_nw = $&pnw"
+  print p_analog_nw
 end
 .endc
 .end

@@ -8,7 +8,7 @@
 xctrl clk rst_n test s1 s1b chg xfer hold bufen ready vddd vssd crusa_ctrl
 
 * Amplifier core
-xcore inp inn outp outn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda vssa vddd vssd crusa_core
+xcore inp inn outp outn outp outn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda vssa vddd vssd crusa_core
 
 * Reference and bias
 xbias bufen vbp vbn vcp vcn vcm vx vbufp vbufn vdda vssa crusa_bias

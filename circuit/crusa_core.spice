@@ -3,10 +3,10 @@
 .include crusa_ota.spice
 .include crusa_safr.spice
 
-.subckt crusa_core inp inn outp outn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda vssa vddd vssd
+.subckt crusa_core inp inn outp outn fbp fbn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda vssa vddd vssd
 
 * Amplifier
-xota xp xn outp outn vcm vbp vbn vcp vcn vdda vssa crusa_ota
+xota xp xn outp outn fbp fbn vcm vbp vbn vcp vcn vdda vssa crusa_ota
 
 * Input capacitors, 470 units a side
 * C_in is exactly ten times C_F, unit for unit, so the gain is a pure count ratio
@@ -107,38 +107,38 @@ xcinn47 xn inn crusa_unit10
 
 * Feedback capacitors, 47 units a side
 * 47 units make C_F forty times C_C with the switched node's parasitics counted
-xcfp1 xp outp crusa_unit10
-xcfp2 xp outp crusa_unit10
-xcfp3 xp outp crusa_unit10
-xcfp4 xp outp crusa_unit10
-xcfpu1 xp outp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfpu2 xp outp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfpu3 xp outp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfpu4 xp outp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfpu5 xp outp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfpu6 xp outp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfpu7 xp outp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfn1 xn outn crusa_unit10
-xcfn2 xn outn crusa_unit10
-xcfn3 xn outn crusa_unit10
-xcfn4 xn outn crusa_unit10
-xcfnu1 xn outn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfnu2 xn outn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfnu3 xn outn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfnu4 xn outn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfnu5 xn outn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfnu6 xn outn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfnu7 xn outn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfp1 xp fbp crusa_unit10
+xcfp2 xp fbp crusa_unit10
+xcfp3 xp fbp crusa_unit10
+xcfp4 xp fbp crusa_unit10
+xcfpu1 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfpu2 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfpu3 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfpu4 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfpu5 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfpu6 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfpu7 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfn1 xn fbn crusa_unit10
+xcfn2 xn fbn crusa_unit10
+xcfn3 xn fbn crusa_unit10
+xcfn4 xn fbn crusa_unit10
+xcfnu1 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfnu2 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfnu3 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfnu4 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfnu5 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfnu6 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfnu7 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 
 * Feedback resistors
-xsafrp outp xp s1 s1b chg xfer hold vcm vx vdda vssa vddd vssd crusa_safr
-xsafrn outn xn s1 s1b chg xfer hold vcm vx vdda vssa vddd vssd crusa_safr
+xsafrp fbp xp s1 s1b chg xfer hold vcm vx vdda vssa vddd vssd crusa_safr
+xsafrn fbn xn s1 s1b chg xfer hold vcm vx vdda vssa vddd vssd crusa_safr
 
 * Output short during hold
 xihn hldn hold vssd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xihp hldn hold vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xshn outp hold outn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshp outp hldn outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshn fbp hold fbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshp fbp hldn fbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire-load estimates until the core is drawn
 * x carries the top-plate grid of 517 units
