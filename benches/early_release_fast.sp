@@ -1,0 +1,26 @@
+Crusa early release after a 10 us supply ramp
+.include $ROOT/circuit/crusa.spice
+.param tramp=10u
+.include $ROOT/benches/include/drive_ramp.spice
+
+* Reset rises with vddd and falls once past the logic threshold
+* The co-simulated logic needs a falling edge after time zero to clear its registers.
+* Release comes 40 us after the supply is up.
+vrst rstin 0 pwl(0 0 10u {vddd} 15u {vddd} 15.01u 0 50u 0 50.01u {vddd})
+
+.tran 1u 2.3m
+.control
+save v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
+run
+
+* Compare x's common mode with vx just after hold falls
+* The sample is taken 2 us after the edge, so it includes the hold switch's charge.
+meas tran thold when v(xdut.hold)=0.8 fall=last
+let tx = thold + 2u
+meas tran xp1 find v(xdut.xcore.xp) at=$&tx
+meas tran xn1 find v(xdut.xcore.xn) at=$&tx
+meas tran vx1 find v(xdut.vx) at=$&tx
+let xerr = 1000*abs((xp1 + xn1)/2 - vx1)
+echo "x_error_mv = $&xerr"
+.endc
+.end

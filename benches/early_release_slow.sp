@@ -1,0 +1,26 @@
+Crusa early release after a 1 ms supply ramp
+.include $ROOT/circuit/crusa.spice
+.param tramp=1m
+.include $ROOT/benches/include/drive_ramp.spice
+
+* Reset rises with vddd and falls once past the logic threshold
+* The co-simulated logic needs a falling edge after time zero to clear its registers.
+* Release comes 40 us after the supply is up.
+vrst rstin 0 pwl(0 0 600u {0.6*vddd} 600.01u 0 1.04m 0 1.04001m {vddd})
+
+.tran 1u 3.3m
+.control
+save v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
+run
+
+* Compare x's common mode with vx just after hold falls
+* The sample is taken 2 us after the edge, so it includes the hold switch's charge.
+meas tran thold when v(xdut.hold)=0.8 fall=last
+let tx = thold + 2u
+meas tran xp1 find v(xdut.xcore.xp) at=$&tx
+meas tran xn1 find v(xdut.xcore.xn) at=$&tx
+meas tran vx1 find v(xdut.vx) at=$&tx
+let xerr = 1000*abs((xp1 + xn1)/2 - vx1)
+echo "x_error_mv = $&xerr"
+.endc
+.end
