@@ -5,13 +5,14 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * Drive static phases through kit buffers
-* s1 and chg closed, the rest open, as in normal operation between edges
+* s1 and chg closed, the rest open, as in operation between edges. bufen is high, as in
+* test mode, so the one bias block also serves the buffer's own loop.
 xbs1   vddd 0 0 vddd vddd s1    sky130_fd_sc_hd__buf_2
 xbs1b  0    0 0 vddd vddd s1b   sky130_fd_sc_hd__buf_2
 xbchg  vddd 0 0 vddd vddd chg   sky130_fd_sc_hd__buf_2
 xbxfer 0    0 0 vddd vddd xfer  sky130_fd_sc_hd__buf_2
 xbhold 0    0 0 vddd vddd hold  sky130_fd_sc_hd__buf_2
-xbben  0    0 0 vddd vddd bufen sky130_fd_sc_hd__buf_2
+xbben  vddd 0 0 vddd vddd bufen sky130_fd_sc_hd__buf_2
 
 * Quiet input through 1 kOhm
 vcmin cm 0 {vdd/2}
@@ -32,9 +33,21 @@ rtpn tpn 0 1meg
 * Tie each x to vx through 1 TH
 * x has no DC path while the switches are static, so .op would leave it at the level
 * of leakage and gmin. The inductor carries the SAFR's DC level, is open above 1 Hz
-* (6 TOhm against 29 GOhm for C_x at 1 Hz) and makes no noise.
-lxp xcore.xp vx 1T
-lxn xcore.xn vx 1T
+* (6 TOhm against 29 GOhm for C_x at 1 Hz) and makes no noise. Each has 1 kOhm in series,
+* because the operating point with a bare inductor fails in gmin and source stepping.
+lxp xcore.xp xtiep 1T
+lxn xcore.xn xtien 1T
+rxp xtiep vx 1k
+rxn xtien vx 1k
+
+* Start the outputs near vcm and the CM feedback near its balance
+* Newton then starts inside the operating point's basin at every corner.
+.nodeset v(outp)=0.74 v(outn)=0.74 v(fbp)=0.74 v(fbn)=0.74 v(xcore.xota.cmfb)={vdd-0.82}
+
+* Load every node with 1 POhm
+* Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin
+* and source stepping. 1 POhm is a millionth of C_x's impedance at 1 kHz.
+.options rshunt=1e15
 
 * Break both loops between the outputs and the feedback side
 vtp fbp outp dc 0 ac 0
@@ -42,10 +55,8 @@ vtn fbn outn dc 0 ac 0
 itp 0 outp dc 0 ac 0
 itn 0 outn dc 0 ac 0
 
-* Test buffer with its own bias, enabled, at the tester load
-xbiasb bufon vbpb vbnb vcpb vcnb vcmb vxb vbufpb vbufnb vdda 0 crusa_bias
-xbbon vddd 0 0 vddd vddd bufon sky130_fd_sc_hd__buf_2
-xunit vcmb bout bfb vdda 0 vbufpb vbufnb vdda 0 crusa_testbuf_unit
+* Test buffer unit at the tester load
+xunit vcm bout bfb vdda 0 vbufp vbufn vdda 0 crusa_testbuf_unit
 cbout bout 0 50p
 rbout bout 0 1meg
 

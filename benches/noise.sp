@@ -19,9 +19,21 @@ xamp inp inn outp outn tpp tpn vdda vddd amp_static
 * Tie each x to vx through 1 TH
 * x has no DC path while the switches are static, so .op would leave it at the level
 * of leakage and gmin. The inductor carries the SAFR's DC level, is open above 1 Hz
-* (6 TOhm against 29 GOhm for C_x at 1 Hz) and makes no noise.
-lxp xamp.xcore.xp xamp.vx 1T
-lxn xamp.xcore.xn xamp.vx 1T
+* (6 TOhm against 29 GOhm for C_x at 1 Hz) and makes no noise. Each has 1 kOhm in series,
+* because the operating point with a bare inductor fails in gmin and source stepping.
+lxp xamp.xcore.xp xtiep 1T
+lxn xamp.xcore.xn xtien 1T
+rxp xtiep xamp.vx 1k
+rxn xtien xamp.vx 1k
+
+* Start the outputs near vcm and the CM feedback near its balance
+* Newton then starts inside the operating point's basin at every corner.
+.nodeset v(outp)=0.74 v(outn)=0.74 v(xamp.xcore.xota.cmfb)={vdd-0.82}
+
+* Load every node with 1 POhm
+* Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin
+* and source stepping. 1 POhm is a millionth of C_x's impedance at 1 kHz.
+.options rshunt=1e15
 cop outp 0 1p
 con outn 0 1p
 ctpp tpp 0 50p

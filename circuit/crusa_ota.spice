@@ -39,6 +39,14 @@ xtn7 tailn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * common mode, whatever share of the tails the injection must carry.
 xsense fbp fbn vcm cmfb vbp vdda vssa crusa_cmsense
 
+* Common-mode clamp
+* With both outputs near vssa the sense's wells are forward biased, the sense loses its
+* sign and the injection turns off, which is a second stable state at ff_hot. The stack
+* conducts only while both outputs sit far below cmfb, pulls cmfb down and turns the
+* injection back on. With one output at a swing peak the other holds the stack off.
+xclp clamp fbp cmfb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcln vssa fbn clamp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Injection into the NMOS tail node
 xinj tailn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one tail unit, 7 to 11 nA at balance, off to tens of nA over the cmfb range
 
