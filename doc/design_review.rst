@@ -41,7 +41,7 @@ The plan was reviewed before design work, by reading and hand calculation only, 
      - An early reset release, a few clocks after the supply is up, left x far from vx when hold fell, because the bias takes up to 1 ms to start and only the SAFR's 1.8 s time constant could correct it.
      - high
      - The logic keeps hold high for 64 clock periods (2 ms) after rst_n rises, and hold then falls at a sample-period boundary. The input common mode must be settled by then.
-     - Every transient bench releases rst_n 40 us after the supply is up and checks x against vx at its window. A supply ramp with early release stands in the pending list.
+     - Every transient bench checks x against vx at its window. early_release_fast and early_release_slow ramp both supplies from 0 V in 10 us and 1 ms, release rst_n 40 us later and check x against vx as hold falls, at every corner.
 
 First cut
 ---------
@@ -92,6 +92,11 @@ The first landed cut was simulated with ideal bias currents in place of the refe
      - medium
      - The formula and the model carry the term. C_A and C_B grow with the corner closure.
      - step at every corner and its 16 mismatch samples, and the model's corner rows once built.
+   * - V4
+     - Degenerating or averaging the CM sense with poly resistors needs over 100 MOhm a side at 10 nA, whose capacitance to substrate puts a pole near 850 Hz on the sense or cuts the bandwidth to about 3 kHz.
+     - medium
+     - The sense is MOS-only, two PMOS pairs driven through their wells with diode degeneration, followed by a second stage on cmfb. Two series PMOS clamp cmfb when both outputs fall far below it, which removes a second stable state at ff_hot.
+     - cmsense at every corner sweeps the sense alone to 260 mV a side. loop gives the CM loop's phase margin.
    * - V5
      - Once the fast settle lands, ready rises near 5.09 ms, so a step at 2.5 ms would find ready low.
      - medium
