@@ -1,39 +1,26 @@
 """Tests of the corner fit"""
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 from scipy import signal
 from scipy.optimize import curve_fit
 
-SCRIPT = Path(__file__).resolve().parents[1] / "tools" / "fit_corner.py"
+from scripts import assert_fails, figures, garble, run_script, write_wave
+
 STEP = 5.2e-3
 LENGTH = 12e-3
 
 
-def write_wave(path, time, value, header=False):
-    with open(path, "w") as handle:
-        if header:
-            handle.write("time vtp\n")
-        for t, v in zip(time, value):
-            handle.write(f"{t:.9e} {v:.9e}\n")
-
-
 def run(path, *args):
-    command = [sys.executable, str(SCRIPT), str(path),
-               "--step", str(STEP), "--length", str(LENGTH), *map(str, args)]
-    return subprocess.run(command, capture_output=True, text=True)
+    return run_script("fit_corner.py", path, "--step", STEP, "--length", LENGTH, *args)
 
 
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        found[name] = float(number)
-    return found
+def fit(path, *args):
+    """The figures of a run that must succeed."""
+    result = run(path, *args)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
 
 
 def record_times(seed, stop=STEP + LENGTH, density=1.25e6):
@@ -80,10 +67,7 @@ def test_known_corners(tmp_path, f_hp, f_p, guess_order):
           f"and guesses {guess_fhp} Hz and {guess_fp} Hz")
     path = tmp_path / "step.txt"
     noisy_record(path, f_hp + f_p, *corner_model(f_hp, f_p))
-    result = run(path, "--guess-fhp", guess_fhp, "--guess-fp", guess_fp)
-    print(result.stdout + result.stderr)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = fit(path, "--guess-fhp", guess_fhp, "--guess-fp", guess_fp)
     assert found["fhp_hz"] == pytest.approx(f_hp, rel=0.01)
     assert found["fp_hz"] == pytest.approx(f_p, rel=0.01)
 
@@ -97,10 +81,7 @@ def test_double_pole(tmp_path):
     value += np.random.default_rng(20).normal(0, 0.2e-3, len(time))
     path = tmp_path / "step.txt"
     write_wave(path, time, value)
-    result = run(path)
-    print(result.stdout + result.stderr)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = fit(path)
     assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
     assert found["fp_hz"] == pytest.approx(64, rel=0.01)
 
@@ -110,10 +91,7 @@ def test_amplifier_bandwidth_is_skipped(tmp_path):
           "behind a 5 kHz amplifier pole")
     path = tmp_path / "step.txt"
     noisy_record(path, 3, *corner_model(16, 150, f_amp=5e3))
-    result = run(path)
-    print(result.stdout + result.stderr)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = fit(path)
     assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
     assert found["fp_hz"] == pytest.approx(150, rel=0.05)
 
@@ -122,10 +100,7 @@ def test_negative_step(tmp_path):
     print("checking f_hp 16 Hz and f_p 150 Hz within 1 % from a -0.2 V step")
     path = tmp_path / "step.txt"
     noisy_record(path, 5, *corner_model(16, 150), amplitude=-0.2)
-    result = run(path)
-    print(result.stdout + result.stderr)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = fit(path)
     assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
     assert found["fp_hz"] == pytest.approx(150, rel=0.01)
 
@@ -136,10 +111,7 @@ def test_first_order_response(tmp_path, amplitude, seed):
           f"of {amplitude} V, seed {seed}")
     path = tmp_path / "step.txt"
     noisy_record(path, seed, [1], [1, 2 * np.pi * 16], amplitude)
-    result = run(path)
-    print(result.stdout + result.stderr)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = fit(path)
     assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
     assert "fp_hz" not in found
 
@@ -148,10 +120,7 @@ def test_far_second_pole_reads_first_order(tmp_path):
     print("checking f_hp 16 Hz within 1 % and no f_p with f_p at 100 kHz")
     path = tmp_path / "step.txt"
     noisy_record(path, 10, *corner_model(16, 1e5))
-    result = run(path)
-    print(result.stdout + result.stderr)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = fit(path)
     assert found["fhp_hz"] == pytest.approx(16, rel=0.01)
     assert "fp_hz" not in found
 
@@ -181,10 +150,7 @@ def test_flat_step_fails(tmp_path):
     value = np.where(time >= STEP, 0.2, 0.0)
     value += np.random.default_rng(12).normal(0, 0.2e-3, len(time))
     write_wave(path, time, value)
-    result = run(path)
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(run(path))
 
 
 def test_flat_record_fails(tmp_path):
@@ -192,10 +158,7 @@ def test_flat_record_fails(tmp_path):
     path = tmp_path / "step.txt"
     time = record_times(17)
     write_wave(path, time, np.zeros_like(time))
-    result = run(path)
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(run(path))
 
 
 def test_short_record_fails(tmp_path):
@@ -203,28 +166,19 @@ def test_short_record_fails(tmp_path):
     path = tmp_path / "step.txt"
     time = record_times(13, stop=STEP + 10e-3)
     write_wave(path, time, response(time, *corner_model(16, 150)))
-    result = run(path)
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(run(path))
 
 
 def test_missing_file_fails(tmp_path):
     print("checking that a missing file fails")
-    result = run(tmp_path / "none.txt")
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(run(tmp_path / "none.txt"))
 
 
 def test_empty_file_fails(tmp_path):
     print("checking that an empty file fails")
     path = tmp_path / "step.txt"
     path.write_text("")
-    result = run(path)
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(run(path))
 
 
 def test_garbled_line_fails(tmp_path):
@@ -232,13 +186,8 @@ def test_garbled_line_fails(tmp_path):
     path = tmp_path / "step.txt"
     time = record_times(15)
     write_wave(path, time, response(time, *corner_model(16, 150)))
-    lines = path.read_text().splitlines()
-    lines[8000] = "9.6e-3 0.1x3"
-    path.write_text("\n".join(lines) + "\n")
-    result = run(path)
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    garble(path, 8000, "9.6e-3 0.1x3")
+    assert_fails(run(path))
 
 
 def test_too_few_points_fails(tmp_path):
@@ -246,7 +195,4 @@ def test_too_few_points_fails(tmp_path):
     path = tmp_path / "step.txt"
     time = np.linspace(0, STEP + LENGTH, 60)
     write_wave(path, time, response(time, *corner_model(16, 150)))
-    result = run(path)
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(run(path))

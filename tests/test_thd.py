@@ -1,34 +1,13 @@
 """Tests of the harmonic distortion script"""
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "tools" / "thd.py"
-
-
-def write_wave(path, time, value, header=True):
-    with open(path, "w") as handle:
-        if header:
-            handle.write("time vd\n")
-        for t, v in zip(time, value):
-            handle.write(f"{t:.9e} {v:.9e}\n")
+from scripts import assert_fails, figures, garble, run_script, write_wave
 
 
 def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        found[name] = float(number)
-    return found
+    return run_script("thd.py", *args)
 
 
 def tone(time, amplitudes, frequency=1e3, offset=0.02):
@@ -69,15 +48,13 @@ def test_short_record_fails(tmp_path):
     path = tmp_path / "wave.txt"
     write_wave(path, time, tone(time, [0.4]))
     result = run(path, "--freq", 1e3, "--start", 1e-3, "--cycles", 4)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(result)
 
 
 def test_missing_file_fails(tmp_path):
     print("checking that a missing file fails")
     result = run(tmp_path / "none.txt", "--freq", 1e3, "--start", 0, "--cycles", 1)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(result)
 
 
 def test_empty_file_fails(tmp_path):
@@ -85,8 +62,7 @@ def test_empty_file_fails(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text("")
     result = run(path, "--freq", 1e3, "--start", 0, "--cycles", 1)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(result)
 
 
 def test_garbled_line_fails(tmp_path):
@@ -94,9 +70,6 @@ def test_garbled_line_fails(tmp_path):
     time = np.linspace(0, 6e-3, 6001)
     path = tmp_path / "wave.txt"
     write_wave(path, time, tone(time, [0.4]))
-    lines = path.read_text().splitlines()
-    lines[100] = "1.0e-4 0.1x3"
-    path.write_text("\n".join(lines) + "\n")
+    garble(path, 100, "1.0e-4 0.1x3")
     result = run(path, "--freq", 1e3, "--start", 1e-3, "--cycles", 4)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert_fails(result)

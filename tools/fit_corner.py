@@ -7,6 +7,8 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
+from wavefile import read_wave
+
 MIN_SAMPLES = 100
 MAX_EVALUATIONS = 400
 RATIO_LIMIT = 100.0
@@ -17,33 +19,6 @@ SECOND_POLE_SIGNIFICANCE = 25.0
 def fail(message):
     print(f"fit_corner: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def read_wave(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields[:2]])
-        except ValueError:
-            if number == 1 and not rows:
-                continue
-            fail(f"{path}:{number}: not a number: {line.strip()}")
-        if len(rows[-1]) < 2:
-            fail(f"{path}:{number}: needs time and value")
-        if not np.all(np.isfinite(rows[-1])):
-            fail(f"{path}:{number}: not a finite number: {line.strip()}")
-    if not rows:
-        fail(f"{path} holds no samples")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1]
 
 
 def window_means(time, value, start, stop, points):
@@ -164,7 +139,10 @@ def main(argv=None):
         fail("--points must be at least 10")
 
     print(f"fit_corner: reading {args.file}", file=sys.stderr)
-    time, value = read_wave(args.file)
+    try:
+        time, value = read_wave(args.file)
+    except ValueError as error:
+        fail(str(error))
     start = args.step + args.skip
     stop = args.step + args.length
     try:

@@ -6,35 +6,12 @@ import sys
 
 import numpy as np
 
+from wavefile import read_wave
+
 
 def fail(message):
     print(f"thd: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def read_wave(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields[:2]])
-        except ValueError:
-            if number == 1 and not rows:
-                continue
-            fail(f"{path}:{number}: not a number: {line.strip()}")
-        if len(rows[-1]) < 2:
-            fail(f"{path}:{number}: needs time and value")
-    if not rows:
-        fail(f"{path} holds no samples")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1]
 
 
 def harmonics(time, value, frequency, start, cycles, count=9, points=256):
@@ -60,7 +37,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     print(f"thd: reading {args.file}", file=sys.stderr)
-    time, value = read_wave(args.file)
+    try:
+        time, value = read_wave(args.file)
+    except ValueError as error:
+        fail(str(error))
     try:
         amplitude = harmonics(time, value, args.freq, args.start, args.cycles)
     except ValueError as error:
