@@ -65,11 +65,18 @@ vtb bfb bout dc 0 ac 0
 itb 0 bout dc 0 ac 0
 
 .control
-save outp outn fbp fbn bout bfb vcm vx xcore.xp vtp#branch vtn#branch vtb#branch
+save outp outn fbp fbn bout bfb vcm vx vdda xcore.xp xcore.xota.tailn xcore.xota.tailp xcore.xota.dpp xcore.xota.dnp vtp#branch vtn#branch vtb#branch
 op
 let out_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
 let x_vs_vx_mv = 1000*(v(xcore.xp) - v(vx))
 print out_cm_mv x_vs_vx_mv
+
+* Print the input window and the swing margins
+let win_lo_mv = 1000*(v(xcore.xota.tailn) - 0.1)
+let win_hi_mv = 1000*(v(vdda) - 0.1 - v(xcore.xota.tailp))
+let swing_hi_mv = 1000*(v(xcore.xota.dpp) - 0.1 - v(outp))
+let swing_lo_mv = 1000*(v(outp) - v(xcore.xota.dnp) - 0.1)
+print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
 * Inject voltage, differential then common mode
 alter @vtp[acmag] = 1
