@@ -8,7 +8,7 @@
 * Amplifier
 xota xp xn outp outn fbp fbn vcm vbp vbn vcp vcn vdda vssa crusa_ota
 
-* Input capacitors, 470 units a side
+* Input capacitors, 490 units a side
 * C_in is exactly ten times C_F, unit for unit, so the gain is a pure count ratio
 xcinp1 xp inp crusa_unit10
 xcinp2 xp inp crusa_unit10
@@ -57,6 +57,8 @@ xcinp44 xp inp crusa_unit10
 xcinp45 xp inp crusa_unit10
 xcinp46 xp inp crusa_unit10
 xcinp47 xp inp crusa_unit10
+xcinp48 xp inp crusa_unit10
+xcinp49 xp inp crusa_unit10
 xcinn1 xn inn crusa_unit10
 xcinn2 xn inn crusa_unit10
 xcinn3 xn inn crusa_unit10
@@ -104,9 +106,12 @@ xcinn44 xn inn crusa_unit10
 xcinn45 xn inn crusa_unit10
 xcinn46 xn inn crusa_unit10
 xcinn47 xn inn crusa_unit10
+xcinn48 xn inn crusa_unit10
+xcinn49 xn inn crusa_unit10
 
-* Feedback capacitors, 47 units a side
-* 47 units make C_F forty times C_C with the switched node's parasitics counted
+* Feedback capacitors, 49 units a side
+* 49 units put the test-mode and normal-mode corners equally inside their windows,
+* with C_A's series term and the switched node's parasitics counted
 xcfp1 xp fbp crusa_unit10
 xcfp2 xp fbp crusa_unit10
 xcfp3 xp fbp crusa_unit10
@@ -118,6 +123,8 @@ xcfpu4 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfpu5 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfpu6 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfpu7 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfpu8 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfpu9 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfn1 xn fbn crusa_unit10
 xcfn2 xn fbn crusa_unit10
 xcfn3 xn fbn crusa_unit10
@@ -129,6 +136,8 @@ xcfnu4 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfnu5 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfnu6 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfnu7 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfnu8 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcfnu9 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 
 * Feedback resistors
 xsafrp fbp xp s1 s1b chg xfer hold vcm vx vdda vssa vddd vssd crusa_safr

@@ -49,15 +49,24 @@ xhdn   x    hold vx   vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 a
 xhdp   x    hldn vx   vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Capacitors, units of the core array (2.15 um square, 10.6 fF)
-* C_A is 4 units and C_B 64, so C_B = 16*C_A and C_C/C_B stays under 2 %
+* C_A is 8 units and C_B 128, so C_B = 16*C_A and C_A's series term
+* lowers the test-mode corner by under 4 %
 xca1  sa vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xca2  sa vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xca3  sa vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xca4  sa vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xca5  sa vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xca6  sa vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xca7  sa vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xca8  sa vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcb1  sb vssa crusa_unit16
 xcb2  sb vssa crusa_unit16
 xcb3  sb vssa crusa_unit16
 xcb4  sb vssa crusa_unit16
+xcb5  sb vssa crusa_unit16
+xcb6  sb vssa crusa_unit16
+xcb7  sb vssa crusa_unit16
+xcb8  sb vssa crusa_unit16
 * C_C is one unit, top plate on the switched node
 xcc   cc cl   sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 
