@@ -24,7 +24,10 @@ xcnp outp vcn dnp vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10
 xcpn outn vcp dpn vdda sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcnn outn vcn dnn vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* NMOS tail, seven units: the PMOS tail plus the CMFB share
+* NMOS tail, eight units: the PMOS tail plus the CMFB share
+* Two units over the PMOS tail are the CM loop's pull-down when the injection is off. With one,
+* the outputs slewed at 4 nA a side onto C_B during hold and were still 280 mV off vcm at release
+* at ss_cold.
 xtn1 tailn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtn2 tailn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtn3 tailn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,6 +35,7 @@ xtn4 tailn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xtn5 tailn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtn6 tailn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtn7 tailn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn8 tailn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Common-mode feedback
 * The sense drives the high-impedance node cmfb and the injection device turns it into
@@ -48,7 +52,7 @@ xclp clamp fbp cmfb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 
 xcln vssa fbn clamp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Injection into the NMOS tail node
-xinj tailn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one tail unit, 7 to 11 nA at balance, off to tens of nA over the cmfb range
+xinj tailn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one tail unit, near two units of current at balance, off to tens of nA over the cmfb range
 
 * Miller compensation of the common-mode loop, eight array units a side
 * The two sides cancel at cmfb, so only the common mode of fbp and fbn reaches it.
