@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 
 RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
-.PHONY: all venv test signoff clean
+.PHONY: all venv test signoff crossings clean
 
 all: build/crusa_ctrl.vvp
 
@@ -27,6 +27,10 @@ test: venv
 
 signoff: all venv
 	signoff run signoff/crusa.toml
+
+# Run each block's shortest bench at the crossings, outside CI
+crossings: all venv
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
