@@ -155,7 +155,7 @@ def run(jobs):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
 def passives(corner):
@@ -173,10 +173,10 @@ def write_doc(record):
     add("# Crossing runs")
     add("")
     add("The sign-off corners (tt, ss_cold and ff_hot) move process, supply, temperature and "
-        "passives together. The crossings below take each of them where the specification's "
-        "ranges let them part: slow transistors with fast passives, fast transistors hot at the "
-        "low supply, and the logic supply apart from the analog one. Each block's shortest bench "
-        "runs once at every crossing, outside CI, and is judged against the rows that it feeds.")
+        "passives together. The crossings below separate them where the specification's ranges "
+        "allow: slow transistors with fast passives, fast transistors hot at the low supply, and "
+        "the logic supply apart from the analog one. Each block's shortest bench runs once at "
+        "every crossing, outside CI, and is judged against the rows that it feeds.")
     add("")
     add("This page is written by tools/crossings.py from build/crossings/results.json. "
         "Do not edit it by hand.")
