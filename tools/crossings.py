@@ -248,8 +248,7 @@ def write_doc(record):
     add("## Swing margins")
     add("")
     add(f"Each output must keep {SWING_TARGET_MV} mV of swing margin above and below its "
-        "operating point at every corner and at fast, 70 °C and 1.62 V (Crusa architecture, "
-        "Budgets). The margin is each cascode's headroom less 0.1 V, printed by the "
+        "operating point at every corner and at fast, 70 °C and 1.62 V. The margin is each cascode's headroom less 0.1 V, printed by the "
         "response bench for outp. outn is the mirror side, and no mismatch is drawn in these "
         "runs, so its margins are the same. This is a design target, not a row.")
     add("")
