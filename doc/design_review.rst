@@ -21,7 +21,7 @@ The plan was reviewed before design work, by reading and hand calculation only, 
      - With the kit's regular devices, V_GS,n + V_SG,p leaves x a window of only tens of millivolts at ss_cold and 1.62 V when the input pair is read as moderate inversion.
      - high
      - The input pair is biased in deep weak inversion and vx and vcm come from replicas. The flavours and sizes are given in the OTA's netlist.
-     - Rows gain, bandwidth and test_corner at ss_cold. The benches print the window and both swing margins.
+     - Rows gain, bandwidth and test_corner at ss_cold. The benches print the window and both swing margins. The crossing runs of doc/crossings.md, among them ss at 0 °C and 1.62 V with fast passives and ff at 70 °C and 1.62 V.
    * - R3
      - A 1 kHz tone is 4·f_fb in normal mode, so C_C samples the averaged output at the same phase every transfer and leaves up to 33 mV of DC offset on each output.
      - medium
@@ -90,7 +90,7 @@ The first landed cut was simulated with ideal bias currents in place of the refe
    * - V3
      - C_A's switched-capacitor resistance sits in series with C_C's, so the test-mode corner falls about 7 % below the simple formula and the normal one 0.5 %.
      - medium
-     - The formula and the model carry the term. C_A and C_B grow with the corner closure.
+     - The formula and the model carry the term. C_A is 8 units and C_B 128, which halves it, and C_F is 49 units (C_in 490), which puts the test-mode corner about 1 % below its centre and the normal-mode corner about 3 % above its own.
      - step at every corner and its 16 mismatch samples, and the model's corner rows once built.
    * - V4
      - Degenerating or averaging the CM sense with poly resistors needs over 100 MOhm a side at 10 nA, whose capacitance to substrate puts a pole near 850 Hz on the sense or cuts the bandwidth to about 3 kHz.
@@ -102,3 +102,21 @@ The first landed cut was simulated with ideal bias currents in place of the refe
      - medium
      - The step comes at 5.2 ms and the run ends at 17.3 ms.
      - step at every corner.
+
+Corner closure
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - With C_B at 128 units each shorted output carries about 2.5 pF during hold. At ss_cold the CM loop drove the outputs to 1.48 V while the bias started, and the one NMOS tail unit of pull-down brought them back at 0.76 V/ms, so they were still 280 mV below vcm when hold fell. Their return lifted x through C_F, and the step bench found x 21 mV above vx.
+     - high
+     - The NMOS tail has eight units against the PMOS tail's six, which doubles the pull-down. The output common mode then settles 0.5 ms before hold falls at ss_cold.
+     - step at every corner checks x against vx at the step, at most 10 mV.
