@@ -90,7 +90,7 @@ The first landed cut was simulated with ideal bias currents in place of the refe
    * - V3
      - C_A's switched-capacitor resistance sits in series with C_C's, so the test-mode corner falls about 7 % below the simple formula and the normal one 0.5 %.
      - medium
-     - The formula and the model carry the term. C_A is 8 units and C_B 128, which halves it, and C_F is 49 units (C_in 490), which puts the test-mode corner about 1 % below its centre and the normal-mode corner about 3 % above its own.
+     - The formula and the model carry the term. C_A is 8 units and C_B 128, which halves it, and C_F is 49 units (C_in 490). The tt step gave 15.77 Hz, 1 % below the test-mode centre, and the formula with the effective C_C from that step puts the normal-mode corner 3 % above its own (an estimate until the model runs).
      - step at every corner and its 16 mismatch samples, and the model's corner rows once built.
    * - V4
      - Degenerating or averaging the CM sense with poly resistors needs over 100 MOhm a side at 10 nA, whose capacitance to substrate puts a pole near 850 Hz on the sense or cuts the bandwidth to about 3 kHz.
