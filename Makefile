@@ -1,11 +1,12 @@
 # Crusa build, tests and sign-off
 
 PYTHON ?= .venv/bin/python
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 
 RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
-.PHONY: all venv test signoff clean
+.PHONY: all gds venv test signoff clean
 
 all: build/crusa_ctrl.vvp
 
@@ -13,6 +14,13 @@ all: build/crusa_ctrl.vvp
 build/crusa_ctrl.vvp: $(RTL)
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ rtl/crusa_ctrl_cosim.sv rtl/crusa_ctrl.sv
+
+# Draw the amplifier core with the klayout module
+gds: build/gds/crusa_core.gds
+
+build/gds/crusa_core.gds: tools/draw_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) tools/draw_core.py $@
 
 # Install the pinned Python packages of the scripts and tests
 venv: .venv/bin/python
