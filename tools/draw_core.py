@@ -74,7 +74,10 @@ CAP = 2.15
 PX = 4.1
 PY = 3.8
 ROWS = 38
-TRACKS = {"vssa": 0.1, "inp": 0.53, "inn": 0.96, "fbp": 1.39, "fbn": 1.82}
+TRACKS = {"fbp": 0.1, "inp": 0.605, "vssa": 1.11, "inn": 1.615, "fbn": 2.12}
+
+# Rows that hold C_F, symmetric about the array centre, so the output tracks stay short
+FEEDBACK_ROWS = (6, 15, 24, 33)
 
 
 def column_plan():
@@ -112,9 +115,10 @@ def array_units():
     sites = []
     for pair, col in enumerate(order):
         for row, kind in enumerate(columns[col]):
-            if kind == "x":
+            if kind == "x" and row + 1 in FEEDBACK_ROWS:
                 sites.append((row, pair))
     sites.sort()
+    assert len(sites) >= C_F
     step = len(sites) / C_F
     feedback = {sites[int((k + 0.5) * step)] for k in range(C_F)}
     units = {}
@@ -143,9 +147,9 @@ def draw_unit(x, y, kind, side):
         cut("via2", x - 0.31, y + TRACKS[bottom], 0.2)
     if kind == "dummy":
         # Tie the top plate to the bottom plate beside the strip, clear of passing strips
-        cut("via3", x + 0.24, y + 1.1, 0.2)
-        cut("via3", x - 0.24, y + 1.1, 0.2)
-        rect("m4", x - 0.405, y + 0.935, x + 0.405, y + 1.265)
+        cut("via3", x + 0.24, y + 1.6, 0.2)
+        cut("via3", x - 0.24, y + 1.6, 0.2)
+        rect("m4", x - 0.405, y + 1.435, x + 0.405, y + 1.765)
         return
     for k in range(5):
         cut("via3", x + 1.075, y + 0.275 + 0.4 * k, 0.2)
@@ -171,45 +175,14 @@ def unit_y(i):
 for (j, i), (kind, side) in units.items():
     draw_unit(unit_x(j), unit_y(i), kind, side)
 
-# Bottom-plate tracks along each row
-for i in range(NROW):
-    nets = ["vssa"] if i in (0, NROW - 1) else list(TRACKS)
-    for net in nets:
-        add_bus(net, unit_y(i) + TRACKS[net], AX - 0.6, ARRAY_RIGHT, half=0.145)
-
-# Edge buses for the top-plate strips
-TOP_BUS = {"xp": 0, "xn": 1, "cmfb": 2}
-BOTTOM_BUS = {"p.sb": 0, "n.sb": 1, "p.sa": 2, "n.sa": 3}
-edge = {}
-for net, k in TOP_BUS.items():
-    edge[net] = add_bus(net, ARRAY_TOP + 2.0 + 0.8 * k)
-for net, k in BOTTOM_BUS.items():
-    edge[net] = add_bus(net, AY - 2.0 - 0.8 * k)
-
-# Top-plate strips, one a column segment
-cc_lines = {}
-for j in range(NCOL):
-    column = [units[(j, i)] for i in range(NROW)]
-    x = unit_x(j) + 1.075
-    upper = [i for i, (kind, _) in enumerate(column) if kind in ("x", "cf", "cm")]
-    lower = [i for i, (kind, _) in enumerate(column) if kind in ("sb", "sa", "cc")]
-    if upper:
-        kind, side = column[upper[0]]
-        net = "cmfb" if kind == "cm" else "x" + side
-        bus = edge[net]
-        rect("m4", x - 0.3, unit_y(min(upper)), x + 0.3, bus["y"] + 0.3)
-        stack(x, bus["y"])
-        drop(bus, x)
-    if lower:
-        kind, side = column[lower[0]]
-        if kind == "cc":
-            cc_lines[side] = unit_x(j)
-            continue
-        bus = edge[side + "." + kind]
-        rect("m4", x - 0.3, bus["y"] - 0.3, x + 0.3, unit_y(max(lower)) + CAP)
-        stack(x, bus["y"])
-        drop(bus, x)
-
+# Bottom-plate tracks along each row, as far as the last unit on each
+reach = {}
+for (j, i), (kind, side) in units.items():
+    if kind != "cc":
+        net = {"x": "in" + side, "cf": "fb" + side, "cm": "fb" + side}.get(kind, "vssa")
+        reach[(i, net)] = max(reach.get((i, net), AX), unit_x(j))
+for (i, net), x in reach.items():
+    add_bus(net, unit_y(i) + TRACKS[net], AX - 0.6, x, half=0.145)
 
 # Transistor rows
 class Group:
@@ -281,7 +254,7 @@ def draw_group(group, x0, y0):
     return pins
 
 
-def row(groups, x_positions, y0, track_key=lambda net: net):
+def row(groups, x_positions, y0, track_key=lambda net: net, near=()):
     """Places groups with their diffusion bottoms level and buses below (S/D) and above (gates)."""
     pins = [None] * len(groups)
     sd_nets, gate_nets = [], []
@@ -292,6 +265,7 @@ def row(groups, x_positions, y0, track_key=lambda net: net):
                 names.append(track_key(net))
         if track_key(group.bulk) not in sd_nets:
             sd_nets.append(track_key(group.bulk))
+    sd_nets.sort(key=lambda net: net in near)
     wmax = max(group.w for group in groups)
     yd = y0 + 0.3 + 0.5 * (len(sd_nets) - 1) + 1.4
     sd_y = {net: y0 + 0.3 + 0.5 * k for k, net in enumerate(sd_nets)}
@@ -310,6 +284,11 @@ def row(groups, x_positions, y0, track_key=lambda net: net):
             if bus is None:
                 bus = row_buses[(net, direction)] = add_bus(net, yb, x, x)
             drop(bus, x)
+    # Merge the wells of close neighbours on the same bulk net
+    placed = sorted(zip(x_positions, groups), key=lambda item: item[0])
+    for (xa, a), (xb, b) in zip(placed, placed[1:]):
+        if a.kind == b.kind == "p" and a.bulk == b.bulk and xb - (xa + a.width) < 1.9:
+            rect("nwell", xa + a.width, yd - 0.3, xb, yd + min(a.w, b.w) + 0.3)
     return yd + wmax + 1.0 + 0.5 * len(gate_nets) + 0.2
 
 
@@ -357,28 +336,33 @@ ota_rows = [
      Group(p, 8, 8, ["sn1", "vssa", "d1"], "fbn"),
      Group(p, 8, 8, ["sp2", "vssa", "d2", "vssa", "sn2"], "vcm")],
 ]
-y = edge["cmfb"]["y"] + 2.0
+y = ARRAY_TOP + 2.0 + 0.8 * 2 + 2.0
 for groups in ota_rows:
     y = row(groups, place(groups, AX), y) + 1.0
 OTA_TOP = y
 
 
 # Feedback-resistor rows below the array
+def cluster_groups(side):
+    s = side + "."
+    return [
+        Group(n, 0.42, 0.15, [s + "mid", "xfer", s + "cc", "chg", s + "sb"], "vssa"),
+        Group(p, 0.42, 0.35, [s + "mid", s + "xfrn", s + "cc", s + "chgn", s + "sb"], "vdda", lvt=True),
+        Group(n, 0.42, 0.15, ["vx", "xfer", s + "cl", "chg", "vcm"], "vssa"),
+        Group(p, 0.42, 0.35, ["vx", s + "xfrn", s + "cl", s + "chgn", "vcm"], "vdda", lvt=True),
+    ]
+
+
 def safr_groups(side, fb, x):
     s = side + "."
     return [
         [Group(n, 0.42, 0.15, [s + "s1n", "s1", "vssd", "s1b", s + "s1bn"], "vssa"),
          Group(n, 0.42, 0.15, [s + "chgn", "chg", "vssd", "xfer", s + "xfrn"], "vssa"),
          Group(n, 0.42, 0.15, ["vssd", "hold", s + "hldn"], "vssa"),
-         Group(n, 0.42, 0.15, [x, "hold", "vx"], "vssa"),
-         Group(n, 0.42, 0.15, [fb, "s1", s + "sa", "s1b", s + "sb", "chg", s + "cc", "xfer", s + "mid", "xfer", x],
-               "vssa"),
-         Group(n, 0.42, 0.15, ["vcm", "chg", s + "cl", "xfer", "vx", "chg", s + "mid"], "vssa")],
-        [Group(p, 0.42, 0.35, [x, s + "hldn", "vx"], "vdda", lvt=True),
-         Group(p, 0.42, 0.35, [fb, s + "s1n", s + "sa", s + "s1bn", s + "sb", s + "chgn", s + "cc", s + "xfrn",
-                               s + "mid", s + "xfrn", x], "vdda", lvt=True),
-         Group(p, 0.42, 0.35, ["vcm", s + "chgn", s + "cl", s + "xfrn", "vx", s + "chgn", s + "mid"], "vdda",
-               lvt=True)],
+         Group(n, 0.42, 0.15, [fb, "s1", s + "sa", "s1b", s + "sb"], "vssa"),
+         Group(n, 0.42, 0.15, ["vx", "chg", s + "mid", "xfer", x, "hold", "vx"], "vssa")],
+        [Group(p, 0.42, 0.35, [fb, s + "s1n", s + "sa", s + "s1bn", s + "sb"], "vdda", lvt=True),
+         Group(p, 0.42, 0.35, ["vx", s + "chgn", s + "mid", s + "xfrn", x, s + "hldn", "vx"], "vdda", lvt=True)],
         [Group(p, 0.84, 0.15, [s + "s1n", "s1", "vddd", "s1b", s + "s1bn"], "vddd"),
          Group(p, 0.84, 0.15, [s + "chgn", "chg", "vddd", "xfer", s + "xfrn"], "vddd"),
          Group(p, 0.84, 0.15, ["vddd", "hold", s + "hldn"], "vddd")],
@@ -387,6 +371,13 @@ def safr_groups(side, fb, x):
 
 def mirrored(groups):
     return [Group(g.kind, g.w, g.l, g.seq[::-1], g.bulk, g.lvt) for g in reversed(groups)]
+
+
+def sd_centre(group, k):
+    if k == 0:
+        return 0.96
+    start = 1.11 + k * group.l + (k - 1) * group.mid
+    return start + (0.15 if k == group.gates else group.mid / 2)
 
 
 core_groups = [
@@ -402,9 +393,58 @@ def shared_track(net):
     return net[2:] if net[:2] in ("p.", "n.") else net
 
 
-centre_p = cc_lines["p"] + 1.075
-centre_n = cc_lines["n"] + 1.075
-y = edge["n.sa"]["y"] - 1.5
+cc_lines = {side: unit_x(j) for (j, i), (kind, side) in units.items() if kind == "cc"}
+
+# C_C's switches sit in four short rows straight under its own lines, one device pair a row,
+# so cc and cl are a single contact each and no bus runs along them
+cc_x = {side: x + 1.075 for side, x in cc_lines.items()}
+cl_x = {side: x + 2.42 for side, x in cc_lines.items()}
+y = AY - 1.8
+clusters = {side: cluster_groups(side) for side in ("p", "n")}
+for k in range(4):
+    line = cc_x if k < 2 else cl_x
+    groups = [clusters["p"][k], clusters["n"][k]]
+    xs = [line[side] - sd_centre(group, 2) for side, group in zip(("p", "n"), groups)]
+    near = ["cc", "cl"]
+    height = row_height(groups, shared_track)
+    y -= height
+    row(groups, xs, y, shared_track, near)
+    y -= 1.0
+
+# Edge buses for the top-plate strips
+TOP_BUS = {"xp": 0, "xn": 1, "cmfb": 2}
+BOTTOM_BUS = {"p.sb": 0, "n.sb": 1, "p.sa": 2, "n.sa": 3}
+edge = {}
+for net, k in TOP_BUS.items():
+    edge[net] = add_bus(net, ARRAY_TOP + 2.0 + 0.8 * k)
+for net, k in BOTTOM_BUS.items():
+    edge[net] = add_bus(net, y - 0.6 - 0.8 * k)
+
+# Top-plate strips, one a column segment
+for j in range(NCOL):
+    column = [units[(j, i)] for i in range(NROW)]
+    x = unit_x(j) + 1.075
+    upper = [i for i, (kind, _) in enumerate(column) if kind in ("x", "cf", "cm")]
+    lower = [i for i, (kind, _) in enumerate(column) if kind in ("sb", "sa", "cc")]
+    if upper:
+        kind, side = column[upper[0]]
+        net = "cmfb" if kind == "cm" else "x" + side
+        bus = edge[net]
+        rect("m4", x - 0.3, unit_y(min(upper)), x + 0.3, bus["y"] + 0.3)
+        stack(x, bus["y"])
+        drop(bus, x)
+    if lower:
+        kind, side = column[lower[0]]
+        if kind == "cc":
+            continue
+        bus = edge[side + "." + kind]
+        rect("m4", x - 0.3, bus["y"] - 0.3, x + 0.3, unit_y(max(lower)) + CAP)
+        stack(x, bus["y"])
+        drop(bus, x)
+
+
+y = edge["n.sa"]["y"] - 1.2
+centre_p = cc_x["p"]
 for k in range(3):
     groups_left = core_groups[k] + left[k]
     xs_left = place(groups_left, 0)
@@ -445,10 +485,10 @@ def riser(net, x, layer, width, low=None, high=None):
 # C_C's own lines drop straight from the unit onto the switch buses
 for side, x in cc_lines.items():
     bottom = unit_y(1)
-    riser(side + ".cc", x + 1.075, "m4", 0.6, SAFR_BOTTOM, bottom)
-    rect("m4", x + 0.775, edge["n.sa"]["y"], x + 1.375, bottom + CAP)
-    riser(side + ".cl", x + 2.42, "m4", 0.4, SAFR_BOTTOM, bottom)
-    rect("m4", x + 2.22, edge["n.sa"]["y"], x + 2.62, bottom + 1.3)
+    riser(side + ".cc", x + 1.075, "m4", 0.34, SAFR_BOTTOM, bottom)
+    rect("m4", x + 0.775, bottom, x + 1.375, bottom + CAP)
+    riser(side + ".cl", x + 2.42, "m4", 0.34, SAFR_BOTTOM, bottom)
+    rect("m4", x + 2.25, bottom, x + 2.59, bottom + 1.3)
 
 # Local risers of each feedback resistor, between the strips of the columns above
 local = {}
