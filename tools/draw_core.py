@@ -76,8 +76,9 @@ PY = 3.8
 ROWS = 38
 TRACKS = {"fbp": 0.1, "inp": 0.605, "vssa": 1.11, "inn": 1.615, "fbn": 2.12}
 
-# Rows that hold C_F, symmetric about the array centre, so the output tracks stay short
-FEEDBACK_ROWS = (6, 15, 24, 33)
+# Rows that hold C_F, symmetric about the array centre, filled in this order so that most
+# of them carry no input track beside the output tracks
+FEEDBACK_ROWS = (6, 33, 15, 24)
 
 
 def column_plan():
@@ -117,10 +118,12 @@ def array_units():
         for row, kind in enumerate(columns[col]):
             if kind == "x" and row + 1 in FEEDBACK_ROWS:
                 sites.append((row, pair))
-    sites.sort()
     assert len(sites) >= C_F
-    step = len(sites) / C_F
-    feedback = {sites[int((k + 0.5) * step)] for k in range(C_F)}
+    feedback = set()
+    for row in FEEDBACK_ROWS:
+        in_row = sorted(site for site in sites if site[0] + 1 == row)
+        take = min(len(in_row), C_F - len(feedback))
+        feedback.update(in_row[int((k + 0.5) * len(in_row) / take)] for k in range(take))
     units = {}
     for pair, col in enumerate(order):
         quad, second = divmod(pair, 2)
@@ -320,20 +323,20 @@ ota_rows = [
      Group(n, 2, 4, ["vssa", "vssa", "vssa", "vbn", "tailn", "vbn", "vssa", "vbn", "tailn", "vbn", "vssa", "vbn",
                      "tailn", "vbn", "vssa", "vbn", "tailn", "tailn", "tailn"], "vssa")],
     [Group(n, 8, 16, ["cmfb", "d1", "vssa", "d1", "d1", "d1", "vssa", "d2", "d2", "d2", "vssa", "d2", "fold"], "vssa")],
-    [Group(p, 2, 4, ["vdda", "vdda", "vdda", "vbp", "tailp", "vbp", "vdda", "vbp", "tailp", "vbp", "vdda", "vbp",
+    [Group(p, 0.42, 4, ["cmfb", "fbp", "clamp", "fbn", "vssa"], "vdda"),
+     Group(p, 2, 4, ["vdda", "vdda", "vdda", "vbp", "tailp", "vbp", "vdda", "vbp", "tailp", "vbp", "vdda", "vbp",
                      "tailp", "vbp", "vdda", "vdda", "vdda", "cmfb", "tailn"], "vdda"),
      Group(p, 5, 2, ["dpp", "vcp", "outp", "vcp", "dpp", "vcp", "outp", "vcp", "dpp"], "vdda"),
      Group(p, 5, 2, ["dpn", "vcp", "outn", "vcp", "dpn", "vcp", "outn", "vcp", "dpn"], "vdda"),
      Group(p, 1, 20, ["tsp", "vbp", "vdda", "vbp", "tsn"], "vdda"),
-     Group(p, 4, 20, ["fold", "fold", "vdda", "fold", "cmfb"], "vdda"),
-     Group(p, 0.42, 4, ["cmfb", "fbp", "clamp", "fbn", "vssa"], "vdda")],
-    [Group(p, 5, 2, ["tailp", "tailp", "tailp", "xp", "dpp", "xp", "tailp", "xn", "dpn", "xn", "tailp", "xn", "dpn",
+     Group(p, 4, 20, ["fold", "fold", "vdda", "fold", "cmfb"], "vdda")],
+    [Group(p, 8, 8, ["sp1", "vssa", "d1"], "fbp"),
+     Group(p, 8, 8, ["sn1", "vssa", "d1"], "fbn"),
+     Group(p, 5, 2, ["tailp", "tailp", "tailp", "xp", "dpp", "xp", "tailp", "xn", "dpn", "xn", "tailp", "xn", "dpn",
                      "xn", "tailp", "xp", "dpp", "xp", "tailp", "xp", "dpp", "xp", "tailp", "xn", "dpn", "xn",
                      "tailp", "xn", "dpn", "xn", "tailp", "xp", "dpp", "xp", "tailp", "tailp", "tailp"], "tailp"),
      Group(p, 8, 16, ["sp1", "sp1", "tsp", "sp2", "sp2"], "tsp", lvt=True),
      Group(p, 8, 16, ["sn1", "sn1", "tsn", "sn2", "sn2"], "tsn", lvt=True),
-     Group(p, 8, 8, ["sp1", "vssa", "d1"], "fbp"),
-     Group(p, 8, 8, ["sn1", "vssa", "d1"], "fbn"),
      Group(p, 8, 8, ["sp2", "vssa", "d2", "vssa", "sn2"], "vcm")],
 ]
 y = ARRAY_TOP + 2.0 + 0.8 * 2 + 2.0
@@ -505,11 +508,15 @@ ports = ["inp", "inn", "outp", "outn", "fbp", "fbn", "s1", "s1b", "chg", "xfer",
 probes = ["xp", "xn"]
 handled = {b["net"] for b in buses if b["net"].startswith(("p.", "n.")) or b["net"] == "hldc"}
 channel = ports + probes + sorted({b["net"] for b in buses} - set(ports) - set(probes) - handled)
-for k, net in enumerate(channel):
-    x = AX - 3.0 - 0.8 * k
+quiet = ("fbp", "fbn", "xp", "xn")
+x = AX - 3.0
+for net in channel:
+    # Keep a free slot either side of the outputs and of x, to hold their coupling down
+    x -= 0.8 if net in quiet else 0.0
     found = riser(net, x, "m3", 0.4)
     if net in ports + probes:
         label("m3", net, x, found[0]["y"])
+    x -= 1.6 if net in quiet else 0.8
 
 for bus in buses:
     rect("m2", bus["x1"], bus["y"] - bus["half"], bus["x2"], bus["y"] + bus["half"])
