@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 
 RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
-.PHONY: all gds venv test signoff clean
+.PHONY: all gds plot venv test signoff clean
 
 all: build/crusa_ctrl.vvp
 
@@ -21,6 +21,10 @@ gds: build/gds/crusa_core.gds
 build/gds/crusa_core.gds: tools/draw_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) tools/draw_core.py $@
+
+# Render the committed picture of the core
+plot: build/gds/crusa_core.gds
+	$(PYTHON_EXE) tools/plot_layout.py $< doc/crusa_core_layout.png
 
 # Install the pinned Python packages of the scripts and tests
 venv: .venv/bin/python
