@@ -50,9 +50,10 @@ def cut(layer, x, y, size):
 buses = []
 
 
-def add_bus(net, y, x1=1e9, x2=-1e9, half=0.15):
-    bus = {"net": net, "y": y, "x1": min(x1, x2) if x1 < 1e9 else x1, "x2": max(x1, x2) if x1 < 1e9 else x2,
-           "half": half}
+def add_bus(net, y, x1=None, x2=None, half=0.15):
+    bus = {"net": net, "y": y, "x1": 1e9, "x2": -1e9, "half": half}
+    if x1 is not None:
+        bus["x1"], bus["x2"] = min(x1, x2), max(x1, x2)
     buses.append(bus)
     return bus
 
@@ -81,11 +82,16 @@ TRACKS = {"fbp": 0.1, "inp": 0.605, "vssa": 1.11, "inn": 1.615, "fbn": 2.12}
 FEEDBACK_ROWS = (6, 33, 15, 24)
 
 
+def bottom_net(kind, side):
+    return {"x": "in" + side, "cf": "fb" + side, "cm": "fb" + side}.get(kind, "vssa")
+
+
 def column_plan():
     x_units = C_IN + C_F
     full = (x_units - (ROWS - C_C)) // ROWS
     spare = x_units - (ROWS - C_C) - full * ROWS
     columns = [["cc"] * C_C + ["x"] * (ROWS - C_C)] + [["x"] * ROWS for _ in range(full)]
+    # C_B fills the lower part of its columns, at most 32 units each, with the spare x units on top
     storage = -(-C_B // 32)
     for k in range(storage):
         sb = C_B // storage + (1 if k < C_B % storage else 0)
@@ -145,9 +151,8 @@ def draw_unit(x, y, kind, side):
     rect("capm", x, y, x + CAP, y + CAP)
     right = x + CAP + 0.14 if kind != "cc" else x + 2.75
     rect("m3", x - 0.5, y - 0.14, right, y + CAP + 0.14)
-    bottom = {"x": "in" + side, "cf": "fb" + side, "cm": "fb" + side}.get(kind, "vssa")
     if kind != "cc":
-        cut("via2", x - 0.31, y + TRACKS[bottom], 0.2)
+        cut("via2", x - 0.31, y + TRACKS[bottom_net(kind, side)], 0.2)
     if kind == "dummy":
         # Tie the top plate to the bottom plate beside the strip, clear of passing strips
         cut("via3", x + 0.24, y + 1.6, 0.2)
@@ -182,12 +187,15 @@ for (j, i), (kind, side) in units.items():
 reach = {}
 for (j, i), (kind, side) in units.items():
     if kind != "cc":
-        net = {"x": "in" + side, "cf": "fb" + side, "cm": "fb" + side}.get(kind, "vssa")
+        net = bottom_net(kind, side)
         reach[(i, net)] = max(reach.get((i, net), AX), unit_x(j))
 for (i, net), x in reach.items():
     add_bus(net, unit_y(i) + TRACKS[net], AX - 0.6, x, half=0.145)
 
+
+
 # Transistor rows
+# A group is one diffusion with its gates in order (S/D, gate, S/D, ...) and a tap at each end
 class Group:
     def __init__(self, kind, w, l, seq, bulk, lvt=False):
         self.kind, self.w, self.l, self.seq, self.bulk, self.lvt = kind, w, l, seq, bulk, lvt
@@ -258,8 +266,7 @@ def draw_group(group, x0, y0):
 
 
 def row(groups, x_positions, y0, track_key=lambda net: net, near=()):
-    """Places groups with their diffusion bottoms level and buses below (S/D) and above (gates)."""
-    pins = [None] * len(groups)
+    # Collect the S/D tracks below the diffusion and the gate tracks above it
     sd_nets, gate_nets = [], []
     for group in groups:
         for k, net in enumerate(group.seq):
@@ -274,7 +281,7 @@ def row(groups, x_positions, y0, track_key=lambda net: net, near=()):
     sd_y = {net: y0 + 0.3 + 0.5 * k for k, net in enumerate(sd_nets)}
     gate_y = {net: yd + wmax + 1.0 + 0.5 * k for k, net in enumerate(gate_nets)}
     row_buses = {}
-    for n, (group, gx) in enumerate(zip(groups, x_positions)):
+    for group, gx in zip(groups, x_positions):
         for net, x, y, direction in draw_group(group, gx, yd):
             key = track_key(net)
             yb = sd_y[key] if direction == "down" else gate_y[key]
@@ -314,7 +321,6 @@ def place(groups, x_start, gap=2.2):
 
 # Amplifier rows above the array
 n, p = "n", "p"
-tail_dummies = ["tailn", "tailn"]
 ota_rows = [
     [Group(n, 1.25, 2, ["tailn", "tailn", "tailn", "xp", "dnp", "xp", "tailn", "xn", "dnn", "xn", "tailn",
                         "xn", "dnn", "xn", "tailn", "xp", "dnp", "xp", "tailn", "tailn", "tailn"], "vssa", lvt=True),
@@ -342,7 +348,6 @@ ota_rows = [
 y = ARRAY_TOP + 2.0 + 0.8 * 2 + 2.0
 for groups in ota_rows:
     y = row(groups, place(groups, AX), y) + 1.0
-OTA_TOP = y
 
 
 # Feedback-resistor rows below the array
@@ -494,13 +499,11 @@ for side, x in cc_lines.items():
     rect("m4", x + 2.25, bottom, x + 2.59, bottom + 1.3)
 
 # Local risers of each feedback resistor, between the strips of the columns above
-local = {}
-for side, centre, direction in (("p", cc_lines["p"], -1), ("n", cc_lines["n"], 1)):
-    nets = ["sa", "sb", "mid", "s1n", "s1bn", "chgn", "xfrn", "hldn"] + (["hldc"] if side == "p" else [])
-    for k, net in enumerate(nets):
-        name = net if net == "hldc" else side + "." + net
-        x = centre + 3.2 + (k * PX if direction > 0 else -(k + 1) * PX)
-        riser(name, x, "m4", 0.4)
+for side in ("p", "n"):
+    nets = [side + "." + net for net in ("sa", "sb", "mid", "s1n", "s1bn", "chgn", "xfrn", "hldn")]
+    for k, net in enumerate(nets + (["hldc"] if side == "p" else [])):
+        step = -(k + 1) if side == "p" else k
+        riser(net, cc_lines[side] + 3.2 + step * PX, "m4", 0.4)
 
 # Shared nets run in a channel left of the array
 ports = ["inp", "inn", "outp", "outn", "fbp", "fbn", "s1", "s1b", "chg", "xfer", "hold", "vcm", "vx",
