@@ -149,12 +149,6 @@ xihp hldn hold vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xshn fbp hold fbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xshp fbp hldn fbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Wire-load estimates until the core is drawn
-* x carries the top-plate grid of 517 units
-cwxp xp vssa 100f
-cwxn xn vssa 100f
-cwop outp vssa 20f
-cwon outn vssa 20f
 .ends crusa_core
 
 * Ten capacitor units in parallel

@@ -70,9 +70,6 @@ xcb8  sb vssa crusa_unit16
 * C_C is one unit, top plate on the switched node
 xcc   cc cl   sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 
-* Wire-load estimates until the core is drawn
-cwcc  cc   vssa 0.5f
-cwmid mid  vssa 0.3f
 .ends crusa_safr
 
 * Sixteen capacitor units in parallel
