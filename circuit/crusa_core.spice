@@ -8,7 +8,7 @@
 * Amplifier
 xota xp xn outp outn fbp fbn vcm vbp vbn vcp vcn vdda vssa crusa_ota
 
-* Input capacitors, 490 units a side
+* Input capacitors, 580 units a side
 * C_in is exactly ten times C_F, unit for unit, so the gain is a pure count ratio
 xcinp1 xp inp crusa_unit10
 xcinp2 xp inp crusa_unit10
@@ -59,6 +59,15 @@ xcinp46 xp inp crusa_unit10
 xcinp47 xp inp crusa_unit10
 xcinp48 xp inp crusa_unit10
 xcinp49 xp inp crusa_unit10
+xcinp50 xp inp crusa_unit10
+xcinp51 xp inp crusa_unit10
+xcinp52 xp inp crusa_unit10
+xcinp53 xp inp crusa_unit10
+xcinp54 xp inp crusa_unit10
+xcinp55 xp inp crusa_unit10
+xcinp56 xp inp crusa_unit10
+xcinp57 xp inp crusa_unit10
+xcinp58 xp inp crusa_unit10
 xcinn1 xn inn crusa_unit10
 xcinn2 xn inn crusa_unit10
 xcinn3 xn inn crusa_unit10
@@ -108,14 +117,24 @@ xcinn46 xn inn crusa_unit10
 xcinn47 xn inn crusa_unit10
 xcinn48 xn inn crusa_unit10
 xcinn49 xn inn crusa_unit10
+xcinn50 xn inn crusa_unit10
+xcinn51 xn inn crusa_unit10
+xcinn52 xn inn crusa_unit10
+xcinn53 xn inn crusa_unit10
+xcinn54 xn inn crusa_unit10
+xcinn55 xn inn crusa_unit10
+xcinn56 xn inn crusa_unit10
+xcinn57 xn inn crusa_unit10
+xcinn58 xn inn crusa_unit10
 
-* Feedback capacitors, 49 units a side
-* 49 units put the test-mode and normal-mode corners equally inside their windows,
-* with C_A's series term and the switched node's parasitics counted
+* Feedback capacitors, 58 units a side
+* 58 units put the test-mode and normal-mode corners equally inside their windows on the
+* extracted core, where C_C's switched node carries about 4 fF of wiring besides its junctions
 xcfp1 xp fbp crusa_unit10
 xcfp2 xp fbp crusa_unit10
 xcfp3 xp fbp crusa_unit10
 xcfp4 xp fbp crusa_unit10
+xcfp5 xp fbp crusa_unit10
 xcfpu1 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfpu2 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfpu3 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
@@ -124,11 +143,11 @@ xcfpu5 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfpu6 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfpu7 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfpu8 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfpu9 xp fbp sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfn1 xn fbn crusa_unit10
 xcfn2 xn fbn crusa_unit10
 xcfn3 xn fbn crusa_unit10
 xcfn4 xn fbn crusa_unit10
+xcfn5 xn fbn crusa_unit10
 xcfnu1 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfnu2 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfnu3 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
@@ -137,7 +156,6 @@ xcfnu5 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfnu6 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfnu7 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcfnu8 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-xcfnu9 xn fbn sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 
 * Feedback resistors
 xsafrp fbp xp s1 s1b chg xfer hold vcm vx vdda vssa vddd vssd crusa_safr
