@@ -7,8 +7,8 @@ import sys
 import klayout.db as db
 
 # Capacitor units a side
-C_IN = 490
-C_F = 49
+C_IN = 580
+C_F = 58
 C_A = 8
 C_B = 128
 C_C = 1
@@ -74,12 +74,12 @@ def stack(x, y):
 CAP = 2.15
 PX = 4.1
 PY = 3.8
-ROWS = 38
+ROWS = 39
 TRACKS = {"fbp": 0.1, "inp": 0.605, "vssa": 1.11, "inn": 1.615, "fbn": 2.12}
 
 # Rows that hold C_F, symmetric about the array centre, filled in this order so that most
 # of them carry no input track beside the output tracks
-FEEDBACK_ROWS = (6, 33, 15, 24)
+FEEDBACK_ROWS = (6, 34, 15, 25)
 
 
 def bottom_net(kind, side):
@@ -109,8 +109,8 @@ def pair_order(columns):
     # Place C_C's pair at the centre and spread the rest so A and B pairs hold alike
     kinds = {"xc": [0], "x": list(range(1, len(columns) - 6)),
              "s": list(range(len(columns) - 6, len(columns) - 2)), "s5": [len(columns) - 2, len(columns) - 1]}
-    pattern = ["x", "x", "s", "x", "x", "s", "x", "x", "s5", "x",
-               "xc", "s5", "x", "x", "x", "s", "s", "x", "x", "x"]
+    pattern = ["x", "x", "s", "x", "x", "s", "x", "x", "s5", "x", "xc",
+               "s5", "x", "x", "s", "x", "x", "s", "x", "x", "x", "x"]
     extra = len(kinds["x"]) - pattern.count("x")
     pattern = ["x"] * (extra // 2) + pattern + ["x"] * (extra - extra // 2)
     return [kinds[kind].pop(0) for kind in pattern]
@@ -129,7 +129,12 @@ def array_units():
     for row in FEEDBACK_ROWS:
         in_row = sorted(site for site in sites if site[0] + 1 == row)
         take = min(len(in_row), C_F - len(feedback))
-        feedback.update(in_row[int((k + 0.5) * len(in_row) / take)] for k in range(take))
+        # Take half from p-left and half from n-left pairs, so that both sides of C_F share a centroid
+        for parity in (0, 1):
+            part = [site for site in in_row if site[1] % 2 == parity]
+            share = take // 2
+            feedback.update(part[int((k + 0.5) * len(part) / share)] for k in range(share))
+    assert len(feedback) == C_F
     units = {}
     for pair, col in enumerate(order):
         quad, second = divmod(pair, 2)
@@ -166,6 +171,14 @@ def draw_unit(x, y, kind, side):
 
 
 units, NCOL = array_units()
+
+# Check that both sides of each array capacitor share one centroid
+for name in ("x", "cf", "sb", "sa", "cm"):
+    moments = {side: [0, 0, 0] for side in ("p", "n")}
+    for (j, i), (kind, side) in units.items():
+        if kind == name:
+            moments[side] = [moments[side][0] + 1, moments[side][1] + j, moments[side][2] + i]
+    assert moments["p"] == moments["n"], (name, moments)
 NROW = ROWS + 2
 AX, AY = 0.0, 0.0
 ARRAY_TOP = AY + (NROW - 1) * PY + CAP
