@@ -8,7 +8,7 @@ RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
 .PHONY: all gds plot venv test signoff crossings clean
 
-all: build/crusa_ctrl.vvp
+all: build/crusa_ctrl.vvp build/gds/crusa_core.gds
 
 # Build the logic that ngspice loads through d_cosim
 build/crusa_ctrl.vvp: $(RTL)
@@ -38,6 +38,7 @@ test: venv
 	$(PYTHON) -m pytest -v tests
 
 signoff: all venv
+	signoff run signoff/core.toml
 	signoff run signoff/crusa.toml
 
 # Run each block's shortest bench at the crossings, outside CI

@@ -42,7 +42,7 @@ rxn xtien vx 1k
 
 * Start the outputs near vcm and the CM feedback near its balance
 * Newton then starts inside the operating point's basin at every corner.
-.nodeset v(outp)=0.74 v(outn)=0.74 v(fbp)=0.74 v(fbn)=0.74 v(xcore.xota.cmfb)={vdd-0.82}
+.nodeset v(outp)=0.74 v(outn)=0.74 v(fbp)=0.74 v(fbn)=0.74 v(xcore.xota_cmfb)={vdd-0.82}
 
 * Load every node with 1 POhm
 * Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin
@@ -65,17 +65,17 @@ vtb bfb bout dc 0 ac 0
 itb 0 bout dc 0 ac 0
 
 .control
-save outp outn fbp fbn bout bfb vcm vx vdda xcore.xp xcore.xota.tailn xcore.xota.tailp xcore.xota.dpp xcore.xota.dnp vtp#branch vtn#branch vtb#branch
+save outp outn fbp fbn bout bfb vcm vx vdda xcore.xp xcore.xota_tailn xcore.xota_tailp xcore.xota_dpp xcore.xota_dnp vtp#branch vtn#branch vtb#branch
 op
 let out_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
 let x_vs_vx_mv = 1000*(v(xcore.xp) - v(vx))
 print out_cm_mv x_vs_vx_mv
 
 * Print the input window and the swing margins
-let win_lo_mv = 1000*(v(xcore.xota.tailn) - 0.1)
-let win_hi_mv = 1000*(v(vdda) - 0.1 - v(xcore.xota.tailp))
-let swing_hi_mv = 1000*(v(xcore.xota.dpp) - 0.1 - v(outp))
-let swing_lo_mv = 1000*(v(outp) - v(xcore.xota.dnp) - 0.1)
+let win_lo_mv = 1000*(v(xcore.xota_tailn) - 0.1)
+let win_hi_mv = 1000*(v(vdda) - 0.1 - v(xcore.xota_tailp))
+let swing_hi_mv = 1000*(v(xcore.xota_dpp) - 0.1 - v(outp))
+let swing_lo_mv = 1000*(v(outp) - v(xcore.xota_dnp) - 0.1)
 print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
 * Inject voltage, differential then common mode

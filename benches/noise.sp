@@ -28,7 +28,7 @@ rxn xtien xamp.vx 1k
 
 * Start the outputs near vcm and the CM feedback near its balance
 * Newton then starts inside the operating point's basin at every corner.
-.nodeset v(outp)=0.74 v(outn)=0.74 v(xamp.xcore.xota.cmfb)={vdd-0.82}
+.nodeset v(outp)=0.74 v(outn)=0.74 v(xamp.xcore.xota_cmfb)={vdd-0.82}
 
 * Load every node with 1 POhm
 * Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin
@@ -45,10 +45,10 @@ rtpn tpn 0 1meg
 op
 
 * Print the input window and the swing margins
-let win_lo_mv = 1000*(v(xamp.xcore.xota.tailn) - 0.1)
-let win_hi_mv = 1000*(v(vdda) - 0.1 - v(xamp.xcore.xota.tailp))
-let swing_hi_mv = 1000*(v(xamp.xcore.xota.dpp) - 0.1 - v(outp))
-let swing_lo_mv = 1000*(v(outp) - v(xamp.xcore.xota.dnp) - 0.1)
+let win_lo_mv = 1000*(v(xamp.xcore.xota_tailn) - 0.1)
+let win_hi_mv = 1000*(v(vdda) - 0.1 - v(xamp.xcore.xota_tailp))
+let swing_hi_mv = 1000*(v(xamp.xcore.xota_dpp) - 0.1 - v(outp))
+let swing_lo_mv = 1000*(v(outp) - v(xamp.xcore.xota_dnp) - 0.1)
 print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
 * Integrate 100 Hz to 10 kHz

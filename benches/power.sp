@@ -12,7 +12,7 @@ rinn inn0 inn 1k
 .tran 1u 7.2m
 .control
 save vdda#branch v(vdda) v(outp) v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
-+ v(xdut.xcore.xota.tailp) v(xdut.xcore.xota.tailn) v(xdut.xcore.xota.dpp) v(xdut.xcore.xota.dnp)
++ v(xdut.xcore.xota_tailp) v(xdut.xcore.xota_tailn) v(xdut.xcore.xota_dpp) v(xdut.xcore.xota_dnp)
 run
 
 * Average vdda over 1 ms to 5 ms after hold falls
@@ -28,10 +28,10 @@ let x_vs_vx_mv = 1000*((xp1 + xn1)/2 - vx1)
 print x_vs_vx_mv
 
 * Print the input window and the swing margins at the window's start
-meas tran tailp1 find v(xdut.xcore.xota.tailp) at=$&t1
-meas tran tailn1 find v(xdut.xcore.xota.tailn) at=$&t1
-meas tran dpp1 find v(xdut.xcore.xota.dpp) at=$&t1
-meas tran dnp1 find v(xdut.xcore.xota.dnp) at=$&t1
+meas tran tailp1 find v(xdut.xcore.xota_tailp) at=$&t1
+meas tran tailn1 find v(xdut.xcore.xota_tailn) at=$&t1
+meas tran dpp1 find v(xdut.xcore.xota_dpp) at=$&t1
+meas tran dnp1 find v(xdut.xcore.xota_dnp) at=$&t1
 meas tran outp1 find v(outp) at=$&t1
 let win_lo_mv = 1000*(tailn1 - 0.1)
 let win_hi_mv = 1000*(vavg - 0.1 - tailp1)

@@ -14,7 +14,7 @@ rinn inn0 inn 1k
 .tran 1u 17.3m
 .control
 save v(tpp) v(tpn) v(outp) v(ready) v(vdda) v(xdut.vx) v(xdut.xcore.xp) v(xdut.xcore.xn)
-+ v(xdut.xcore.xota.tailp) v(xdut.xcore.xota.tailn) v(xdut.xcore.xota.dpp) v(xdut.xcore.xota.dnp)
++ v(xdut.xcore.xota_tailp) v(xdut.xcore.xota_tailn) v(xdut.xcore.xota_dpp) v(xdut.xcore.xota_dnp)
 run
 
 * Check the state at the step
@@ -27,10 +27,10 @@ let x_vs_vx_mv = 1000*((xp0 + xn0)/2 - vx0)
 print x_vs_vx_mv
 
 * Print the input window and the swing margins at the step
-meas tran tailp0 find v(xdut.xcore.xota.tailp) at=$&t0
-meas tran tailn0 find v(xdut.xcore.xota.tailn) at=$&t0
-meas tran dpp0 find v(xdut.xcore.xota.dpp) at=$&t0
-meas tran dnp0 find v(xdut.xcore.xota.dnp) at=$&t0
+meas tran tailp0 find v(xdut.xcore.xota_tailp) at=$&t0
+meas tran tailn0 find v(xdut.xcore.xota_tailn) at=$&t0
+meas tran dpp0 find v(xdut.xcore.xota_dpp) at=$&t0
+meas tran dnp0 find v(xdut.xcore.xota_dnp) at=$&t0
 meas tran outp0 find v(outp) at=$&t0
 meas tran vdda0 find v(vdda) at=$&t0
 let win_lo_mv = 1000*(tailn0 - 0.1)

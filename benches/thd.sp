@@ -17,7 +17,7 @@ rinn inn0 inn 1k
 .tran 1u 7.2m
 .control
 save v(outp) v(outn) v(vdda) v(xdut.hold) v(xdut.vx) v(xdut.vcm) v(xdut.xcore.xp) v(xdut.xcore.xn)
-+ v(xdut.xcore.xota.tailp) v(xdut.xcore.xota.tailn) v(xdut.xcore.xota.dpp) v(xdut.xcore.xota.dnp)
++ v(xdut.xcore.xota_tailp) v(xdut.xcore.xota_tailn) v(xdut.xcore.xota_dpp) v(xdut.xcore.xota_dnp)
 run
 
 * Window of four cycles from 1 ms after release
@@ -53,11 +53,11 @@ let x_end_mv = 1000*xe2
 print cm_start_mv cm_end_mv x_start_mv x_end_mv
 
 * Print the input window and the swing margins over the window
-meas tran tailp_max max v(xdut.xcore.xota.tailp) from=$&t1 to=$&t2
-meas tran tailn_min min v(xdut.xcore.xota.tailn) from=$&t1 to=$&t2
+meas tran tailp_max max v(xdut.xcore.xota_tailp) from=$&t1 to=$&t2
+meas tran tailn_min min v(xdut.xcore.xota_tailn) from=$&t1 to=$&t2
 meas tran vdda1 find v(vdda) at=$&t1
-let gap_hi = v(xdut.xcore.xota.dpp) - 0.1 - v(outp)
-let gap_lo = v(outp) - v(xdut.xcore.xota.dnp) - 0.1
+let gap_hi = v(xdut.xcore.xota_dpp) - 0.1 - v(outp)
+let gap_lo = v(outp) - v(xdut.xcore.xota_dnp) - 0.1
 meas tran swing_hi min gap_hi from=$&t1 to=$&t2
 meas tran swing_lo min gap_lo from=$&t1 to=$&t2
 let win_lo_mv = 1000*(tailn_min - 0.1)

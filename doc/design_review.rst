@@ -36,7 +36,7 @@ The plan was reviewed before design work, by reading and hand calculation only, 
      - C_C was a separate plate, so its edge terms did not track C_F, and the switch PMOS did not conduct at x's level, which left uncancelled NMOS channel charge.
      - medium
      - C_C is one unit of the array that forms C_F and C_in, and C_F is a whole number of units with the switched node's parasitics counted. Every switch pairs a minimum NMOS with an LVT PMOS, which conducts at these levels.
-     - Rows test_corner at every corner and test_corner_mismatch over 16 samples.
+     - Rows test_corner at every corner and test_corner_mismatch over 16 samples, on the extracted core.
    * - S1
      - An early reset release, a few clocks after the supply is up, left x far from vx when hold fell, because the bias takes up to 1 ms to start and only the SAFR's 1.8 s time constant could correct it.
      - high
@@ -86,11 +86,11 @@ The first landed cut was simulated with ideal bias currents in place of the refe
      - Both loops close inside the core, so a drawn and extracted core would leave the loop bench nowhere to break them.
      - high
      - crusa_core has the feedback-side ports fbp and fbn apart from the OTA outputs, and the top level joins them.
-     - loop at every corner.
+     - loop at every corner, on the extracted core.
    * - V3
      - C_A's switched-capacitor resistance sits in series with C_C's, so the test-mode corner falls about 7 % below the simple formula and the normal one 0.5 %.
      - medium
-     - The formula and the model carry the term. C_A is 8 units and C_B 128, which halves it, and C_F is 49 units (C_in 490). The tt step gave 15.77 Hz, 1 % below the test-mode centre, and the formula with the effective C_C from that step puts the normal-mode corner 3 % above its own (an estimate until the model runs).
+     - The formula and the model carry the term. C_A is 8 units and C_B 128, which halves it. C_F is 58 units (C_in 580), chosen on the extracted core, whose switched-node wiring raised C_C's effective value by about a sixth. There the tt step gave 15.55 Hz, 2 % below the test-mode centre, and the formula with the effective C_C from that step puts the normal-mode corner about 1 % above its own (an estimate until the model runs).
      - step at every corner and its 16 mismatch samples, and the model's corner rows once built.
    * - V4
      - Degenerating or averaging the CM sense with poly resistors needs over 100 MOhm a side at 10 nA, whose capacitance to substrate puts a pole near 850 Hz on the sense or cuts the bandwidth to about 3 kHz.
