@@ -12,36 +12,50 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit a3211c8 with an empty HOME, which took 12 minutes on 8 cores. It ended SIGNOFF OPEN. Every row that has a bench was met at every corner of its row, and the rows of the model, the logic's bench and its flow stand in signoff/pending because those parts are not built yet.
+The last whole run was `.ci/run` on a clean clone of commit b4673d3 with an empty HOME. It took 19 minutes on 8 cores. signoff/core.toml ended SIGNOFF PASS and signoff/crusa.toml ended SIGNOFF OPEN. Every row that has a bench was met at every corner of its row, and the rows of the model, the logic's bench and its flow stand in signoff/pending because those parts are not built yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
+
+| Row | Limit | Worst | Worst corner | Range over the corners | Source |
 |---|---|---|---|---|---|
-| Midband gain at 1 kHz | 19 to 21 dB | 19.94 | 19.93 | 19.96 | met |
-| Upper -3 dB bandwidth | at least 5 kHz | 10.2 kHz | 8.3 kHz | 12.7 kHz | met |
-| Test-mode corner from a 12 ms step | 12.72 to 19.08 Hz | 15.73 | 15.33 | 15.71 | met |
-| Test-mode corner, 16 mismatch samples at tt | 12.72 to 19.08 Hz | 15.47 to 15.98 | | | met |
-| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.021 | 0.019 | 0.022 | met |
-| Input noise, 100 Hz to 10 kHz, estimate | at most 40 µVrms | 17.6 | | | met |
-| Analog power, clocks running, buffer off | at most 250 nW | 192 | | | met |
-| Differential phase margin | at least 60° | 89.0 | 89.1 | 88.9 | met |
-| Common-mode phase margin | at least 45° | 60.9 | 69.2 | 51.7 | met |
-| Test buffer phase margin | at least 45° | 70.0 | 77.1 | 58.8 | met |
-| Reference current after start-up | at least 2 nA | 9.43 | 7.67 | 12.40 | met |
-| Reference settling after the ramp | at most 1000 µs | 31 | 71 | 7 | met |
-| Test-mode corner, 70 °C over 0 °C (stretch) | at most 1.1 | 1.007 | | | met |
-| Input noise (stretch) | at most 30 µVrms | 17.6 | | | met |
-| CM sense error over ±260 mV (own row) | at most 20 mV | 14.2 | 15.1 | 6.4 | met |
-| x against vx at release, 10 µs ramp (own row) | at most 10 mV | 0.51 | 6.03 | 0.75 | met |
-| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 0.63 | 0.33 | 0.75 | met |
+| Midband gain at 1 kHz | 19 to 21 dB | 19.87 dB | ss_cold | 19.87 to 19.93 | extracted core |
+| Upper -3 dB bandwidth | at least 5 kHz | 6.07 kHz | ss_cold | 6.07 to 9.16 kHz | extracted core |
+| Test-mode corner at tt from a 12 ms step | 12.72 to 19.08 Hz | 15.55 Hz | tt | | extracted core |
+| Test-mode corner from a 12 ms step | 12.72 to 19.08 Hz | 14.97 Hz | ss_cold | 14.97 to 16.02 | extracted core |
+| Test-mode corner, 16 mismatch samples at tt | 12.72 to 19.08 Hz | 15.44 Hz | tt, sample 12 | 15.44 to 15.74 | extracted core |
+| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.030 % | tt | 0.021 to 0.030 | extracted core |
+| Input noise, 100 Hz to 10 kHz, estimate | at most 40 µVrms | 18.4 µVrms | tt | | extracted core |
+| Analog power, clocks running, buffer off | at most 250 nW | 208 nW | tt | | extracted core |
+| Differential phase margin | at least 60° | 89.3° | ff_hot | 89.3 to 89.3 | extracted core |
+| Common-mode phase margin | at least 45° | 63.3° | ff_hot | 63.3 to 83.5 | extracted core |
+| Test buffer phase margin | at least 45° | 58.9° | ff_hot | 58.9 to 77.9 | schematic buffer, extracted core |
+| Reference current after start-up | at least 2 nA | 7.67 nA | ss_cold | 7.67 to 12.43 | schematic bias |
+| Reference settling after the ramp | at most 1000 µs | 91 µs | ss_cold | 9 to 91 | schematic bias |
+| Test-mode corner, 70 °C over 0 °C (stretch) | at most 1.1 | 1.013 | tt | | extracted core |
+| Input noise (stretch) | at most 30 µVrms | 18.4 µVrms | tt | | extracted core |
+| CM sense error over ±260 mV (own row) | at most 20 mV | 15.1 mV | ss_cold | 6.4 to 15.1 | schematic OTA cell, sense alone |
+| x against vx at release, 10 µs ramp (own row) | at most 10 mV | 1.39 mV | tt | 0.44 to 1.39 | extracted core |
+| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 1.41 mV | tt | 1.30 to 1.41 | extracted core |
+| Core gain at 1 kHz, core alone (signoff/core.toml) | 19 to 21 dB | 19.88 dB | ss_cold | 19.88 to 19.94 | extracted core |
 | Normal-mode corner on the model | 0.792 to 1.188 Hz | | | | not built |
 | Model against transistors | at most 10 % | | | | not built |
 | Logic bench failures, flow violations and slack | 0 failures, 0 violations, slack at least 0 | | | | not built |
 
-The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). Every figure above comes from the schematic at transistor level, with estimated wire loads in place of the drawn core, which is not built yet. The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. What is not built or not met stands in signoff/pending with its reason.
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. In the same run signoff planted both faults of the project and caught each: a shorted start-up injector in the bias (row startup_current) and a missing via on C_C's lower plate in the drawing script (lvs). What is not built or not met stands in signoff/pending with its reason.
+
+The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`. doc/crossings.md gives the figures of its last run, made on the schematic at commit 4530112 before the core was drawn and before C_F and C_in grew to 58 and 580 units. They have not been run again on the extracted core.
+
+## Layout
+
+tools/draw_core.py draws crusa_core with the klayout module into build/gds/crusa_core.gds (`make gds`, which `make all` runs). Every capacitor is a 2.15 µm unit MIM in one common-centroid array of 46 by 41 sites with a ring of dummies, in which the p and n units alternate by column so that each capacitor's two sides share a centroid. The script stops when they don't. C_C is one unit of the array, and its switches sit in short rows right under it. The input pairs and the tails are interdigitated with dummies at their ends. The core measures 228 µm by 294 µm (66,951 µm²).
+
+![Drawn core](doc/crusa_core_layout.png)
+
+The picture is made by tools/plot_layout.py (`make plot`). signoff/core.toml judges the drawn core on its own: DRC with the kit's decks, LVS through Magic and netgen, the capacitance-only extraction, and the core_gain bench (benches/core_gain.sp). Its extraction then replaces crusa_core in every bench of signoff/crusa.toml. The wiring puts about 4 fF on each C_C's switched node and 360 fF on each output, which the schematic's estimates had left out, so C_F is 58 units and C_in 580, counts chosen on the extracted core.
 
 ## Set-up
 
-You need ngspice 45, Icarus Verilog, Python 3 and `signoff`, the project's sign-off command. `make venv` installs the pinned Python packages (numpy, scipy, pytest) into .venv. Only a last line of SIGNOFF PASS from `signoff` is signed off.
+You need ngspice 45, Icarus Verilog, Magic, netgen, a Python 3 with the klayout module (named by PYTHON_EXE), and `signoff`, the project's sign-off command. `make venv` installs the pinned Python packages (numpy, scipy, pytest) into .venv. Only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 Run the tests:
 
@@ -55,22 +69,22 @@ Run the sign-off:
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ that `signoff run` simulates at the corners of its rows. The CPU time is that of one run on one thread at tt, measured with `signoff sim` while the other benches ran beside it.
+Each bench is a plain ngspice deck under benches/ that `signoff run` simulates at the corners of its rows. The CPU time is that of one run on one thread at tt on the extracted core, measured with `signoff sim` while other benches ran beside it.
 
 | Bench | Figures | Method | CPU at tt |
 |---|---|---|---|
-| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 2.4 s |
-| noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 2.3 s |
-| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 6.5 s |
-| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1.5 s |
-| step | fhp_hz, fp_hz | Whole circuit in test mode, a 20 mV differential step at 5.2 ms, the test pads' 12 ms fitted by tools/fit_corner.py | 177 s |
-| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 355 s for both |
-| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 77 s |
-| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 76 s |
-| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 5 s (63 s at ff_hot) |
-| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 17 s and 21 s (198 s for the slow ramp at ff_hot) |
+| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 5.7 s |
+| noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 3.4 s |
+| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 8.4 s |
+| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1.4 s |
+| step | fhp_hz, fp_hz | Whole circuit in test mode, a 20 mV differential step at 5.2 ms, the test pads' 12 ms fitted by tools/fit_corner.py | 260 s |
+| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 514 s for both |
+| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 106 s |
+| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 93 s |
+| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 6.5 s |
+| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 23 s and 35 s |
 
-The step run exceeds its budget of 2.5 minutes by about a fifth. At ff_hot the start-up run and the slow early-release run exceed the 1 minute budget of a start-up run, because the first microseconds of the 1 ms ramp take nanosecond time steps. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
+The extracted core made the transient runs at tt 30 to 70 % slower than on the schematic. The step run now exceeds its budget of 2.5 minutes by about 70 %. At ff_hot the start-up run and the slow early-release run exceeded the 1 minute budget of a start-up run on the schematic (63 s and 198 s), because the first microseconds of the 1 ms ramp take nanosecond time steps, and they were not timed apart on the extracted core. The whole of CI still took 19 minutes. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 
 signoff notes that the step, thd and power benches reach their starting point only through ngspice's transient fallback. Each of them starts in reset, which holds every node at its operating point for 2 ms before any figure is taken, and each checks x against vx in its window.
 
