@@ -40,9 +40,10 @@ lxn xcore.xn xtien 1T
 rxp xtiep vx 1k
 rxn xtien vx 1k
 
-* Start the outputs near vcm and the CM feedback near its balance
+* Start the outputs, x, the references and the CM feedback near their levels
 * Newton then starts inside the operating point's basin at every corner.
 .nodeset v(outp)=0.74 v(outn)=0.74 v(fbp)=0.74 v(fbn)=0.74 v(xcore.xota_cmfb)={vdd-0.82}
++ v(vx)=0.52 v(vcm)=0.76 v(xcore.xp)=0.52 v(xcore.xn)=0.52
 
 * Load every node with 1 POhm
 * Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin
@@ -70,6 +71,12 @@ op
 let out_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
 let x_vs_vx_mv = 1000*(v(xcore.xp) - v(vx))
 print out_cm_mv x_vs_vx_mv
+
+* Keep the check on x as a variable, which outlives the operating point's plot
+set x_off = 0
+if abs(x_vs_vx_mv) > 20
+  set x_off = 1
+end
 
 * Print the input window and the swing margins
 let win_lo_mv = 1000*(v(xcore.xota_tailn) - 0.1)
@@ -145,6 +152,10 @@ let lag_buf = ph_buf_deg - 360*ceil((ph_buf_deg - 180)/360)
 let pm_dm_deg = 180 + lag_dm - 360*(lag_dm gt 0)
 let pm_cm_deg = 180 + lag_cm - 360*(lag_cm gt 0)
 let pm_buf_deg = 180 + lag_buf - 360*(lag_buf gt 0)
-print pm_dm_deg pm_cm_deg pm_buf_deg
+if $x_off
+  echo "error: x is off vx by more than 20 mV at the operating point"
+else
+  print pm_dm_deg pm_cm_deg pm_buf_deg
+end
 .endc
 .end

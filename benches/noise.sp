@@ -26,9 +26,10 @@ lxn xamp.xcore.xn xtien 1T
 rxp xtiep xamp.vx 1k
 rxn xtien xamp.vx 1k
 
-* Start the outputs near vcm and the CM feedback near its balance
+* Start the outputs, x, the references and the CM feedback near their levels
 * Newton then starts inside the operating point's basin at every corner.
 .nodeset v(outp)=0.74 v(outn)=0.74 v(xamp.xcore.xota_cmfb)={vdd-0.82}
++ v(xamp.vx)=0.52 v(xamp.vcm)=0.76 v(xamp.xcore.xp)=0.52 v(xamp.xcore.xn)=0.52
 
 * Load every node with 1 POhm
 * Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin
@@ -54,10 +55,16 @@ print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 * Integrate 100 Hz to 10 kHz
 * ngspice has no periodic noise analysis, so the switches are held static
 * and the figure is an estimate that leaves out sampled kT/C noise
-noise v(outp,outn) vinp dec 50 100 10k
-setplot noise2
-let vn_uvrms = 1e6*inoise_total
-echo "note: vn_uvrms is an estimate from .noise with the switches static"
-print vn_uvrms
+let x_vs_vx_mv = 1000*(v(xamp.xcore.xp) - v(xamp.vx))
+print x_vs_vx_mv
+if abs(x_vs_vx_mv) > 20
+  echo "error: x is off vx by more than 20 mV at the operating point"
+else
+  noise v(outp,outn) vinp dec 50 100 10k
+  setplot noise2
+  let vn_uvrms = 1e6*inoise_total
+  echo "note: vn_uvrms is an estimate from .noise with the switches static"
+  print vn_uvrms
+end
 .endc
 .end

@@ -25,9 +25,12 @@ lxn xamp.xcore.xn xtien 1T
 rxp xtiep xamp.vx 1k
 rxn xtien xamp.vx 1k
 
-* Start the outputs near vcm and the CM feedback near its balance
-* Newton then starts inside the operating point's basin at every corner.
+* Start the outputs, x, the references and the CM feedback near their levels
+* Newton then starts inside the operating point's basin at every corner. Without the
+* references, ss at 0 C with vdda at 1.98 V and vddd at 1.62 V fell back to a transient
+* operating point with x 410 mV off vx.
 .nodeset v(outp)=0.74 v(outn)=0.74 v(xamp.xcore.xota_cmfb)={vdd-0.82}
++ v(xamp.vx)=0.52 v(xamp.vcm)=0.76 v(xamp.xcore.xp)=0.52 v(xamp.xcore.xn)=0.52
 
 * Load every node with 1 POhm
 * Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin
@@ -57,10 +60,16 @@ let vx_mv = 1000*v(xamp.vx)
 let vcm_mv = 1000*v(xamp.vcm)
 print x_mv vx_mv vcm_mv win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
-ac dec 40 1 1meg
-let gdb = db(v(outp) - v(outn))
-meas ac gain_db find gdb at=1e3
-let edge = gain_db - 3
-meas ac bw_hz when gdb=edge fall=last
+* Measure only from the right operating point
+let x_vs_vx_mv = x_mv - vx_mv
+if abs(x_vs_vx_mv) > 20
+  echo "error: x is off vx by more than 20 mV at the operating point"
+else
+  ac dec 40 1 1meg
+  let gdb = db(v(outp) - v(outn))
+  meas ac gain_db find gdb at=1e3
+  let edge = gain_db - 3
+  meas ac bw_hz when gdb=edge fall=last
+end
 .endc
 .end

@@ -8,7 +8,7 @@ This page is written by tools/crossings.py from build/crossings/results.json. Do
 
 You run every crossing with `make crossings`. It simulates each bench at each crossing through `signoff sim signoff/crossings.toml BENCH --corner CROSSING --samples 0`, three at a time, and keeps each run's output in build/crossings/CROSSING/BENCH.log. It exits non-zero when a run crashes or a row's figure can't be read. A missed row is a result, so it is reported here and in the output without failing the command.
 
-The figures below come from `make crossings` on commit 4530112 (4530112a6b8fea35bf5cd7e5b4c07f0d75d0d130), with no local changes. Every figure is from the schematic at transistor level.
+The figures below come from `make crossings` on commit a7a563b (a7a563b5740af7e4bd457ed22f28e2c47703e139), with no local changes. Every figure is from the schematic at transistor level.
 
 ## Crossings
 
@@ -39,35 +39,35 @@ The step bench is the only other one that runs the test buffer, and it takes abo
 
 | Crossing | Bench | Figures | Rows | Status |
 |---|---|---|---|---|
-| ss_cold_fastrc | early_release_fast | x_error_mv 0.4622 | early_release_fast met | met |
-| ss_cold_fastrc | loop | pm_dm_deg 89, pm_cm_deg 90.49, pm_buf_deg 69.19 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| ss_cold_fastrc | startup | iref_na 10.29, time_us 63.92 | startup_current met, startup_time met | met |
-| ss_cold_fastrc | response | gain_db 19.96, bw_hz 11712, win_lo_mv 49.59, win_hi_mv 87.65, swing_lo_mv 405.8, swing_hi_mv 408.7 | gain met, bandwidth met | met |
+| ss_cold_fastrc | early_release_fast | x_error_mv 1.332 | early_release_fast met | met |
+| ss_cold_fastrc | loop | pm_dm_deg 89.28, pm_cm_deg 72.72, pm_buf_deg 70.3 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
+| ss_cold_fastrc | startup | iref_na 10.3, time_us 55.41 | startup_current met, startup_time met | met |
+| ss_cold_fastrc | response | gain_db 19.93, bw_hz 8578, win_lo_mv 42.63, win_hi_mv 99.94, swing_lo_mv 406.5, swing_hi_mv 399.8 | gain met, bandwidth met | met |
 | ss_cold_fastrc | cmsense | cm_error_mv 15.02 | cm_sense_linearity met | met |
-| ff_hot_lowv | early_release_fast | x_error_mv 0.4839 | early_release_fast met | met |
-| ff_hot_lowv | loop | pm_dm_deg 88.93, pm_cm_deg 89.36, pm_buf_deg 60.41 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| ff_hot_lowv | startup | iref_na 11.87, time_us 21.92 | startup_current met, startup_time met | met |
-| ff_hot_lowv | response | gain_db 19.96, bw_hz 11895, win_lo_mv 62.46, win_hi_mv 339.4, swing_lo_mv 277.4, swing_hi_mv 280.3 | gain met, bandwidth met | met |
+| ff_hot_lowv | early_release_fast | x_error_mv 0.9816 | early_release_fast met | met |
+| ff_hot_lowv | loop | pm_dm_deg 89.27, pm_cm_deg 65.6, pm_buf_deg 60.48 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
+| ff_hot_lowv | startup | iref_na 11.9, time_us 18.82 | startup_current met, startup_time met | met |
+| ff_hot_lowv | response | gain_db 19.93, bw_hz 8786, win_lo_mv 61.31, win_hi_mv 355.6, swing_lo_mv 278.2, swing_hi_mv 267.8 | gain met, bandwidth met | met |
 | ff_hot_lowv | cmsense | cm_error_mv 5.961 | cm_sense_linearity met | met |
-| tt_vddd_low | early_release_fast | x_error_mv 0.5789 | early_release_fast met | met |
-| tt_vddd_low | loop | pm_dm_deg 102.1, pm_cm_deg 87.44, pm_buf_deg 68.19 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| tt_vddd_low | startup | iref_na 9.651, time_us 57.87 | startup_current met, startup_time met | met |
-| tt_vddd_low | response | gain_db 19.94, bw_hz 10048, win_lo_mv 53.93, win_hi_mv 565.3, swing_lo_mv 348.1, swing_hi_mv 352.9 | gain met, bandwidth met | met |
+| tt_vddd_low | early_release_fast | x_error_mv 1.202 | early_release_fast met | met |
+| tt_vddd_low | loop | pm_dm_deg 95.92, pm_cm_deg 87.39, pm_buf_deg 66.59 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
+| tt_vddd_low | startup | iref_na 9.653, time_us 71.42 | startup_current met, startup_time met | met |
+| tt_vddd_low | response | gain_db 19.91, bw_hz 7482, win_lo_mv 236.8, win_hi_mv 242.2, swing_lo_mv 45.96, swing_hi_mv 969.7 | gain met, bandwidth met | met |
 | tt_vddd_low | cmsense | cm_error_mv 14.18 | cm_sense_linearity met | met |
-| tt_vdda_low | early_release_fast | x_error_mv 0.8875 | early_release_fast met | met |
-| tt_vdda_low | loop | pm_dm_deg 89.04, pm_cm_deg 89.63, pm_buf_deg 71.11 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| tt_vdda_low | startup | iref_na 9.257, time_us 38.65 | startup_current met, startup_time met | met |
-| tt_vdda_low | response | gain_db 19.94, bw_hz 9708, win_lo_mv 53.01, win_hi_mv 210.1, swing_lo_mv 345.8, swing_hi_mv 351.6 | gain met, bandwidth met | met |
+| tt_vdda_low | early_release_fast | x_error_mv 1.26 | early_release_fast met | met |
+| tt_vdda_low | loop | pm_dm_deg 89.3, pm_cm_deg 77.92, pm_buf_deg 71.47 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
+| tt_vdda_low | startup | iref_na 9.268, time_us 36.19 | startup_current met, startup_time met | met |
+| tt_vdda_low | response | gain_db 19.9, bw_hz 7236, win_lo_mv 48.85, win_hi_mv 224.4, swing_lo_mv 346.3, swing_hi_mv 341.2 | gain met, bandwidth met | met |
 | tt_vdda_low | cmsense | cm_error_mv 14.2 | cm_sense_linearity met | met |
-| ss_cold_vddd_low | early_release_fast | x_error_mv 0.598 | early_release_fast met | met |
-| ss_cold_vddd_low | loop | pm_dm_deg 89.13, pm_cm_deg 89.57, pm_buf_deg 75.4 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| ss_cold_vddd_low | startup | iref_na 8.015, time_us 74.32 | startup_current met, startup_time met | met |
-| ss_cold_vddd_low | response | gain_db 19.92, bw_hz 8428, win_lo_mv 47.75, win_hi_mv 469.7, swing_lo_mv 398.5, swing_hi_mv 401.3 | gain met, bandwidth met | met |
+| ss_cold_vddd_low | early_release_fast | x_error_mv 1.522 | early_release_fast met | met |
+| ss_cold_vddd_low | loop | pm_dm_deg 89.35, pm_cm_deg 82.14, pm_buf_deg 76.14 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
+| ss_cold_vddd_low | startup | iref_na 8.018, time_us 88.17 | startup_current met, startup_time met | met |
+| ss_cold_vddd_low | response | gain_db 15.75, bw_hz 1680, win_lo_mv 1870, win_hi_mv 113.9, swing_lo_mv -439.2, swing_hi_mv 1204 | gain missed, bandwidth missed | missed |
 | ss_cold_vddd_low | cmsense | cm_error_mv 15.02 | cm_sense_linearity met | met |
-| ss_cold_vdda_low | early_release_fast | x_error_mv 0.9235 | early_release_fast met | met |
-| ss_cold_vdda_low | loop | pm_dm_deg 89.12, pm_cm_deg 89.71, pm_buf_deg 77.11 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| ss_cold_vdda_low | startup | iref_na 7.669, time_us 99.24 | startup_current met, startup_time met | met |
-| ss_cold_vdda_low | response | gain_db 19.92, bw_hz 8031, win_lo_mv 46.88, win_hi_mv 114.8, swing_lo_mv 396, swing_hi_mv 399.6 | gain met, bandwidth met | met |
+| ss_cold_vdda_low | early_release_fast | x_error_mv 0.8529 | early_release_fast met | met |
+| ss_cold_vdda_low | loop | pm_dm_deg 89.34, pm_cm_deg 83.48, pm_buf_deg 77.88 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
+| ss_cold_vdda_low | startup | iref_na 7.667, time_us 54.88 | startup_current met, startup_time met | met |
+| ss_cold_vdda_low | response | gain_db 19.87, bw_hz 6073, win_lo_mv 39.92, win_hi_mv 127.5, swing_lo_mv 396.8, swing_hi_mv 390.5 | gain met, bandwidth met | met |
 | ss_cold_vdda_low | cmsense | cm_error_mv 15.1 | cm_sense_linearity met | met |
 
 ## Swing margins
@@ -76,13 +76,13 @@ Each output must keep 260 mV of swing margin above and below its operating point
 
 | Crossing | Lower margin | Upper margin | Target |
 |---|---|---|---|
-| ss_cold_fastrc | 406 mV | 409 mV | reached |
-| ff_hot_lowv | 277 mV | 280 mV | reached |
-| tt_vddd_low | 348 mV | 353 mV | reached |
-| tt_vdda_low | 346 mV | 352 mV | reached |
-| ss_cold_vddd_low | 399 mV | 401 mV | reached |
-| ss_cold_vdda_low | 396 mV | 400 mV | reached |
+| ss_cold_fastrc | 407 mV | 400 mV | reached |
+| ff_hot_lowv | 278 mV | 268 mV | reached |
+| tt_vddd_low | 46 mV | 970 mV | not reached |
+| tt_vdda_low | 346 mV | 341 mV | reached |
+| ss_cold_vddd_low | -439 mV | 1204 mV | not reached |
+| ss_cold_vdda_low | 397 mV | 390 mV | reached |
 
 ## Misses
 
-Every run gave its figures, and every row that they feed was met at every crossing.
+- response at ss_cold_vddd_low missed: gain missed on the schematic: 15.75127 dB (at least 19, at most 21) at ss_cold_vddd_low, bandwidth missed on the schematic: 1680.289 Hz (at least 5000) at ss_cold_vddd_low. The log is build/crossings/ss_cold_vddd_low/response.log.
