@@ -194,7 +194,8 @@ def write_doc(record):
     state = ("with these files changed from it: " + ", ".join(record["changed"])
              if record["changed"] else "with no local changes")
     add(f"The figures below come from `{record['command']}` on commit {commit[:7]} ({commit}), "
-        f"{state}. Every figure is from the schematic at transistor level.")
+        f"{state}. crusa_core is simulated from the extraction of its drawn layout and the other "
+        "blocks from their schematics, at transistor level.")
     add("")
 
     add("## Crossings")

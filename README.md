@@ -43,7 +43,7 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. In the same run signoff planted both faults of the project and caught each: a shorted start-up injector in the bias (row startup_current) and a missing via on C_C's lower plate in the drawing script (lvs). What is not built or not met stands in signoff/pending with its reason.
 
-The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`. doc/crossings.md gives the figures of its last run, made on the schematic at commit 4530112 before the core was drawn and before C_F and C_in grew to 58 and 580 units. They have not been run again on the extracted core.
+The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run and names its commit. Every row was met at every crossing except at tt with vdda at 1.98 V and vddd at 1.62 V, where the static benches' operating point does not converge and response and loop give no figure. That case stands in signoff/pending.
 
 ## Layout
 
@@ -88,7 +88,7 @@ The extracted core made the transient runs at tt 30 to 70 % slower than on the s
 
 signoff notes that the step, thd and power benches reach their starting point only through ngspice's transient fallback. Each of them starts in reset, which holds every node at its operating point for 2 ms before any figure is taken, and each checks x against vx in its window.
 
-The response, noise and loop benches hold the switches static. Each x then has no DC path, so those decks tie it to vx through a 1 TH inductor, which carries the SAFR's DC level and is open above 1 Hz (6 TΩ at 1 Hz against 29 GΩ for C_x). A 1 kΩ resistor in series with each inductor, a 1 PΩ load on every node and a nodeset on the outputs let the operating point converge. At tt the 1 PΩ loads moved the bandwidth by 0.1 % and the noise by less than 0.01 %. Because both x nodes sit at vx, the differential loop is open at DC in these decks, so an input offset from a mismatch sample would rail the outputs, and these benches are run at the nominal corners only.
+The response, noise and loop benches hold the switches static. Each x then has no DC path, so those decks tie it to vx through a 1 TH inductor, which carries the SAFR's DC level and is open above 1 Hz (6 TΩ at 1 Hz against 29 GΩ for C_x). A 1 kΩ resistor in series with each inductor, a 1 PΩ load on every node and a nodeset on the outputs, x, vx, vcm and cmfb let the operating point converge. Each of these benches gives no figure when x lies more than 20 mV from vx at its operating point. At tt the 1 PΩ loads moved the bandwidth by 0.1 % and the noise by less than 0.01 %. Because both x nodes sit at vx, the differential loop is open at DC in these decks, so an input offset from a mismatch sample would rail the outputs, and these benches are run at the nominal corners only.
 
 Every bench that runs the amplifier prints the input window of the inverter pair (win_lo_mv and win_hi_mv, each tail's V_DS less 0.1 V) and both swing margins (swing_lo_mv and swing_hi_mv, each cascode's headroom less 0.1 V at the output's level). The transient benches also print x against vx at the start of their window and give no figure beyond 10 mV.
 

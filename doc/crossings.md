@@ -8,7 +8,7 @@ This page is written by tools/crossings.py from build/crossings/results.json. Do
 
 You run every crossing with `make crossings`. It simulates each bench at each crossing through `signoff sim signoff/crossings.toml BENCH --corner CROSSING --samples 0`, three at a time, and keeps each run's output in build/crossings/CROSSING/BENCH.log. It exits non-zero when a run crashes or a row's figure can't be read. A missed row is a result, so it is reported here and in the output without failing the command.
 
-The figures below come from `make crossings` on commit a7a563b (a7a563b5740af7e4bd457ed22f28e2c47703e139), with no local changes. Every figure is from the schematic at transistor level.
+The figures below come from `make crossings` on commit a654db6 (a654db6d3e08972399cd4f7cd5a9a8101a675d5e), with no local changes. crusa_core is simulated from the extraction of its drawn layout and the other blocks from their schematics, at transistor level.
 
 ## Crossings
 
@@ -50,9 +50,9 @@ The step bench is the only other one that runs the test buffer, and it takes abo
 | ff_hot_lowv | response | gain_db 19.93, bw_hz 8786, win_lo_mv 61.31, win_hi_mv 355.6, swing_lo_mv 278.2, swing_hi_mv 267.8 | gain met, bandwidth met | met |
 | ff_hot_lowv | cmsense | cm_error_mv 5.961 | cm_sense_linearity met | met |
 | tt_vddd_low | early_release_fast | x_error_mv 1.202 | early_release_fast met | met |
-| tt_vddd_low | loop | pm_dm_deg 95.92, pm_cm_deg 87.39, pm_buf_deg 66.59 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
+| tt_vddd_low | loop |  | dm_phase_margin not measured, cm_phase_margin not measured, buffer_phase_margin not measured | crashed |
 | tt_vddd_low | startup | iref_na 9.653, time_us 71.42 | startup_current met, startup_time met | met |
-| tt_vddd_low | response | gain_db 19.91, bw_hz 7482, win_lo_mv 236.8, win_hi_mv 242.2, swing_lo_mv 45.96, swing_hi_mv 969.7 | gain met, bandwidth met | met |
+| tt_vddd_low | response |  | gain not measured, bandwidth not measured | crashed |
 | tt_vddd_low | cmsense | cm_error_mv 14.18 | cm_sense_linearity met | met |
 | tt_vdda_low | early_release_fast | x_error_mv 1.26 | early_release_fast met | met |
 | tt_vdda_low | loop | pm_dm_deg 89.3, pm_cm_deg 77.92, pm_buf_deg 71.47 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
@@ -62,7 +62,7 @@ The step bench is the only other one that runs the test buffer, and it takes abo
 | ss_cold_vddd_low | early_release_fast | x_error_mv 1.522 | early_release_fast met | met |
 | ss_cold_vddd_low | loop | pm_dm_deg 89.35, pm_cm_deg 82.14, pm_buf_deg 76.14 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
 | ss_cold_vddd_low | startup | iref_na 8.018, time_us 88.17 | startup_current met, startup_time met | met |
-| ss_cold_vddd_low | response | gain_db 15.75, bw_hz 1680, win_lo_mv 1870, win_hi_mv 113.9, swing_lo_mv -439.2, swing_hi_mv 1204 | gain missed, bandwidth missed | missed |
+| ss_cold_vddd_low | response | gain_db 19.87, bw_hz 6360, win_lo_mv 40.82, win_hi_mv 482.4, swing_lo_mv 399.2, swing_hi_mv 391.5 | gain met, bandwidth met | met |
 | ss_cold_vddd_low | cmsense | cm_error_mv 15.02 | cm_sense_linearity met | met |
 | ss_cold_vdda_low | early_release_fast | x_error_mv 0.8529 | early_release_fast met | met |
 | ss_cold_vdda_low | loop | pm_dm_deg 89.34, pm_cm_deg 83.48, pm_buf_deg 77.88 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
@@ -78,11 +78,12 @@ Each output must keep 260 mV of swing margin above and below its operating point
 |---|---|---|---|
 | ss_cold_fastrc | 407 mV | 400 mV | reached |
 | ff_hot_lowv | 278 mV | 268 mV | reached |
-| tt_vddd_low | 46 mV | 970 mV | not reached |
+| tt_vddd_low | | | not read |
 | tt_vdda_low | 346 mV | 341 mV | reached |
-| ss_cold_vddd_low | -439 mV | 1204 mV | not reached |
+| ss_cold_vddd_low | 399 mV | 392 mV | reached |
 | ss_cold_vdda_low | 397 mV | 390 mV | reached |
 
 ## Misses
 
-- response at ss_cold_vddd_low missed: gain missed on the schematic: 15.75127 dB (at least 19, at most 21) at ss_cold_vddd_low, bandwidth missed on the schematic: 1680.289 Hz (at least 5000) at ss_cold_vddd_low. The log is build/crossings/ss_cold_vddd_low/response.log.
+- loop at tt_vddd_low crashed: pm_dm_deg was not read; row dm_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log; pm_cm_deg was not read; row cm_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log; pm_buf_deg was not read; row buffer_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log. The log is build/crossings/tt_vddd_low/loop.log.
+- response at tt_vddd_low crashed: gain_db was not read; row gain not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/response/spec/response/tt_vddd_low/run.log; bw_hz was not read; row bandwidth not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/response/spec/response/tt_vddd_low/run.log. The log is build/crossings/tt_vddd_low/response.log.
