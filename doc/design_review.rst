@@ -120,3 +120,8 @@ Corner closure
      - high
      - The NMOS tail has eight units against the PMOS tail's six, which doubles the pull-down. The output common mode then settles 0.5 ms before hold falls at ss_cold.
      - step at every corner checks x against vx at the step, at most 10 mV.
+   * - C2
+     - On the extracted core at ss, 0 °C, vdda 1.98 V and vddd 1.62 V, the response bench's operating point fell back to a transient one with x 410 mV off vx, and the bench reported 15.8 dB of gain as if it were a result.
+     - medium
+     - The static benches start Newton near the references and x, and give no figure when x lies more than 20 mV from vx. At tt with vdda 1.98 V and vddd 1.62 V the operating point still does not converge, which stands in signoff/pending.
+     - make crossings (doc/crossings.md), and response, noise and loop at every corner.
