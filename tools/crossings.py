@@ -105,7 +105,7 @@ def simulate(corner, bench, expected):
     figures, rows = parse(text, bench, corner)
     trouble = problems(figures, rows, expected)
     missed = sorted(name for name, row in rows.items() if row["status"] == "missed")
-    verdict = "crashed" if trouble else ("missed" if missed else "met")
+    verdict = "no figure" if trouble else ("missed" if missed else "met")
     print(f"crossings: {bench} at {corner} {verdict}"
           + (f" ({'; '.join(trouble)})" if trouble else "")
           + (f" (missed {', '.join(missed)})" if missed else ""), flush=True)
@@ -145,13 +145,13 @@ def run(jobs):
     (OUT / "results.json").write_text(json.dumps(record, indent=1) + "\n")
     write_doc(record)
 
-    crashed = [r for r in results if r["verdict"] == "crashed"]
+    unread = [r for r in results if r["verdict"] == "no figure"]
     missed = [r for r in results if r["verdict"] == "missed"]
-    print(f"crossings: {len(results) - len(crashed) - len(missed)} met, "
-          f"{len(missed)} missed a row, {len(crashed)} crashed")
-    if crashed:
+    print(f"crossings: {len(results) - len(unread) - len(missed)} met, "
+          f"{len(missed)} missed a row, {len(unread)} gave no figure")
+    if unread:
         fail("some runs gave no result: "
-             + ", ".join(f"{r['bench']} at {r['corner']}" for r in crashed))
+             + ", ".join(f"{r['bench']} at {r['corner']}" for r in unread))
 
 
 def number(value):

@@ -50,9 +50,9 @@ The step bench is the only other one that runs the test buffer, and it takes abo
 | ff_hot_lowv | response | gain_db 19.93, bw_hz 8786, win_lo_mv 61.31, win_hi_mv 355.6, swing_lo_mv 278.2, swing_hi_mv 267.8 | gain met, bandwidth met | met |
 | ff_hot_lowv | cmsense | cm_error_mv 5.961 | cm_sense_linearity met | met |
 | tt_vddd_low | early_release_fast | x_error_mv 1.202 | early_release_fast met | met |
-| tt_vddd_low | loop |  | dm_phase_margin not measured, cm_phase_margin not measured, buffer_phase_margin not measured | crashed |
+| tt_vddd_low | loop |  | dm_phase_margin not measured, cm_phase_margin not measured, buffer_phase_margin not measured | no figure |
 | tt_vddd_low | startup | iref_na 9.653, time_us 71.42 | startup_current met, startup_time met | met |
-| tt_vddd_low | response |  | gain not measured, bandwidth not measured | crashed |
+| tt_vddd_low | response |  | gain not measured, bandwidth not measured | no figure |
 | tt_vddd_low | cmsense | cm_error_mv 14.18 | cm_sense_linearity met | met |
 | tt_vdda_low | early_release_fast | x_error_mv 1.26 | early_release_fast met | met |
 | tt_vdda_low | loop | pm_dm_deg 89.3, pm_cm_deg 77.92, pm_buf_deg 71.47 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
@@ -85,5 +85,5 @@ Each output must keep 260 mV of swing margin above and below its operating point
 
 ## Misses
 
-- loop at tt_vddd_low crashed: pm_dm_deg was not read; row dm_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log; pm_cm_deg was not read; row cm_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log; pm_buf_deg was not read; row buffer_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log. The log is build/crossings/tt_vddd_low/loop.log.
-- response at tt_vddd_low crashed: gain_db was not read; row gain not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/response/spec/response/tt_vddd_low/run.log; bw_hz was not read; row bandwidth not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/response/spec/response/tt_vddd_low/run.log. The log is build/crossings/tt_vddd_low/response.log.
+- loop at tt_vddd_low no figure: pm_dm_deg was not read; row dm_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log; pm_cm_deg was not read; row cm_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log; pm_buf_deg was not read; row buffer_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log. The log is build/crossings/tt_vddd_low/loop.log.
+- response at tt_vddd_low no figure: gain_db was not read; row gain not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/response/spec/response/tt_vddd_low/run.log; bw_hz was not read; row bandwidth not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/response/spec/response/tt_vddd_low/run.log. The log is build/crossings/tt_vddd_low/response.log.
