@@ -34,8 +34,8 @@ lxn xcore.xn xtien 1T
 rxp xtiep vx 1k
 rxn xtien vx 1k
 
-* Start the outputs near vcm
-.nodeset v(outp)=0.74 v(outn)=0.74
+* Start the outputs, x and the references near their levels
+.nodeset v(outp)=0.74 v(outn)=0.74 v(vx)=0.52 v(vcm)=0.76 v(xcore.xp)=0.52 v(xcore.xn)=0.52
 
 * Load every node with 1 POhm, because C_B and C_C float while their switches are open
 .options rshunt=1e15
@@ -46,8 +46,15 @@ let x_mv = 1000*v(xcore.xp)
 let vx_mv = 1000*v(vx)
 let out_mv = 1000*v(outp)
 print x_mv vx_mv out_mv
-ac dec 10 100 10k
-let gdb = db(v(outp) - v(outn))
-meas ac gain_db find gdb at=1e3
+
+* Measure only from the right operating point
+let x_vs_vx_mv = x_mv - vx_mv
+if abs(x_vs_vx_mv) > 20
+  echo "error: x is off vx by more than 20 mV at the operating point"
+else
+  ac dec 10 100 10k
+  let gdb = db(v(outp) - v(outn))
+  meas ac gain_db find gdb at=1e3
+end
 .endc
 .end
