@@ -12,7 +12,7 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit 25fb67a with an empty HOME. It took 17 minutes on 8 cores. signoff/core.toml ended SIGNOFF PASS and signoff/crusa.toml ended SIGNOFF OPEN. Every row that has a bench was met at every corner of its row, and the rows of the model, the logic's bench and its flow stand in signoff/pending because those parts are not built yet.
+The last whole run was `.ci/run` on a clean clone of commit 2219548 with an empty HOME. It took 19 minutes on 8 cores. signoff/core.toml ended SIGNOFF PASS and signoff/crusa.toml ended SIGNOFF OPEN. Every row that has a bench was met at every corner of its row, and the rows of the model, the logic's bench and its flow stand in signoff/pending because those parts are not built yet.
 
 In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
 
@@ -84,7 +84,7 @@ Each bench is a plain ngspice deck under benches/ that `signoff run` simulates a
 | startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 6.5 s |
 | early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 23 s and 35 s |
 
-The extracted core made the transient runs at tt 30 to 70 % slower than on the schematic. The step run now exceeds its budget of 2.5 minutes by about 70 %. At ff_hot the start-up run and the slow early-release run exceeded the 1 minute budget of a start-up run on the schematic (63 s and 198 s), because the first microseconds of the 1 ms ramp take nanosecond time steps, and they were not timed apart on the extracted core. The whole of CI still took 17 minutes. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
+The extracted core made the transient runs at tt 30 to 70 % slower than on the schematic. The step run now exceeds its budget of 2.5 minutes by about 70 %. At ff_hot the start-up run and the slow early-release run exceeded the 1 minute budget of a start-up run on the schematic (63 s and 198 s), because the first microseconds of the 1 ms ramp take nanosecond time steps, and they were not timed apart on the extracted core. The whole of CI still took 19 minutes. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 
 signoff notes that the step, thd and power benches reach their starting point only through ngspice's transient fallback. Each of them starts in reset, which holds every node at its operating point for 2 ms before any figure is taken, and each checks x against vx in its window.
 
