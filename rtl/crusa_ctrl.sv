@@ -18,8 +18,10 @@ module crusa_ctrl (
     // The input common mode must be settled by the time hold falls, because only the
     // SAFR moves it afterwards, with a time constant of 114 ms to 1.8 s.
     localparam int SETTLE_PERIODS = 32;
-    localparam logic [5:0] NORMAL_LAST = 6'd63;
-    localparam logic [5:0] TEST_LAST = 6'd3;
+    localparam int STEP_TRANSFERS = 16;
+    localparam logic [2:0] NORMAL_RATE = 3'd6;
+    localparam logic [2:0] TEST_RATE = 3'd2;
+    localparam logic [15:0] LFSR_SEED = 16'hace1;
 
     logic [1:0] reset_sync;
     logic [1:0] test_sync;
@@ -27,7 +29,11 @@ module crusa_ctrl (
     logic       phase;
     logic [4:0] settle;
     logic       test_mode;
+    logic [2:0] rate;
     logic [5:0] count;
+    logic [5:0] slot;
+    logic [4:0] transfers;
+    logic [15:0] lfsr;
     logic       carry;
     logic [3:0] rise_q;
     logic [3:0] fall_q;
@@ -51,29 +57,75 @@ module crusa_ctrl (
     assign bufen = test_sync[1];
 
     // Next state at the rising edge
+    // A feedback period is 2**rate sample periods. Its transfer comes in the sample period
+    // that the LFSR picked at its start, so f_fb stays exact while the phase at which C_C
+    // samples a tone moves from one period to the next.
     logic       boundary;
     logic       hold_next;
     logic       mode_next;
-    logic [5:0] last_next;
+    logic [2:0] final_rate;
+    logic [4:0] transfers_done;
+    logic       period_end;
+    logic [2:0] rate_next;
     logic [5:0] count_next;
+    logic [5:0] slot_next;
+    logic [4:0] transfers_next;
     logic       carry_next;
+    logic       ready_next;
+    logic [5:0] last;
+    logic [5:0] mask_next;
+    logic       feedback;
+    logic [5:0] pick;
+
+    // Step the LFSR (x^16 + x^14 + x^13 + x^11 + 1) once a sample period
+    assign feedback = lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10];
+    assign pick = lfsr[5:0];
 
     always_comb begin
         boundary = phase;
         hold_next = hold && !(boundary && settle == 5'(SETTLE_PERIODS - 1));
         mode_next = boundary ? bufen : test_mode;
-        last_next = mode_next ? TEST_LAST : NORMAL_LAST;
+        final_rate = mode_next ? TEST_RATE : NORMAL_RATE;
+        transfers_done = transfers + 5'(carry);
 
-        if (!boundary)
-            count_next = count;
-        else if (hold || carry)
+        // A change of test ends the feedback period at this boundary, so the new rate
+        // starts with a whole period and no pulse is cut
+        last = 6'((7'd1 << rate) - 7'd1);
+        period_end = hold || mode_next != test_mode || count == last;
+
+        rate_next = rate;
+        count_next = count;
+        slot_next = slot;
+        transfers_next = transfers;
+        carry_next = carry;
+
+        if (boundary && hold_next) begin
+            rate_next = 3'd0;
             count_next = 6'd0;
-        else
-            count_next = count + 6'd1;
+            slot_next = 6'd0;
+            transfers_next = 5'd0;
+            carry_next = 1'b0;
+        end else if (boundary) begin
+            transfers_next = transfers_done;
+            if (period_end) begin
+                // Step the fast settle down after 16 transfers at each rate
+                if (!ready && transfers_done == 5'(STEP_TRANSFERS) && rate < final_rate) begin
+                    rate_next = rate + 3'd1;
+                    transfers_next = 5'd0;
+                end
+                if (ready || rate_next >= final_rate) begin
+                    rate_next = final_rate;
+                    transfers_next = 5'd0;
+                end
+                count_next = 6'd0;
+                mask_next = 6'((7'd1 << rate_next) - 7'd1);
+                slot_next = pick & mask_next;
+            end else
+                count_next = count + 6'd1;
+            carry_next = count_next == slot_next;
+        end
 
-        // Compare with >= because a change to test mode can leave the count past its last
-        // period. The transfer then comes at once, so no feedback period exceeds 64.
-        carry_next = boundary ? !hold_next && count_next >= last_next : carry;
+        ready_next = ready || (boundary && !hold_next && rate_next == final_rate);
     end
 
     // Sample-period state
@@ -83,7 +135,11 @@ module crusa_ctrl (
             settle <= 5'd0;
             hold <= 1'b1;
             test_mode <= 1'b0;
+            rate <= 3'd0;
             count <= 6'd0;
+            slot <= 6'd0;
+            transfers <= 5'd0;
+            lfsr <= LFSR_SEED;
             carry <= 1'b0;
             ready <= 1'b0;
         end else begin
@@ -92,9 +148,14 @@ module crusa_ctrl (
                 settle <= settle + 5'd1;
             hold <= hold_next;
             test_mode <= mode_next;
+            rate <= rate_next;
             count <= count_next;
+            slot <= slot_next;
+            transfers <= transfers_next;
+            if (boundary)
+                lfsr <= {lfsr[14:0], feedback};
             carry <= carry_next;
-            ready <= ready || (boundary && carry_next);
+            ready <= ready_next;
         end
 
     // Phase levels for slots 0 and 2, then slots 1 and 3, as {s1, s1b, chg, xfer}
