@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 
 RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
-.PHONY: all gds plot venv test signoff crossings clean
+.PHONY: all gds plot venv test logic signoff crossings clean
 
 all: build/crusa_ctrl.vvp build/gds/crusa_core.gds
 
@@ -36,6 +36,10 @@ venv: .venv/bin/python
 
 test: venv
 	$(PYTHON) -m pytest -v tests
+
+# Run the logic's testbench and reset test in Icarus
+logic:
+	bash benches/logic/run.sh
 
 signoff: all venv
 	signoff run signoff/core.toml

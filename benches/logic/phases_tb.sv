@@ -1,0 +1,539 @@
+// Crusa logic phases testbench
+
+`timescale 1ns / 1ns
+
+module phases_tb;
+
+    localparam longint HALF = 15625;
+    localparam longint PERIOD = 2 * HALF;
+    localparam longint SAMPLE = 2 * PERIOD;
+    localparam longint MS = 1000000;
+    localparam longint HOLD_TIME = 2 * MS;
+    localparam longint READY_TEST = 3 * MS;
+    localparam longint READY_NORMAL = 63 * MS;
+    localparam int HOLD_PERIODS = 32;
+    localparam int STEP_TRANSFERS = 16;
+    localparam int TEST_RATE = 2;
+    localparam int NORMAL_RATE = 6;
+    localparam longint CHECK_AT = 15000;
+    localparam int FINAL_PERIODS = 40;
+    localparam int DITHER_PERIODS = 32;
+    localparam int MAX_TRANSFERS = 8192;
+    localparam int SHOWN = 40;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic test = 1'b0;
+    logic s1, s1b, chg, xfer, hold, bufen, ready;
+
+    crusa_ctrl dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .test(test),
+        .s1(s1),
+        .s1b(s1b),
+        .chg(chg),
+        .xfer(xfer),
+        .hold(hold),
+        .bufen(bufen),
+        .ready(ready)
+    );
+
+    always #HALF clk = !clk;
+
+    // Failures
+    int failures = 0;
+    int run_failures = 0;
+    int shown = 0;
+    string run_name = "power-up";
+
+    task automatic fail(input string message);
+        failures++;
+        run_failures++;
+        if (shown < SHOWN)
+            $display("  FAIL at %0d ns, %s: %s", $time, run_name, message);
+        else if (shown == SHOWN)
+            $display("  further failures are counted, not shown");
+        shown++;
+    endtask
+
+    // Reference state
+    bit armed = 0;
+    logic [1:0] ref_release = 2'b00;
+    logic [1:0] ref_sync = 2'b00;
+    int ref_edges;
+    int ref_slot;
+    bit ref_hold;
+    bit ref_ready;
+    bit ref_mode;
+    int ref_rate;
+    int ref_position;
+    int ref_period_transfers;
+    int ref_rate_transfers;
+    bit ref_transfer;
+    bit ref_observed;
+
+    // Coverage of the reference
+    int sample_periods = 0;
+    int complete_periods = 0;
+    int cut_periods = 0;
+    int cuts_before_ready = 0;
+    int cuts_after_ready = 0;
+    int ready_by_change = 0;
+    int mid_resets = 0;
+
+    // Transfers seen in a run
+    longint transfer_at [MAX_TRANSFERS];
+    int transfer_count = 0;
+    int run_transfers = 0;
+    longint reset_rose_at = 0;
+    longint hold_fell_at = 0;
+    longint ready_rose_at = 0;
+    int hold_falls = 0;
+    int ready_rises = 0;
+
+    task automatic reference_clear();
+        ref_release = 2'b00;
+        ref_sync = 2'b00;
+        ref_edges = 0;
+        ref_slot = 0;
+        ref_hold = 1;
+        ref_ready = 0;
+        ref_mode = 0;
+        ref_rate = 0;
+        ref_position = 0;
+        ref_period_transfers = 0;
+        ref_rate_transfers = 0;
+        ref_transfer = 0;
+        ref_observed = 0;
+    endtask
+
+    // Close the sample period that ends at this boundary
+    task automatic close_sample_period(input bit mode_next);
+        int length;
+        int final_rate;
+        bit cut;
+        bit complete;
+
+        sample_periods++;
+        if (!ref_observed)
+            fail("a sample period ended without its slot 0 being checked");
+        if (ref_transfer) begin
+            ref_period_transfers++;
+            ref_rate_transfers++;
+            if (ref_period_transfers == 2)
+                fail($sformatf("two transfers in one feedback period of %0d sample periods", 1 << ref_rate));
+        end
+
+        length = 1 << ref_rate;
+        cut = mode_next != ref_mode;
+        complete = ref_position == length - 1;
+        if (!complete && !cut) begin
+            ref_position++;
+            return;
+        end
+
+        if (complete) begin
+            complete_periods++;
+            if (ref_period_transfers == 0)
+                fail($sformatf("no transfer in a feedback period of %0d sample periods", length));
+        end else begin
+            cut_periods++;
+            if (ref_ready)
+                cuts_after_ready++;
+            else
+                cuts_before_ready++;
+        end
+
+        // Step the rate down after 16 transfers, or jump to a lower final rate
+        final_rate = mode_next ? TEST_RATE : NORMAL_RATE;
+        if (ref_ready)
+            ref_rate = final_rate;
+        else begin
+            if (ref_rate_transfers >= STEP_TRANSFERS && ref_rate < final_rate) begin
+                ref_rate++;
+                ref_rate_transfers = 0;
+            end
+            if (ref_rate >= final_rate) begin
+                if (cut)
+                    ready_by_change++;
+                ref_rate = final_rate;
+                ref_ready = 1;
+                ref_rate_transfers = 0;
+            end
+        end
+        ref_mode = mode_next;
+        ref_position = 0;
+        ref_period_transfers = 0;
+    endtask
+
+    // Advance the reference at a rising clock edge
+    task automatic reference_rise();
+        bit released;
+        bit bufen_before;
+
+        released = ref_release[1];
+        bufen_before = ref_sync[1];
+        ref_release = {ref_release[0], 1'b1};
+        if (!released)
+            return;
+
+        ref_sync = {ref_sync[0], test};
+        ref_edges++;
+        if (ref_edges % 2 == 1) begin
+            ref_slot = 2;
+            return;
+        end
+
+        ref_slot = 0;
+        if (ref_hold) begin
+            if (ref_edges == 2 * HOLD_PERIODS) begin
+                ref_hold = 0;
+                ref_mode = bufen_before;
+            end
+        end else
+            close_sample_period(bufen_before);
+        ref_transfer = 0;
+        ref_observed = 0;
+    endtask
+
+    always @(negedge rst_n) begin
+        armed = 1;
+        reference_clear();
+    end
+
+    always @(posedge clk)
+        if (armed && rst_n)
+            reference_rise();
+
+    always @(negedge clk)
+        if (armed && rst_n && ref_edges > 0)
+            ref_slot++;
+
+    // Compare every output late in each slot
+    task automatic expect_level(input string name, input logic actual, input logic expected);
+        if (actual !== expected)
+            fail($sformatf("%s is %b in slot %0d, expected %b", name, actual, ref_slot, expected));
+    endtask
+
+    task automatic check_slot();
+        bit transfer;
+
+        if (!ref_release[1] || ref_hold) begin
+            expect_level("s1", s1, 1'b1);
+            expect_level("s1b", s1b, 1'b1);
+            expect_level("chg", chg, 1'b1);
+            expect_level("xfer", xfer, 1'b0);
+            expect_level("hold", hold, 1'b1);
+            expect_level("ready", ready, 1'b0);
+            expect_level("bufen", bufen, ref_sync[1]);
+            return;
+        end
+
+        // Slot 0 tells whether this sample period carries the transfer
+        if (ref_slot == 0 && !ref_observed) begin
+            if ($isunknown(chg))
+                fail("chg is unknown in slot 0");
+            ref_transfer = chg === 1'b0;
+            ref_observed = 1;
+        end
+        transfer = ref_transfer;
+
+        expect_level("s1", s1, ref_slot == 0);
+        expect_level("s1b", s1b, ref_slot == 2);
+        expect_level("chg", chg, !transfer || ref_slot == 3);
+        expect_level("xfer", xfer, transfer && ref_slot == 1);
+        expect_level("hold", hold, 1'b0);
+        expect_level("ready", ready, ref_ready);
+        expect_level("bufen", bufen, ref_sync[1]);
+    endtask
+
+    always @(clk)
+        if (armed) begin
+            #CHECK_AT;
+            check_slot();
+        end
+
+    // Check that no pair of switches overlaps
+    always @(s1, s1b, chg, xfer, hold)
+        if (armed) begin
+            #1;
+            if (s1 === 1'b1 && s1b === 1'b1 && hold !== 1'b1)
+                fail("s1 and s1b are both high");
+            if (chg === 1'b1 && xfer === 1'b1)
+                fail("chg and xfer are both high");
+            if (xfer === 1'b1 && hold !== 1'b0)
+                fail("xfer is high while hold is not low");
+        end
+
+    // Check that each switch closes at least one slot after its partner opened
+    longint s1_fell_at = 0;
+    longint s1b_fell_at = 0;
+    longint chg_fell_at = 0;
+    longint xfer_fell_at = 0;
+
+    always @(negedge s1) s1_fell_at = $time;
+    always @(negedge s1b) s1b_fell_at = $time;
+    always @(negedge chg) chg_fell_at = $time;
+    always @(negedge xfer) xfer_fell_at = $time;
+
+    task automatic check_gap(input string name, input logic partner, input longint partner_fell_at);
+        longint rose_at;
+
+        rose_at = $time;
+        #1;
+        if (hold !== 1'b0)
+            return;
+        if (partner !== 1'b0 || rose_at - partner_fell_at < HALF)
+            fail($sformatf("%s closed %0d ns after its partner opened", name, rose_at - partner_fell_at));
+    endtask
+
+    always @(posedge s1) if (armed) check_gap("s1", s1b, s1b_fell_at);
+    always @(posedge s1b) if (armed) check_gap("s1b", s1, s1_fell_at);
+    always @(posedge chg) if (armed) check_gap("chg", xfer, xfer_fell_at);
+    always @(posedge xfer) if (armed) check_gap("xfer", chg, chg_fell_at);
+
+    // Check that outputs move only at a clock edge, once, or as rst_n falls
+    longint edge_at = 0;
+    longint reset_fell_at = -1;
+    longint changed_at [7];
+
+    initial
+        foreach (changed_at[i])
+            changed_at[i] = -1;
+
+    always @(clk) edge_at = $time;
+    always @(negedge rst_n) reset_fell_at = $time;
+
+    task automatic note_change(input int index, input string name);
+        if (!armed)
+            return;
+        if ($time != edge_at && $time != reset_fell_at)
+            fail($sformatf("%s moved between clock edges", name));
+        else if (changed_at[index] == $time)
+            fail($sformatf("%s changed twice in one time step", name));
+        changed_at[index] = $time;
+    endtask
+
+    always @(s1) note_change(0, "s1");
+    always @(s1b) note_change(1, "s1b");
+    always @(chg) note_change(2, "chg");
+    always @(xfer) note_change(3, "xfer");
+    always @(hold) note_change(4, "hold");
+    always @(bufen) note_change(5, "bufen");
+    always @(ready) note_change(6, "ready");
+
+    // Record the events of a run
+    always @(posedge rst_n) reset_rose_at = $time;
+
+    always @(negedge hold)
+        if (armed) begin
+            hold_fell_at = $time;
+            hold_falls++;
+            if ($time - reset_rose_at <= HOLD_TIME + PERIOD || $time - reset_rose_at >= HOLD_TIME + 2 * PERIOD)
+                fail($sformatf("hold fell %0d ns after rst_n rose", $time - reset_rose_at));
+        end
+
+    always @(posedge ready)
+        if (armed) begin
+            ready_rose_at = $time;
+            ready_rises++;
+        end
+
+    always @(posedge xfer)
+        if (armed) begin
+            run_transfers++;
+            if (transfer_count < MAX_TRANSFERS) begin
+                transfer_at[transfer_count] = $time;
+                transfer_count++;
+            end
+        end
+
+    // Stimulus helpers
+    int seed;
+
+    function automatic longint below(input longint limit);
+        return {$random(seed)} % limit;
+    endfunction
+
+    task automatic off_edge();
+        @(clk);
+        #(1000 + below(12000));
+    endtask
+
+    task automatic wait_for(input longint delay);
+        #(delay);
+        off_edge();
+    endtask
+
+    task automatic reset_pulse(input longint width);
+        off_edge();
+        rst_n = 1'b0;
+        wait_for(width);
+        rst_n = 1'b1;
+        transfer_count = 0;
+        hold_falls = 0;
+        ready_rises = 0;
+    endtask
+
+    task automatic start_run(input string name);
+        run_name = name;
+        run_failures = 0;
+        run_transfers = 0;
+        $display("logic phases: %s", name);
+    endtask
+
+    task automatic end_run(input longint started_at);
+        $display("logic phases: %s done, %0d ms, %0d transfers, %0d failures",
+                 run_name, ($time - started_at) / MS, run_transfers, run_failures);
+    endtask
+
+    // Count the transfers from start to stop after hold fell
+    function automatic int transfers_between(input longint start, input longint stop);
+        int count = 0;
+        for (int i = 0; i < transfer_count; i++)
+            if (transfer_at[i] - hold_fell_at >= start && transfer_at[i] - hold_fell_at < stop)
+                count++;
+        return count;
+    endfunction
+
+    // Run one mode from reset and check the step-down times and the dither
+    task automatic run_fixed(input string name, input bit mode, input int seed_value);
+        int final_rate;
+        longint started_at;
+        longint start;
+        longint length;
+        longint ready_after;
+        int count;
+        int offset;
+        int distinct;
+        bit seen [64];
+
+        seed = seed_value;
+        started_at = $time;
+        start_run(name);
+        final_rate = mode ? TEST_RATE : NORMAL_RATE;
+        ready_after = mode ? READY_TEST : READY_NORMAL;
+
+        test = mode;
+        reset_pulse(5 * PERIOD + below(10 * PERIOD));
+        #(HOLD_TIME + 2 * PERIOD + ready_after + FINAL_PERIODS * (SAMPLE << final_rate));
+
+        if (hold_falls != 1 || ready_rises != 1) begin
+            fail($sformatf("hold fell %0d times and ready rose %0d times, expected once each", hold_falls, ready_rises));
+            end_run(started_at);
+            return;
+        end
+        if (ready_rose_at - hold_fell_at != ready_after)
+            fail($sformatf("ready rose %0d ns after hold fell, expected %0d ns", ready_rose_at - hold_fell_at, ready_after));
+
+        // 16 transfers at each rate of the step-down
+        start = 0;
+        for (int rate = 0; rate < final_rate; rate++) begin
+            length = STEP_TRANSFERS * (SAMPLE << rate);
+            count = transfers_between(start, start + length);
+            if (count != STEP_TRANSFERS)
+                fail($sformatf("%0d transfers from %0d us to %0d us after hold fell, expected %0d",
+                               count, start / 1000, (start + length) / 1000, STEP_TRANSFERS));
+            start += length;
+        end
+        if (start != ready_after)
+            fail("the step-down does not end at the ready time");
+
+        // One transfer in each final period, at a dithered sample period
+        length = SAMPLE << final_rate;
+        foreach (seen[i])
+            seen[i] = 0;
+        for (int period = 0; period < FINAL_PERIODS; period++) begin
+            count = transfers_between(start, start + length);
+            if (count != 1)
+                fail($sformatf("%0d transfers in the final period from %0d us after hold fell", count, start / 1000));
+            if (period < DITHER_PERIODS)
+                for (int i = 0; i < transfer_count; i++)
+                    if (transfer_at[i] - hold_fell_at >= start && transfer_at[i] - hold_fell_at < start + length) begin
+                        offset = (transfer_at[i] - hold_fell_at - start) / SAMPLE;
+                        seen[offset] = 1;
+                    end
+            start += length;
+        end
+        distinct = 0;
+        foreach (seen[i])
+            distinct += seen[i];
+        $display("logic phases: %s, transfers at %0d of %0d sample periods over %0d final periods",
+                 name, distinct, 1 << final_rate, DITHER_PERIODS);
+        if (distinct < ((1 << final_rate) < 8 ? (1 << final_rate) : 8))
+            fail($sformatf("the transfer dither reached %0d sample periods of %0d", distinct, 1 << final_rate));
+
+        end_run(started_at);
+    endtask
+
+    // Change test at random times, with test pulses and resets between
+    task automatic run_random(input int seed_value, input longint length);
+        int choice;
+        longint started_at;
+        longint stop;
+        longint gap;
+
+        seed = seed_value;
+        started_at = $time;
+        start_run($sformatf("random changes of test, seed %0d", seed_value));
+        test = below(2);
+        reset_pulse(2 * PERIOD + below(20 * PERIOD));
+
+        stop = $time + length;
+        while ($time < stop) begin
+            choice = below(100);
+            if (choice < (ref_ready ? 40 : 70))
+                gap = 20000 + below(2 * MS);
+            else if (choice < 90)
+                gap = 2 * MS + below(10 * MS);
+            else
+                gap = 12 * MS + below(28 * MS);
+            wait_for(gap);
+
+            choice = below(100);
+            if (choice < 70)
+                test = !test;
+            else if (choice < 80) begin
+                test = !test;
+                wait_for(below(2 * PERIOD));
+                test = !test;
+            end else begin
+                mid_resets++;
+                reset_pulse(below(10 * PERIOD));
+            end
+        end
+        end_run(started_at);
+    endtask
+
+    // Runs
+    localparam int SEEDS = 6;
+    int seeds [SEEDS] = '{11, 2024, 377, 5150, 90210, 31337};
+
+    initial begin
+        #(3 * PERIOD + 7000);
+        run_fixed("normal mode from reset", 1'b0, 7);
+        run_fixed("test mode from reset", 1'b1, 8);
+        foreach (seeds[i])
+            run_random(seeds[i], 150 * MS);
+
+        // Fail a run that exercised too little
+        $display("logic phases: %0d sample periods, %0d complete and %0d cut feedback periods",
+                 sample_periods, complete_periods, cut_periods);
+        $display("logic phases: %0d cuts before ready, %0d after, %0d changes that set ready, %0d resets in a run",
+                 cuts_before_ready, cuts_after_ready, ready_by_change, mid_resets);
+        run_name = "coverage";
+        if (complete_periods < 2000)
+            fail($sformatf("only %0d complete feedback periods were checked", complete_periods));
+        if (cuts_before_ready < 10 || cuts_after_ready < 10)
+            fail("too few changes of test before or after ready");
+        if (ready_by_change < 2)
+            fail("too few changes of test that set ready");
+        if (mid_resets < 2)
+            fail("too few resets during a run");
+
+        $display("logic phases: finished with %0d failures", failures);
+        $finish;
+    end
+
+endmodule
