@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 
 RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
-.PHONY: all gds plot venv test signoff crossings clean
+.PHONY: all gds plot venv test signoff crossings flow clean
 
 all: build/crusa_ctrl.vvp build/gds/crusa_core.gds
 
@@ -44,6 +44,10 @@ signoff: all venv
 # Run each block's shortest bench at the crossings, outside CI
 crossings: all venv
 	$(PYTHON) tools/crossings.py
+
+# Run the logic through the stock OpenROAD flow and time it at both corners
+flow: venv
+	bash tools/flow.sh
 
 clean:
 	rm -rf build

@@ -94,4 +94,17 @@ Every bench that runs the amplifier prints the input window of the inverter pair
 
 ## Logic
 
-rtl/crusa_ctrl.sv makes the sampling phases, the transfer pulse and the hold sequence from the 32 kHz clock, and circuit/crusa_ctrl.spice runs it in ngspice through d_cosim with Icarus, driving the kit's buffer cells at transistor level. `make all` compiles it to build/crusa_ctrl.vvp. The fast-settle sequence, the transfer dither, the logic's own bench and its flow are not built yet.
+rtl/crusa_ctrl.sv makes the sampling phases, the transfer pulse and the hold sequence from the 32 kHz clock, and circuit/crusa_ctrl.spice runs it in ngspice through d_cosim with Icarus, driving the kit's buffer cells at transistor level. `make all` compiles it to build/crusa_ctrl.vvp. The fast-settle sequence, the transfer dither and the logic's own bench are not built yet.
+
+### Flow
+
+`make flow` runs tools/flow.sh, which takes the logic through the stock OpenROAD-flow-scripts flow for sky130hd into build/flow/, with flow/config.mk and flow/constraint.sdc. The flow repairs at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners at once, and the SDC derates every cell and net by 0.95 early and 1.05 late. The script then times the routed design in an OpenROAD session for each corner, with the SPEF that the flow extracted, and prints the figures of the flow bench. It stops with no figure when a stage fails or a report is missing or can't be read.
+
+| Figure | What it counts | Last run |
+|---|---|---|
+| violations | DRC violations of the final detailed route, antenna violations of the routed layout, and slew, capacitance and fanout violations at each corner | 0 |
+| setup_slack_ns | Worst setup or recovery slack of both corners | 19.40 ns |
+| hold_slack_ns | Worst hold or removal slack of both corners | 0.146 ns |
+
+rst_n and test are asynchronous, so each has a 20 ns bound into its synchroniser and no hold check. That bound gives the worst setup slack, because every path between registers has at least half a clock period. The whole script takes about 80 s on two threads.
+
