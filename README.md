@@ -103,8 +103,8 @@ rtl/crusa_ctrl.sv makes the sampling phases, the transfer pulse and the hold seq
 | Figure | What it counts | Last run |
 |---|---|---|
 | violations | DRC violations of the final detailed route, antenna violations of the routed layout, and slew, capacitance and fanout violations at each corner | 0 |
-| setup_slack_ns | Worst setup or recovery slack of both corners | 19.40 ns |
-| hold_slack_ns | Worst hold or removal slack of both corners | 0.146 ns |
+| setup_slack_ns | Worst setup or recovery slack of both corners | 19.39 ns |
+| hold_slack_ns | Worst hold or removal slack of both corners | 0.128 ns |
 
-rst_n and test are asynchronous, so each has a 20 ns bound into its synchroniser and no hold check. That bound gives the worst setup slack, because every path between registers has at least half a clock period. The whole script takes about 80 s on two threads.
+rst_n and test are asynchronous, so each has a 20 ns bound into its synchroniser and no hold check. That bound gives the worst setup slack, because every path between registers has at least half a clock period. With the fast settle and the dither (58 registers) the whole script takes about 2 minutes on two threads.
 
