@@ -94,7 +94,7 @@ Every bench that runs the amplifier prints the input window of the inverter pair
 
 ## Logic
 
-rtl/crusa_ctrl.sv makes the sampling phases, the transfer pulse and the hold sequence from the 32 kHz clock, and circuit/crusa_ctrl.spice runs it in ngspice through d_cosim with Icarus, driving the kit's buffer cells at transistor level. `make all` compiles it to build/crusa_ctrl.vvp. The logic's flow is not built yet.
+rtl/crusa_ctrl.sv makes the sampling phases, the transfer pulse and the hold sequence from the 32 kHz clock, and circuit/crusa_ctrl.spice runs it in ngspice through d_cosim with Icarus, driving the kit's buffer cells at transistor level. `make all` compiles it to build/crusa_ctrl.vvp.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -142,3 +142,16 @@ reset_tb.sv fails on any unknown or floating output from the time rst_n first fa
 | reset_tb | 17.4 ms | 65,000 samples of the outputs over both copies | 0 |
 
 Both take about 2 s of CPU together. The planted fault tests/faults/transfer_slot_repicked.patch picks the transfer's sample period at every boundary instead of once in each feedback period, and the testbench then counts 13,667 failures.
+
+### Flow
+
+`make flow` runs tools/flow.sh, which takes the logic through the stock OpenROAD-flow-scripts flow for sky130hd into build/flow/, with flow/config.mk and flow/constraint.sdc. The flow repairs at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners at once, and the SDC derates every cell and net by 0.95 early and 1.05 late. The script then times the routed design in an OpenROAD session for each corner, with the SPEF that the flow extracted, and prints the figures of the flow bench. It stops with no figure when a stage fails or a report is missing or can't be read.
+
+| Figure | What it counts | Last run |
+|---|---|---|
+| violations | DRC violations of the final detailed route, antenna violations of the routed layout, and slew, capacitance and fanout violations at each corner | 0 |
+| setup_slack_ns | Worst setup or recovery slack of both corners | 19.39 ns |
+| hold_slack_ns | Worst hold or removal slack of both corners | 0.128 ns |
+
+rst_n and test are asynchronous, so each has a 20 ns bound into its synchroniser and no hold check. That bound gives the worst setup slack, because every path between registers has at least half a clock period. With the fast settle and the dither (58 registers) the whole script takes about 2 minutes on two threads.
+
