@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 
 RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
-.PHONY: all gds plot venv test logic signoff crossings flow clean
+.PHONY: all gds plot plots venv test logic signoff crossings flow clean
 
 all: build/crusa_ctrl.vvp build/gds/crusa_core.gds
 
@@ -25,6 +25,11 @@ build/gds/crusa_core.gds: tools/draw_core.py
 # Render the committed picture of the core
 plot: build/gds/crusa_core.gds
 	$(PYTHON_EXE) tools/plot_layout.py $< doc/crusa_core_layout.png
+
+# Run the datasheet's benches at tt and draw their curves into doc/plots
+plots: all venv
+	signoff sim signoff/crusa.toml response noise step thd --corner tt --samples 0 -j 4 --out build/plots/runs
+	$(PYTHON) tools/plot_datasheet.py build/plots/runs doc/plots --label "commit $$(git rev-parse --short HEAD)"
 
 # Install the pinned Python packages of the scripts and tests
 venv: .venv/bin/python

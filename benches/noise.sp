@@ -61,6 +61,8 @@ if abs(x_vs_vx_mv) > 20
   echo "error: x is off vx by more than 20 mV at the operating point"
 else
   noise v(outp,outn) vinp dec 50 100 10k
+  setplot noise1
+  wrdata noise.txt inoise_spectrum
   setplot noise2
   let vn_uvrms = 1e6*inoise_total
   echo "note: vn_uvrms is an estimate from .noise with the switches static"

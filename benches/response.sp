@@ -70,6 +70,7 @@ else
   meas ac gain_db find gdb at=1e3
   let edge = gain_db - 3
   meas ac bw_hz when gdb=edge fall=last
+  wrdata response.txt gdb
 end
 .endc
 .end
