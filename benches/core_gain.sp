@@ -35,7 +35,7 @@ rxp xtiep vx 1k
 rxn xtien vx 1k
 
 * Start the outputs, x and the references near their levels
-.nodeset v(outp)=0.74 v(outn)=0.74 v(vx)=0.52 v(vcm)=0.76 v(xcore.xp)=0.52 v(xcore.xn)=0.52
+.nodeset v(outp)=0.80 v(outn)=0.80 v(vx)=0.527 v(vcm)=0.80 v(xcore.xp)=0.527 v(xcore.xn)=0.527
 
 * Load every node with 1 POhm, because C_B and C_C float while their switches are open
 .options rshunt=1e15

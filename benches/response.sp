@@ -29,8 +29,8 @@ rxn xtien xamp.vx 1k
 * Newton then starts inside the operating point's basin at every corner. Without the
 * references, ss at 0 C with vdda at 1.98 V and vddd at 1.62 V fell back to a transient
 * operating point with x 410 mV off vx.
-.nodeset v(outp)=0.74 v(outn)=0.74 v(xamp.xcore.xota_cmfb)={vdd-0.82}
-+ v(xamp.vx)=0.52 v(xamp.vcm)=0.76 v(xamp.xcore.xp)=0.52 v(xamp.xcore.xn)=0.52
+.nodeset v(outp)=0.80 v(outn)=0.80 v(xamp.xcore.xota_cmfb)={vdd-0.82}
++ v(xamp.vx)=0.527 v(xamp.vcm)=0.80 v(xamp.xcore.xp)=0.527 v(xamp.xcore.xn)=0.527
 
 * Load every node with 1 POhm
 * Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin

@@ -4,4 +4,4 @@ On the extracted core, the response bench at ss, 0 °C, vdda 1.98 V and vddd 1.6
 
 The static benches (response, noise, loop) now start Newton with vx, vcm and both x nodes near their typical levels as well as the outputs and cmfb, which converged directly at that crossing (19.87 dB, 6.4 kHz). Each of them also withholds its figures when x lies more than 20 mV from vx at the operating point. With the new nodesets taken out again, the response bench at that crossing printed that error and no figure.
 
-This fix is not complete. With the same nodesets, the crossing at tt with vdda 1.98 V and vddd 1.62 V, which had converged before, fell back to the transient operating point, and response and loop there now give no figure. Making the 1 TH ties 1 nH during the operating point let the fallback bring x to vx there, but it left vx at 771 mV and vcm at 934 mV, far off their levels, so that route was not kept. The case stands in signoff/pending. The sign-off corners converge directly.
+That fix was not complete. With the same nodesets, the crossing at tt with vdda 1.98 V and vddd 1.62 V, which had converged before, fell back to the transient operating point, and response and loop there now give no figure. Making the 1 TH ties 1 nH during the operating point let the fallback bring x to vx there, but it left vx at 771 mV and vcm at 934 mV, far off their levels, so that route was not kept. The decks now start Newton from the levels that converged runs had found (outputs at 0.80 V, or 0.76 V in the loop deck, vx and x at 0.527 V and vcm at 0.80 V), which converged directly at all three corners and all six crossings.
