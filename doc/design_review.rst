@@ -123,5 +123,5 @@ Corner closure
    * - C2
      - On the extracted core at ss, 0 °C, vdda 1.98 V and vddd 1.62 V, the response bench's operating point fell back to a transient one with x 410 mV off vx, and the bench reported 15.8 dB of gain as if it were a result.
      - medium
-     - The static benches start Newton near the references and x, and give no figure when x lies more than 20 mV from vx. At tt with vdda 1.98 V and vddd 1.62 V the operating point still does not converge, which stands in signoff/pending.
+     - The static benches start Newton from the levels that converged runs found (outputs at 0.80 V, 0.76 V in the loop deck, vx and x at 0.527 V, vcm at 0.80 V), and give no figure when x lies more than 20 mV from vx. Nodesets at the schematic's tt levels had still left tt with vdda 1.98 V and vddd 1.62 V without an operating point.
      - make crossings (doc/crossings.md), and response, noise and loop at every corner.

@@ -8,7 +8,7 @@ This page is written by tools/crossings.py from build/crossings/results.json. Do
 
 You run every crossing with `make crossings`. It simulates each bench at each crossing through `signoff sim signoff/crossings.toml BENCH --corner CROSSING --samples 0`, three at a time, and keeps each run's output in build/crossings/CROSSING/BENCH.log. It exits non-zero when a run crashes or a row's figure can't be read. A missed row is a result, so it is reported here and in the output without failing the command.
 
-The figures below come from `make crossings` on commit a654db6 (a654db6d3e08972399cd4f7cd5a9a8101a675d5e), with no local changes. crusa_core is simulated from the extraction of its drawn layout and the other blocks from their schematics, at transistor level.
+The figures below come from `make crossings` on commit 094fc95 (094fc95e772b3a46105b896e8e576b41b2d45a60), with no local changes. crusa_core is simulated from the extraction of its drawn layout and the other blocks from their schematics, at transistor level.
 
 ## Crossings
 
@@ -39,32 +39,32 @@ The step bench is the only other one that runs the test buffer, and it takes abo
 
 | Crossing | Bench | Figures | Rows | Status |
 |---|---|---|---|---|
-| ss_cold_fastrc | early_release_fast | x_error_mv 1.332 | early_release_fast met | met |
+| ss_cold_fastrc | early_release_fast | x_error_mv 0.6837 | early_release_fast met | met |
 | ss_cold_fastrc | loop | pm_dm_deg 89.28, pm_cm_deg 72.72, pm_buf_deg 70.3 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
 | ss_cold_fastrc | startup | iref_na 10.3, time_us 55.41 | startup_current met, startup_time met | met |
 | ss_cold_fastrc | response | gain_db 19.93, bw_hz 8578, win_lo_mv 42.63, win_hi_mv 99.94, swing_lo_mv 406.5, swing_hi_mv 399.8 | gain met, bandwidth met | met |
 | ss_cold_fastrc | cmsense | cm_error_mv 15.02 | cm_sense_linearity met | met |
-| ff_hot_lowv | early_release_fast | x_error_mv 0.9816 | early_release_fast met | met |
+| ff_hot_lowv | early_release_fast | x_error_mv 0.3844 | early_release_fast met | met |
 | ff_hot_lowv | loop | pm_dm_deg 89.27, pm_cm_deg 65.6, pm_buf_deg 60.48 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
 | ff_hot_lowv | startup | iref_na 11.9, time_us 18.82 | startup_current met, startup_time met | met |
-| ff_hot_lowv | response | gain_db 19.93, bw_hz 8786, win_lo_mv 61.31, win_hi_mv 355.6, swing_lo_mv 278.2, swing_hi_mv 267.8 | gain met, bandwidth met | met |
+| ff_hot_lowv | response | gain_db 19.93, bw_hz 8786, win_lo_mv 61.31, win_hi_mv 355.6, swing_lo_mv 278.2, swing_hi_mv 267.9 | gain met, bandwidth met | met |
 | ff_hot_lowv | cmsense | cm_error_mv 5.961 | cm_sense_linearity met | met |
-| tt_vddd_low | early_release_fast | x_error_mv 1.202 | early_release_fast met | met |
-| tt_vddd_low | loop |  | dm_phase_margin not measured, cm_phase_margin not measured, buffer_phase_margin not measured | no figure |
+| tt_vddd_low | early_release_fast | x_error_mv 0.6158 | early_release_fast met | met |
+| tt_vddd_low | loop | pm_dm_deg 89.31, pm_cm_deg 76.06, pm_buf_deg 69.3 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
 | tt_vddd_low | startup | iref_na 9.653, time_us 71.42 | startup_current met, startup_time met | met |
-| tt_vddd_low | response |  | gain not measured, bandwidth not measured | no figure |
+| tt_vddd_low | response | gain_db 19.91, bw_hz 7482, win_lo_mv 49.79, win_hi_mv 579.6, swing_lo_mv 348.6, swing_hi_mv 341.9 | gain met, bandwidth met | met |
 | tt_vddd_low | cmsense | cm_error_mv 14.18 | cm_sense_linearity met | met |
-| tt_vdda_low | early_release_fast | x_error_mv 1.26 | early_release_fast met | met |
+| tt_vdda_low | early_release_fast | x_error_mv 0.849 | early_release_fast met | met |
 | tt_vdda_low | loop | pm_dm_deg 89.3, pm_cm_deg 77.92, pm_buf_deg 71.47 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
 | tt_vdda_low | startup | iref_na 9.268, time_us 36.19 | startup_current met, startup_time met | met |
 | tt_vdda_low | response | gain_db 19.9, bw_hz 7236, win_lo_mv 48.85, win_hi_mv 224.4, swing_lo_mv 346.3, swing_hi_mv 341.2 | gain met, bandwidth met | met |
 | tt_vdda_low | cmsense | cm_error_mv 14.2 | cm_sense_linearity met | met |
-| ss_cold_vddd_low | early_release_fast | x_error_mv 1.522 | early_release_fast met | met |
+| ss_cold_vddd_low | early_release_fast | x_error_mv 0.8265 | early_release_fast met | met |
 | ss_cold_vddd_low | loop | pm_dm_deg 89.35, pm_cm_deg 82.14, pm_buf_deg 76.14 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
 | ss_cold_vddd_low | startup | iref_na 8.018, time_us 88.17 | startup_current met, startup_time met | met |
 | ss_cold_vddd_low | response | gain_db 19.87, bw_hz 6360, win_lo_mv 40.82, win_hi_mv 482.4, swing_lo_mv 399.2, swing_hi_mv 391.5 | gain met, bandwidth met | met |
 | ss_cold_vddd_low | cmsense | cm_error_mv 15.02 | cm_sense_linearity met | met |
-| ss_cold_vdda_low | early_release_fast | x_error_mv 0.8529 | early_release_fast met | met |
+| ss_cold_vdda_low | early_release_fast | x_error_mv 0.2912 | early_release_fast met | met |
 | ss_cold_vdda_low | loop | pm_dm_deg 89.34, pm_cm_deg 83.48, pm_buf_deg 77.88 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
 | ss_cold_vdda_low | startup | iref_na 7.667, time_us 54.88 | startup_current met, startup_time met | met |
 | ss_cold_vdda_low | response | gain_db 19.87, bw_hz 6073, win_lo_mv 39.92, win_hi_mv 127.5, swing_lo_mv 396.8, swing_hi_mv 390.5 | gain met, bandwidth met | met |
@@ -78,12 +78,11 @@ Each output must keep 260 mV of swing margin above and below its operating point
 |---|---|---|---|
 | ss_cold_fastrc | 407 mV | 400 mV | reached |
 | ff_hot_lowv | 278 mV | 268 mV | reached |
-| tt_vddd_low | | | not read |
+| tt_vddd_low | 349 mV | 342 mV | reached |
 | tt_vdda_low | 346 mV | 341 mV | reached |
 | ss_cold_vddd_low | 399 mV | 392 mV | reached |
 | ss_cold_vdda_low | 397 mV | 390 mV | reached |
 
 ## Misses
 
-- loop at tt_vddd_low no figure: pm_dm_deg was not read; row dm_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log; pm_cm_deg was not read; row cm_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log; pm_buf_deg was not read; row buffer_phase_margin not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/loop/spec/loop/tt_vddd_low/run.log. The log is build/crossings/tt_vddd_low/loop.log.
-- response at tt_vddd_low no figure: gain_db was not read; row gain not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/response/spec/response/tt_vddd_low/run.log; bw_hz was not read; row bandwidth not measured: 1 of 1 runs gave no value: at tt_vddd_low, ngspice: error: x is off vx by more than 20 mV at the operating point; see build/crossings/tt_vddd_low/response/spec/response/tt_vddd_low/run.log. The log is build/crossings/tt_vddd_low/response.log.
+Every run gave its figures, and every row that they feed was met at every crossing.
