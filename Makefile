@@ -8,12 +8,17 @@ RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
 .PHONY: all gds plot plots venv test logic signoff crossings flow clean
 
-all: build/crusa_ctrl.vvp build/gds/crusa_core.gds
+all: build/crusa_ctrl.vvp build/crusa_model.vvp build/gds/crusa_core.gds
 
 # Build the logic that ngspice loads through d_cosim
 build/crusa_ctrl.vvp: $(RTL)
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ rtl/crusa_ctrl_cosim.sv rtl/crusa_ctrl.sv
+
+# Build the real-number model around the same logic
+build/crusa_model.vvp: model/crusa_model.sv rtl/crusa_ctrl.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ model/crusa_model.sv rtl/crusa_ctrl.sv
 
 # Draw the amplifier core with the klayout module
 gds: build/gds/crusa_core.gds

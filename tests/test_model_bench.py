@@ -1,0 +1,151 @@
+"""Tests of the model bench's own arithmetic"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import model_bench  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "model_core.spice"
+UNIT = 10e-15
+FEMTO = 1e-15
+
+# Capacitances of tests/cases/model_core.spice at a 10 fF unit, from its lines
+KNOWN = {"c_in": 41.5, "c_f": 20.75, "c_xb": 0.3, "c_a": 11.2, "c_b": 34.5, "c_ccl": 10.3}
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_capacitances_known_answer(side):
+    print(f"checking side {side} of the small extraction against its known capacitances")
+    units, wires = model_bench.read_core(CASE.read_text())
+    found = model_bench.side_capacitances(units, wires, side, UNIT)
+    for name, value in KNOWN.items():
+        assert found[name] == pytest.approx(value * FEMTO, rel=1e-9), name
+
+
+def test_averaged_capacitances():
+    print("checking that the two sides are averaged")
+    units, wires = model_bench.read_core(CASE.read_text())
+    found = model_bench.core_capacitances(units, wires, UNIT)
+    assert found["c_in"] == pytest.approx(KNOWN["c_in"] * FEMTO, rel=1e-9)
+    assert found["units_cc"] == 1
+
+
+def test_tail_devices():
+    print("checking that the PMOS tail units are named in either terminal order")
+    names = model_bench.tail_devices(CASE.read_text())
+    assert len(names) == 2
+    assert names[0].startswith("@m.xcore.x") and names[0].endswith(".msky130_fd_pr__pfet_01v8[id]")
+
+
+def garbled(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Cw0 xp inp 2e-15", "Cw0 xp inp 2e-1x5"),
+    ("Cw0 xp inp 2e-15", "Cw0 xp inp"),
+    ("Cw0 xp inp 2e-15", "R0 xp inp 2e3"),
+    ("X0 xp inp sky130_fd_pr__cap_mim_m3_1 l=2.15 w=2.15",
+     "X0 xp inp sky130_fd_pr__cap_mim_m3_1 l=4.3 w=2.15"),
+    ("X0 xp inp sky130_fd_pr__cap_mim_m3_1 l=2.15 w=2.15",
+     "X0 xp sky130_fd_pr__cap_mim_m3_1 l=2.15 w=2.15"),
+    (".ends crusa_core", ""),
+    (".subckt crusa_core", ".subckt crusa_other"),
+])
+def test_garbled_extraction_fails(old, new):
+    print(f"checking that {new!r} in place of {old!r} stops the reading")
+    text = garbled(CASE.read_text(), old, new)
+    with pytest.raises(ValueError):
+        model_bench.read_core(text)
+
+
+def test_missing_capacitor_fails():
+    print("checking that a side without C_C stops the reading")
+    text = "\n".join(line for line in CASE.read_text().splitlines()
+                     if not ("xsafrn_cc xsafrn_cl sky130" in line))
+    units, wires = model_bench.read_core(text)
+    model_bench.side_capacitances(units, wires, "p", UNIT)
+    with pytest.raises(ValueError):
+        model_bench.side_capacitances(units, wires, "n", UNIT)
+
+
+def bench_environment(monkeypatch, tmp_path, netlist):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    print("checking that a missing netlist stops the bench")
+    bench_environment(monkeypatch, tmp_path, tmp_path / "none.spice")
+    with pytest.raises(SystemExit) as stop:
+        model_bench.main([])
+    assert stop.value.code != 0
+    assert "none.spice" in capsys.readouterr().err
+
+
+def test_garbled_netlist_fails(tmp_path, monkeypatch, capsys):
+    print("checking that a garbled netlist stops the bench before any simulation")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(garbled(CASE.read_text(), "Cw3 xp fbn 2.5e-16", "Cw3 xp fbn 2.5e-16 0"))
+    bench_environment(monkeypatch, tmp_path, netlist)
+    with pytest.raises(SystemExit) as stop:
+        model_bench.main([])
+    assert stop.value.code != 0
+    assert "Cw3" in capsys.readouterr().err
+    assert not (tmp_path / "transistor").exists()
+
+
+@pytest.mark.parametrize("model, transistor, expected", [
+    (15.0, 16.5, 100 * 1.5 / 16.5),
+    (16.5, 15.0, 10.0),
+    (15.55, 15.55, 0.0),
+])
+def test_agreement(model, transistor, expected):
+    print(f"checking the agreement of {model} Hz against {transistor} Hz")
+    assert model_bench.agreement(model, transistor) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, transistor", [(0.0, 15.0), (15.0, 0.0), (-1.0, 15.0)])
+def test_agreement_needs_positive_corners(model, transistor):
+    print(f"checking that {model} Hz against {transistor} Hz gives no agreement")
+    with pytest.raises(ValueError):
+        model_bench.agreement(model, transistor)
+
+
+def test_read_figures():
+    print("checking that ngspice's measures and prints are read once each")
+    text = ("q_p                =  1.98e-15 from=  3.9e-05 to=  1.0e-04\n"
+            "gm_s = 1.31112e-06\nNote: gm_s is a figure\n")
+    assert model_bench.read_figures(text, ["q_p", "gm_s"]) == {"q_p": 1.98e-15, "gm_s": 1.31112e-06}
+
+
+@pytest.mark.parametrize("text", ["", "gm_s = 1\ngm_s = 2\n", "gm_s = x1\n"])
+def test_read_figures_fails(text):
+    print(f"checking that {text!r} gives no transconductance")
+    with pytest.raises(ValueError):
+        model_bench.read_figures(text, ["gm_s"])
+
+
+def test_parameters_round_trip(tmp_path):
+    print("checking that the parameter file reads back what was written")
+    path = tmp_path / "params.txt"
+    parameters = {"c_in": 6.36e-12, "g_m": 1.31e-6, "vcm": 0.7589}
+    model_bench.write_parameters(path, parameters, "tt")
+    assert path.read_text().startswith("# Crusa model parameters at tt")
+    assert model_bench.read_parameters(path) == pytest.approx(parameters)
+
+
+def test_garbled_parameters_fail(tmp_path):
+    print("checking that a garbled parameter file stops the reading")
+    path = tmp_path / "params.txt"
+    path.write_text("# header\nc_in = 6.36e-12\ng_m 1.31e-6\n")
+    with pytest.raises(ValueError):
+        model_bench.read_parameters(path)
