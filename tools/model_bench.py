@@ -382,12 +382,15 @@ vxp xcore.xp 0 {vx:.6f}
 vxn xcore.xn 0 {vx:.6f}
 .nodeset v(xcore.xota_cmfb)={{vdd-0.82}} v(vx)={vx:.4f} v(vcm)={vcm:.4f}
 
-* Gear integration, because trapezoidal rings in the currents of the fixed sources
-.options rshunt=1e15 method=gear
+* Gear integration and tight charge tolerances
+* Trapezoidal integration rings in the fixed sources' currents, and the default chgtol of
+* 10 fC is ten times the charge of a transfer, which read 14.5 fF for C_C at ss_cold
+* instead of the 18.5 fF found with these settings.
+.options rshunt=1e15 method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-18
 
 .control
 save vxp#branch vxn#branch
-tran 10n {start + 4.5 * SLOT:.6g} 0 100n
+tran 10n {start + 4.5 * SLOT:.6g} 0 10n
 meas tran q_p integ vxp#branch from={begin:.6g} to={end:.6g}
 meas tran q_n integ vxn#branch from={begin:.6g} to={end:.6g}
 .endc
