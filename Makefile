@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 
 RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
-.PHONY: all gds plot plots venv test logic signoff crossings flow clean
+.PHONY: all gds plot plots venv test logic signoff crossings flow records records-settle records-thd records-offset clean
 
 all: build/crusa_ctrl.vvp build/crusa_model.vvp build/gds/crusa_core.gds
 
@@ -62,6 +62,25 @@ crossings: all venv
 # Run the logic through the stock OpenROAD flow and time it at both corners
 flow: venv
 	bash tools/flow.sh
+
+# Run the model records that are too long for the transistors, outside CI
+records: build/crusa_model.vvp build/crusa_model_nodither.vvp venv
+	$(PYTHON) tools/model_records.py
+
+records-settle records-thd: build/crusa_model.vvp venv
+	$(PYTHON) tools/model_records.py $(@:records-%=%)
+
+records-offset: build/crusa_model.vvp build/crusa_model_nodither.vvp venv
+	$(PYTHON) tools/model_records.py offset
+
+# Build the model with the transfer always in the first sample period, for the offset records
+build/nodither/crusa_ctrl.sv: rtl/crusa_ctrl.sv model/no_dither.patch
+	@mkdir -p build/nodither
+	cp rtl/crusa_ctrl.sv $@
+	patch $@ model/no_dither.patch
+
+build/crusa_model_nodither.vvp: model/crusa_model.sv build/nodither/crusa_ctrl.sv
+	$(IVERILOG) -g2012 -o $@ model/crusa_model.sv build/nodither/crusa_ctrl.sv
 
 clean:
 	rm -rf build

@@ -18,7 +18,8 @@ module crusa_model;
     real c_b = 1.48e-12;
     real c_ccl = 12.05e-15;
     real c_p = 3.5e-15;
-    real q_inj = 0.0;
+    real q_inj_p = 0.47e-15;
+    real q_inj_n = 0.47e-15;
     real g_m = 1.0e-6;
     real g_o = 1.0e-9;
     real i_sat = 60.0e-9;
@@ -159,7 +160,7 @@ module crusa_model;
                 v_c[side] = v_x[side];
                 v_l[side] = vx;
                 q_x[side] -= c_ccl * (v_x[side] - vx) + c_p * v_x[side];
-                q_x[side] += q_inj;
+                q_x[side] += side == P ? q_inj_p : q_inj_n;
             end
 
             if (s1_was === 1'b0 && s1 === 1'b1)
@@ -239,7 +240,8 @@ module crusa_model;
         void'($value$plusargs("c_b=%f", c_b));
         void'($value$plusargs("c_ccl=%f", c_ccl));
         void'($value$plusargs("c_p=%f", c_p));
-        void'($value$plusargs("q_inj=%f", q_inj));
+        void'($value$plusargs("q_inj_p=%f", q_inj_p));
+        void'($value$plusargs("q_inj_n=%f", q_inj_n));
         void'($value$plusargs("g_m=%f", g_m));
         void'($value$plusargs("g_o=%f", g_o));
         void'($value$plusargs("i_sat=%f", i_sat));
@@ -299,7 +301,8 @@ module crusa_model;
                 update_voltages(now_s);
                 step++;
                 if (now_s >= record_from_s && step % record_every == 0)
-                    $fwrite(file, "%.9e %.9e\n", now_s, v_o[P] - v_o[N]);
+                    $fwrite(file, "%.9e %.9e %.9e %.9e\n", now_s, v_o[P] - v_o[N],
+                            (v_x[P] + v_x[N]) / 2.0 - vx, v_b[P] - v_b[N]);
                 if (now_s - h_s < step_s && now_s >= step_s)
                     x_at_step_mv = 1e3 * ((v_x[P] + v_x[N]) / 2.0 - vx);
             end

@@ -245,8 +245,8 @@ lxp xcore.xp xtiep 1T
 lxn xcore.xn xtien 1T
 rxp xtiep vx 1k
 rxn xtien vx 1k
-.nodeset v(outp)=0.74 v(outn)=0.74 v(fbp)=0.74 v(fbn)=0.74 v(xcore.xota_cmfb)={{vdd-0.82}}
-+ v(vx)=0.52 v(vcm)=0.76 v(xcore.xp)=0.52 v(xcore.xn)=0.52
+.nodeset v(outp)=0.76 v(outn)=0.76 v(fbp)=0.76 v(fbn)=0.76 v(xcore.xota_cmfb)={{vdd-0.82}}
++ v(vx)=0.527 v(vcm)=0.80 v(xcore.xp)=0.527 v(xcore.xn)=0.527
 .options rshunt=1e15
 
 * One unit capacitor on its own
@@ -404,9 +404,10 @@ def model_parameters(core, ota, plus, minus, vdd):
 
     # Transfer: charge that reaches x with C_C at vcm +/- level, both sides
     slope = ((plus["q_p"] - minus["q_p"]) - (plus["q_n"] - minus["q_n"])) / (4 * TRANSFER_LEVEL)
-    common = (plus["q_p"] + plus["q_n"] + minus["q_p"] + minus["q_n"]) / 4
     parameters["c_p"] = slope - core["c_ccl"]
-    parameters["q_inj"] = common - parameters["c_p"] * (ota["vcm_v"] - ota["vx_v"])
+    for side in "pn":
+        common = (plus[f"q_{side}"] + minus[f"q_{side}"]) / 2
+        parameters[f"q_inj_{side}"] = common - parameters["c_p"] * (ota["vcm_v"] - ota["vx_v"])
 
     # Amplifier: x's own capacitance, output conductance and load
     parameters["g_m"] = ota["gm_s"]

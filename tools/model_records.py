@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Crusa model records too long for the transistors"""
+
+import argparse
+import json
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model_bench import read_parameters
+from thd import harmonics
+from wavefile import read_wave
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMETERS = ROOT / "model" / "params_tt.txt"
+MODEL = ROOT / "build" / "crusa_model.vvp"
+NO_DITHER = ROOT / "build" / "crusa_model_nodither.vvp"
+WORK = ROOT / "build" / "records"
+REPORT = ROOT / "doc" / "model_records.md"
+
+# Power-up in normal mode
+SETTLE_STOP = 10.0
+X_TOLERANCE_MV = 1.0
+OFFSET_TOLERANCE_MV = 0.1
+
+# Distortion at 1 kHz
+THD_LEVELS_MVRMS = [50, 100, 200, 300, 500]
+THD_START = 0.1
+THD_CYCLES = 20
+
+# Offset from coherent tones
+OFFSET_TONES_HZ = [250.0, 1000.0]
+OFFSET_LEVEL_MVRMS = 300
+OFFSET_START = 0.2
+OFFSET_STOP = 1.2
+
+
+def gain(parameters):
+    """Midband gain of the model, C_in over the feedback side's capacitance."""
+    return parameters["c_in"] / (parameters["c_f"] + parameters["c_xb"])
+
+
+def x_final_mv(parameters):
+    """x's common mode against vx once every transfer carries no net charge."""
+    transfer = parameters["c_ccl"] + parameters["c_p"]
+    injected = (parameters["q_inj_p"] + parameters["q_inj_n"]) / 2
+    return 1e3 * (parameters["c_p"] * (parameters["vcm"] - parameters["vx"]) + injected) / transfer
+
+
+def settle_time(time, value, final, tolerance):
+    """First time after which value stays within tolerance of final."""
+    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    if outside[-1] == len(time) - 1:
+        raise ValueError(f"still {value[-1] - final:.3g} off {final:.3g} at the end of the record")
+    return float(time[outside[-1] + 1])
+
+
+def run_model(model, folder, parameters, run):
+    """Run the model once and read its record."""
+    folder.mkdir(parents=True, exist_ok=True)
+    arguments = [f"+{name}={value:.9g}" for name, value in parameters.items()]
+    arguments += [f"+{name}={value}" for name, value in run.items()]
+    arguments.append("+record=record.txt")
+    print(f"model_records: running {folder.name}", file=sys.stderr)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["vvp", "-n", str(model), *arguments], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or "error" in (folder / "run.log").read_text().lower():
+        raise RuntimeError(f"the model failed in {folder}, see run.log")
+    data = np.loadtxt(folder / "record.txt", ndmin=2)
+    if data.shape[1] != 4 or len(data) < 2:
+        raise RuntimeError(f"{folder}/record.txt is not a record of output, x and C_B")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def settle(parameters):
+    """Output offset and x's common mode from reset in normal mode."""
+    run = {"test": 0, "stop_s": SETTLE_STOP, "steps_per_slot": 2, "record_every": 16}
+    time, output, x = run_model(MODEL, WORK / "settle", parameters, run)
+    final_x = x_final_mv(parameters)
+    final_output = 1e3 * output[-1]
+    return {
+        "x_final_mv": final_x,
+        "x_end_mv": 1e3 * x[-1],
+        "x_settle_s": settle_time(time, 1e3 * x, final_x, X_TOLERANCE_MV),
+        "x_over_10mv_s": float(time[np.argmax(np.abs(1e3 * x) > 10)]) if np.any(np.abs(1e3 * x) > 10) else None,
+        "offset_end_mv": final_output,
+        "offset_settle_s": settle_time(time, 1e3 * output, final_output, OFFSET_TOLERANCE_MV),
+    }
+
+
+def distortion(parameters, level):
+    """THD of the differential output with a 1 kHz tone at one level."""
+    stop = THD_START + THD_CYCLES / 1e3
+    tone = level * 1e-3 * math.sqrt(2) / gain(parameters)
+    run = {"test": 0, "tone_hz": 1e3, "tone_v": tone, "stop_s": stop + 1e-3,
+           "steps_per_slot": 4, "record_from_s": THD_START - 1e-3}
+    time, output, _ = run_model(MODEL, WORK / f"thd_{level}", parameters, run)
+    amplitude = harmonics(time, output, 1e3, THD_START, THD_CYCLES)
+    thd = 100 * math.sqrt(float(np.sum(amplitude[1:] ** 2))) / amplitude[0]
+    return {"level_mvrms": level, "out_mvrms": 1e3 * amplitude[0] / math.sqrt(2), "thd_pct": thd}
+
+
+def offset(parameters, model, frequency, dither):
+    """Mean differential output over whole cycles of a coherent tone."""
+    tone = OFFSET_LEVEL_MVRMS * 1e-3 * math.sqrt(2) / gain(parameters)
+    run = {"test": 0, "tone_hz": frequency, "tone_v": tone, "stop_s": OFFSET_STOP + 1e-3,
+           "steps_per_slot": 4, "record_from_s": OFFSET_START - 1e-3}
+    name = f"offset_{frequency:g}_{'dither' if dither else 'fixed'}"
+    time, output, _ = run_model(model, WORK / name, parameters, run)
+    cycles = int((OFFSET_STOP - OFFSET_START) * frequency)
+    grid = OFFSET_START + np.arange(cycles * 256) / (256 * frequency)
+    if time[0] > grid[0] or time[-1] < grid[-1]:
+        raise ValueError(f"{name}: the record does not cover {OFFSET_START} s to {OFFSET_STOP} s")
+    return {"tone_hz": frequency, "dither": dither,
+            "offset_mv": 1e3 * float(np.mean(np.interp(grid, time, output)))}
+
+
+def attempt(job, *arguments):
+    try:
+        return {"ok": True, **job(*arguments)}
+    except (RuntimeError, ValueError, OSError) as error:
+        return {"ok": False, "error": str(error)}
+
+
+def collect(parts, parameters):
+    """Run the asked parts, at most two models at a time."""
+    jobs = []
+    if "settle" in parts:
+        jobs.append(("settle", settle, (parameters,)))
+    if "thd" in parts:
+        jobs += [("thd", distortion, (parameters, level)) for level in THD_LEVELS_MVRMS]
+    if "offset" in parts:
+        for frequency in OFFSET_TONES_HZ:
+            jobs.append(("offset", offset, (parameters, MODEL, frequency, True)))
+            jobs.append(("offset", offset, (parameters, NO_DITHER, frequency, False)))
+    with ThreadPoolExecutor(2) as pool:
+        futures = [(part, pool.submit(attempt, job, *arguments)) for part, job, arguments in jobs]
+        results = {part: [] for part in parts}
+        for part, future in futures:
+            results[part].append(future.result())
+    return results
+
+
+def number(value, digits=3):
+    return "not reached" if value is None else f"{value:.{digits}g}"
+
+
+def write_report(results, parameters):
+    lines = [
+        "# Model records",
+        "",
+        "Generated by tools/model_records.py (`make records`) from the model's parameters at tt in "
+        "model/params_tt.txt, which tools/model_bench.py wrote. Do not edit it by hand.",
+        "",
+        "Each record runs the real-number model (model/crusa_model.sv) around the logic of "
+        "rtl/crusa_ctrl.sv in normal mode, for longer than a transistor run can last. The model "
+        f"has a midband gain of {gain(parameters):.3f} and no mismatch other than the two sides' "
+        "own injected charge, which the extraction gives them.",
+        "",
+    ]
+    failed = []
+
+    lines += ["## Power-up", ""]
+    for result in results.get("settle", []):
+        if not result["ok"]:
+            failed.append(f"power-up: {result['error']}")
+            lines += [f"The power-up record failed: {result['error']}.", ""]
+            continue
+        lines += [
+            f"The record starts at reset and runs {SETTLE_STOP:g} s. x's common mode leaves vx as "
+            "the transfers add the charge of C_C's parasitic share and of the switches, and it "
+            f"settles where a transfer carries no net charge, {result['x_final_mv']:.1f} mV above vx "
+            "by the parameters.",
+            "",
+            "| Quantity | Value |",
+            "|---|---|",
+            f"| x against vx, settled value from the parameters | {result['x_final_mv']:.2f} mV |",
+            f"| x against vx at {SETTLE_STOP:g} s | {result['x_end_mv']:.2f} mV |",
+            f"| x first more than 10 mV from vx | {number(result['x_over_10mv_s'])} s |",
+            f"| x within {X_TOLERANCE_MV:g} mV of its settled value | {number(result['x_settle_s'])} s |",
+            f"| Differential output offset at {SETTLE_STOP:g} s | {result['offset_end_mv']:.3f} mV |",
+            f"| Output offset within {OFFSET_TOLERANCE_MV:g} mV of that | {number(result['offset_settle_s'])} s |",
+            "",
+        ]
+
+    lines += ["## Distortion at 1 kHz", "",
+              f"A 1 kHz tone runs from reset, and harmonics 2 to 9 are read over {THD_CYCLES} cycles "
+              f"from {THD_START:g} s.", "",
+              "| Output asked (mVrms) | Output (mVrms) | THD (%) |", "|---|---|---|"]
+    for result in results.get("thd", []):
+        if result["ok"]:
+            lines.append(f"| {result['level_mvrms']} | {result['out_mvrms']:.1f} | {result['thd_pct']:.3g} |")
+        else:
+            failed.append(f"distortion: {result['error']}")
+            lines.append(f"| | failed: {result['error']} | |")
+    lines.append("")
+
+    lines += ["## Offset from coherent tones", "",
+              f"A tone at {OFFSET_LEVEL_MVRMS} mVrms differential output runs from reset, and the "
+              f"differential output is averaged over whole cycles from {OFFSET_START:g} s to "
+              f"{OFFSET_STOP:g} s. Without dither the transfer always comes in the first sample "
+              "period of its feedback period, from rtl/crusa_ctrl.sv patched by model/no_dither.patch "
+              "into build/.", "",
+              "| Tone (Hz) | Transfer | Offset (mV) |", "|---|---|---|"]
+    for result in results.get("offset", []):
+        if result["ok"]:
+            kind = "dithered" if result["dither"] else "first sample period"
+            lines.append(f"| {result['tone_hz']:g} | {kind} | {result['offset_mv']:.3f} |")
+        else:
+            failed.append(f"offset: {result['error']}")
+            lines.append(f"| | failed: {result['error']} | |")
+    lines.append("")
+
+    if failed:
+        lines += ["## Failed runs", ""] + [f"- {item}" for item in failed] + [""]
+    REPORT.write_text("\n".join(lines))
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("parts", nargs="*", default=["settle", "thd", "offset"],
+                        choices=["settle", "thd", "offset"])
+    args = parser.parse_args(argv)
+
+    try:
+        parameters = read_parameters(PARAMETERS)
+    except (OSError, ValueError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 1
+    for model in (MODEL, NO_DITHER):
+        if "offset" in args.parts or model == MODEL:
+            if not model.exists():
+                print(f"model_records: {model} is not built", file=sys.stderr)
+                return 1
+
+    # Keep the parts that are not run from the last run
+    store = WORK / "results.json"
+    WORK.mkdir(parents=True, exist_ok=True)
+    results = json.loads(store.read_text()) if store.exists() else {}
+    results.update(collect(args.parts, parameters))
+    store.write_text(json.dumps(results, indent=1))
+
+    failed = write_report(results, parameters)
+    print(f"model_records: wrote {REPORT}", file=sys.stderr)
+    for item in failed:
+        print(f"model_records: failed: {item}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
