@@ -63,6 +63,7 @@ module crusa_model;
     real q_x[2], q_o[2];
     real v_a[2], v_b[2], v_c[2], v_l[2];
     real v_x[2], v_o[2];
+    logic a_on_output, c_on_x;
     real now_s;
     real ready_s = -1.0;
     real x_at_step_mv = 0.0;
@@ -78,12 +79,13 @@ module crusa_model;
         return side == P ? vin + signal / 2.0 : vin - signal / 2.0;
     endfunction
 
+    // Node totals follow the switches that the charges were last shared through
     function real x_total(input int side);
-        return c_in + c_f + c_x + c_xb + (xfer === 1'b1 ? c_ccl + c_p : 0.0);
+        return c_in + c_f + c_x + c_xb + (c_on_x ? c_ccl + c_p : 0.0);
     endfunction
 
     function real o_total(input int side);
-        return c_f + c_l + (s1 === 1'b1 ? c_a : 0.0);
+        return c_f + c_l + (a_on_output ? c_a : 0.0);
     endfunction
 
     // Solve the two charge equations of a side for v_x and v_o
@@ -93,7 +95,7 @@ module crusa_model;
         k_x = x_total(side);
         k_o = o_total(side);
         r_x = q_xs + c_in * input_level(side, t) + c_xb * v_b[side]
-              + (xfer === 1'b1 ? c_ccl * vx : 0.0);
+              + (c_on_x ? c_ccl * vx : 0.0);
         det = k_x * k_o - c_f * c_f;
         x = (k_o * r_x + c_f * q_os) / det;
         o = (c_f * r_x + k_x * q_os) / det;
@@ -102,7 +104,7 @@ module crusa_model;
     // Set the charges from the node voltages
     task charge_from_voltages(input int side, input real t);
         q_x[side] = x_total(side) * v_x[side] - c_f * v_o[side] - c_in * input_level(side, t)
-                    - c_xb * v_b[side] - (xfer === 1'b1 ? c_ccl * vx : 0.0);
+                    - c_xb * v_b[side] - (c_on_x ? c_ccl * vx : 0.0);
         q_o[side] = o_total(side) * v_o[side] - c_f * v_x[side];
     endtask
 
@@ -136,6 +138,8 @@ module crusa_model;
 
     // Hold x on vx, short the outputs and tie the SAFR's plates to them
     task hold_state(input real t);
+        a_on_output = 1'b1;
+        c_on_x = 1'b0;
         for (int side = P; side <= N; side++) begin
             v_x[side] = vx;
             v_o[side] = vcm;
@@ -197,6 +201,15 @@ module crusa_model;
                     v_c[side] = v_a[side];
             end
         end
+
+        if (s1_was === 1'b1 && s1 === 1'b0)
+            a_on_output = 1'b0;
+        if (s1_was === 1'b0 && s1 === 1'b1)
+            a_on_output = 1'b1;
+        if (xfer_was === 1'b1 && xfer === 1'b0)
+            c_on_x = 1'b0;
+        if (xfer_was === 1'b0 && xfer === 1'b1)
+            c_on_x = 1'b1;
 
         // Keep v_x and v_o where charge conservation put them
         for (int side = P; side <= N; side++)
