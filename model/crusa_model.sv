@@ -9,23 +9,23 @@ module crusa_model;
     localparam int N = 1;
 
     // Capacitances (F), conductances (S), currents (A), charge (C) and levels (V) at tt
-    real c_in = 6.373e-12;
-    real c_f = 0.6363e-12;
-    real c_x = 0.55e-12;
-    real c_xb = 11.2e-15;
-    real c_l = 1.5e-12;
-    real c_a = 108.0e-15;
-    real c_b = 1.48e-12;
-    real c_ccl = 12.05e-15;
-    real c_p = 3.5e-15;
-    real q_inj_p = 0.47e-15;
-    real q_inj_n = 0.47e-15;
-    real g_m = 1.0e-6;
-    real g_o = 1.0e-9;
-    real i_sat = 60.0e-9;
-    real g_cm = 40.0e-9;
-    real vcm = 0.76;
-    real vx = 0.52;
+    real c_in = 6.36e-12;
+    real c_f = 0.636e-12;
+    real c_x = 0.635e-12;
+    real c_xb = 11.1e-15;
+    real c_l = 1.53e-12;
+    real c_a = 111.0e-15;
+    real c_b = 1.50e-12;
+    real c_ccl = 12.0e-15;
+    real c_p = 4.2e-15;
+    real q_inj_p = 0.35e-15;
+    real q_inj_n = 0.39e-15;
+    real g_m = 1.31e-6;
+    real g_o = 0.145e-9;
+    real i_sat = 55.5e-9;
+    real g_cm = 64.0e-9;
+    real vcm = 0.759;
+    real vx = 0.517;
     real vin = 0.9;
 
     // Stimulus, run length and record
@@ -70,6 +70,8 @@ module crusa_model;
     logic s1_was, s1b_was, chg_was, xfer_was;
     int transfers = 0;
 
+    // The tasks and functions are static, because vvp crashed on automatic ones here. None
+    // of them waits, so no two calls overlap.
     function real input_level(input int side, input real t);
         real signal;
         signal = 0.0;
@@ -90,7 +92,7 @@ module crusa_model;
 
     // Solve the two charge equations of a side for v_x and v_o
     task node_levels(input int side, input real q_xs, input real q_os, input real t,
-                         output real x, output real o);
+                     output real x, output real o);
         real k_x, k_o, r_x, det;
         k_x = x_total(side);
         k_o = o_total(side);
@@ -110,7 +112,7 @@ module crusa_model;
 
     // OTA output currents for given output charges
     task ota_currents(input real q_op, input real q_on, input real t,
-                                output real i_p, output real i_n);
+                      output real i_p, output real i_n);
         real xp, op, xn, on, diff, common;
         node_levels(P, q_x[P], q_op, t, xp, op);
         node_levels(N, q_x[N], q_on, t, xn, on);
@@ -192,7 +194,7 @@ module crusa_model;
                 total = c_a * v_a[side] + c_b * v_b[side];
                 capacitance = c_a + c_b;
                 if (chg === 1'b1) begin
-                    total += c_ccl * (v_c[side] - vcm) + c_p * v_c[side] + c_ccl * vcm;
+                    total += (c_ccl + c_p) * v_c[side];
                     capacitance += c_ccl + c_p;
                 end
                 v_a[side] = total / capacitance;

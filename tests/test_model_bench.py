@@ -30,7 +30,7 @@ def test_averaged_capacitances():
     units, wires = model_bench.read_core(CASE.read_text())
     found = model_bench.core_capacitances(units, wires, UNIT)
     assert found["c_in"] == pytest.approx(KNOWN["c_in"] * FEMTO, rel=1e-9)
-    assert found["units_cc"] == 1
+    assert found["c_b"] == pytest.approx(KNOWN["c_b"] * FEMTO, rel=1e-9)
 
 
 def test_tail_devices():

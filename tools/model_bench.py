@@ -115,11 +115,12 @@ def side_capacitances(units, wires, side, unit):
             raise ValueError(f"no MIM unit between {a} and {b}")
         return found
 
-    # Count a coupling to the other side's copy of a net twice, and one to the other
-    # side's far plate as negative, because the two sides move in opposite senses
     for net in own.values():
         if total(net) == 0:
             raise ValueError(f"net {net} has no wiring capacitance")
+
+    # Count a coupling to the other side's copy of a net twice, and one to the other
+    # side's far plate as negative, because the two sides move in opposite senses
     return {
         "c_in": count(own["x"], own["in"]) * unit
                 + wire(own["x"], own["in"]) - wire(own["x"], other["in"]),
@@ -129,7 +130,6 @@ def side_capacitances(units, wires, side, unit):
         "c_a": count(own["sa"], "vssa") * unit + total(own["sa"]) + wire(own["sa"], other["sa"]),
         "c_b": count(own["sb"], "vssa") * unit + total(own["sb"]) + wire(own["sb"], other["sb"]),
         "c_ccl": count(own["cc"], own["cl"]) * unit + wire(own["cc"], own["cl"]),
-        "units_cc": count(own["cc"], own["cl"]),
     }
 
 

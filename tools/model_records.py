@@ -226,9 +226,12 @@ def write_report(results, parameters):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("parts", nargs="*", default=["settle", "thd", "offset"],
-                        choices=["settle", "thd", "offset"])
+    parser.add_argument("parts", nargs="*", help="settle, thd or offset; all three when none is named")
     args = parser.parse_args(argv)
+    args.parts = args.parts or ["settle", "thd", "offset"]
+    unknown = set(args.parts) - {"settle", "thd", "offset"}
+    if unknown:
+        parser.error(f"no record named {', '.join(sorted(unknown))}")
 
     try:
         parameters = read_parameters(PARAMETERS)

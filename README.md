@@ -37,8 +37,8 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | x against vx at release, 10 µs ramp (own row) | at most 10 mV | 1.39 mV | tt | 0.44 to 1.39 | extracted core |
 | x against vx at release, 1 ms ramp (own row) | at most 10 mV | 1.41 mV | tt | 1.30 to 1.41 | extracted core |
 | Core gain at 1 kHz, core alone (signoff/core.toml) | 19 to 21 dB | 19.87 dB | ss_cold | 19.87 to 19.94 | extracted core |
-| Normal-mode corner on the model | 0.792 to 1.188 Hz | | | | not built |
-| Model against transistors | at most 10 % | | | | not built |
+| Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.957 Hz | ss_cold | 0.957 to 1.045 | model, `signoff sim` on 018cb66 (see Model) |
+| Model against transistors | at most 10 % | 0.48 % | ss_cold | 0.14 to 0.48 | model and extracted core, `signoff sim` on 018cb66 |
 | Logic bench failures, flow violations and slack | 0 failures, 0 violations, slack at least 0 | | | | not built |
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. In the same run signoff planted both faults of the project and caught each: a shorted start-up injector in the bias (row startup_current) and a missing via on C_C's lower plate in the drawing script (lvs). What is not built or not met stands in signoff/pending with its reason.
@@ -82,6 +82,7 @@ Each bench is a plain ngspice deck under benches/ that `signoff run` simulates a
 | thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 106 s |
 | power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 93 s |
 | startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 6.5 s |
+| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, two transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 350 s |
 | early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 23 s and 35 s |
 
 The extracted core made the transient runs at tt 30 to 70 % slower than on the schematic. The step run now exceeds its budget of 2.5 minutes by about 70 %. At ff_hot the start-up run and the slow early-release run exceeded the 1 minute budget of a start-up run on the schematic (63 s and 198 s), because the first microseconds of the 1 ms ramp take nanosecond time steps, and they were not timed apart on the extracted core. The whole of CI still took 19 minutes. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
@@ -154,4 +155,18 @@ Both take about 2 s of CPU together. The planted fault tests/faults/transfer_slo
 | hold_slack_ns | Worst hold or removal slack of both corners | 0.128 ns |
 
 rst_n and test are asynchronous, so each has a 20 ns bound into its synchroniser and no hold check. That bound gives the worst setup slack, because every path between registers has at least half a clock period. With the fast settle and the dither (58 registers) the whole script takes about 2 minutes on two threads.
+
+## Model
+
+model/crusa_model.sv is a real-number SystemVerilog model that contains rtl/crusa_ctrl.sv itself, and `make all` builds it into build/crusa_model.vvp. doc/model.md gives its equations, its parameters and its plusargs. The model bench takes every parameter from block simulations of the extracted core at the corner, runs the model, and runs the transistor step beside it. At the last runs, on commit 018cb66, it gave these figures.
+
+| Corner | Normal-mode corner, model | Test-mode corner, model | Test-mode corner, transistors | Agreement |
+|---|---|---|---|---|
+| tt | 1.006 Hz | 14.68 Hz | 14.74 Hz | 0.41 % |
+| ss_cold | 0.957 Hz | 14.06 Hz | 14.13 Hz | 0.48 % |
+| ff_hot | 1.045 Hz | 15.24 Hz | 15.26 Hz | 0.14 % |
+
+The transistors' test-mode corner is lower than in the results table above, which was run before the logic had its fast settle and dither. The model followed the same change.
+
+`make records` runs the model's records that are too long for the transistors (the power-up settle, THD against level and the offset from coherent tones with and without dither) and writes doc/model_records.md. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side, and the model bench then gave a normal-mode corner of 1.326 Hz at tt.
 
