@@ -55,7 +55,7 @@ The picture is made by tools/plot_layout.py (`make plot`). signoff/core.toml jud
 
 ## Set-up
 
-You need ngspice 45, Icarus Verilog, Magic, netgen, a Python 3 with the klayout module (named by PYTHON_EXE), and `signoff`, the project's sign-off command. `make venv` installs the pinned Python packages (numpy, scipy, pytest) into .venv. Only a last line of SIGNOFF PASS from `signoff` is signed off.
+You need ngspice 45, Icarus Verilog, Magic, netgen, Yosys, OpenROAD with the stock OpenROAD-flow-scripts flow in FLOW_HOME, KLayout, the sky130A kit in PDK_ROOT, a Python 3 with the klayout module (named by PYTHON_EXE), and `signoff`, the project's sign-off command. `make venv` installs the pinned Python packages (numpy, scipy, matplotlib, pytest) into .venv. Only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 Run the tests:
 
