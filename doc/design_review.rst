@@ -125,3 +125,28 @@ Corner closure
      - medium
      - The static benches start Newton from the levels that converged runs found (outputs at 0.80 V, 0.76 V in the loop deck, vx and x at 0.527 V, vcm at 0.80 V), and give no figure when x lies more than 20 mV from vx. Nodesets at the schematic's tt levels had still left tt with vdda 1.98 V and vddd 1.62 V without an operating point.
      - make crossings (doc/crossings.md), and response, noise and loop at every corner.
+
+Logic and model
+---------------
+
+These cases were found by simulation once the logic had its fast settle and dither and the real-number model ran. They change no part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - With the dither, the transfer lands anywhere in its feedback period, and the ripple that this leaves on the pads is not part of the fitted step model. At tt the fitted test-mode corner fell from 15.57 Hz with the transfer fixed in the first sample period to 14.74 Hz, and the fast settle alone moved it by under 0.1 %.
+     - low
+     - None. f_fb and f_hp are unchanged, the sequence is the same in every part after reset, and the corner stays at 14.13 Hz at ss_cold against the lower limit of 12.72 Hz. The datasheet gives the offset to the tester.
+     - step at every corner and over mismatch, and the model's agreement, which runs the same logic.
+   * - M2
+     - The part of C_C's switched node that does not move with its lower plate (about 4 fF of wiring and junctions) and the switches' charge add to x at every transfer, so x's common mode settles 85 mV above vx at tt (67 mV at ss_cold, 105 mV at ff_hot). The fast settle brings the first 5 mV within 5 ms, and the model's power-up record takes 8 s to settle. The upper input window at ss_cold shrinks from 126 mV to about 60 mV.
+     - medium
+     - Not fixed. No row is missed. A lower-plate level on C_B's side that cancels the parasitic share, or a dummy C_C on the other phase, would remove it, and either needs the model's record over seconds to show it.
+     - The model's power-up record, and every transient bench's check of x against vx, which stays within 10 mV at their windows.

@@ -1,6 +1,6 @@
 # Crusa
 
-Crusa is an always-on acoustic front end in SKY130. A fully differential, capacitively coupled amplifier gives a microphone signal 20 dB of gain, and each side's DC feedback is a sample-and-average feedback resistor (SAFR), so the high-pass corner is set by a clock and a capacitor ratio. A test mode raises the corner sixteen times so that a tester can fit it from a 12 ms step capture.
+Crusa is an always-on acoustic front end in SKY130. A fully differential, capacitively coupled amplifier gives a microphone signal 20 dB of gain, and each side's DC feedback is a sample-and-average feedback resistor (SAFR), so the high-pass corner is set by a clock and a capacitor ratio. A test mode raises the corner sixteen times so that a tester can fit it from a 12 ms step capture. doc/datasheet.md is the user guide, with the pins, the operating conditions, the results, the test-mode procedure and the model.
 
 ```
  inp ──||── x_p ──┬── OTA with CT CMFB ──┬── outp ──► test buffer ──► tpp
@@ -12,7 +12,7 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit 2219548 with an empty HOME. It took 19 minutes on 8 cores. signoff/core.toml ended SIGNOFF PASS and signoff/crusa.toml ended SIGNOFF OPEN. Every row that has a bench was met at every corner of its row, and the rows of the model, the logic's bench and its flow stand in signoff/pending because those parts are not built yet.
+The last whole run was `.ci/run` on a clean clone of commit 772b969 with an empty HOME. It took 29 minutes on 8 cores and exited 0. signoff/core.toml and signoff/crusa.toml both ended SIGNOFF PASS, with every row met at every corner of its row and all four planted faults caught. signoff/pending then held only the datasheet, which was written after that run.
 
 In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
 
@@ -20,28 +20,33 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 |---|---|---|---|---|---|
 | Midband gain at 1 kHz | 19 to 21 dB | 19.87 dB | ss_cold | 19.87 to 19.93 | extracted core |
 | Upper -3 dB bandwidth | at least 5 kHz | 6.07 kHz | ss_cold | 6.07 to 9.16 kHz | extracted core |
-| Test-mode corner at tt from a 12 ms step | 12.72 to 19.08 Hz | 15.55 Hz | tt | | extracted core |
-| Test-mode corner from a 12 ms step | 12.72 to 19.08 Hz | 14.97 Hz | ss_cold | 14.97 to 16.02 | extracted core |
-| Test-mode corner, 16 mismatch samples at tt | 12.72 to 19.08 Hz | 15.44 Hz | tt, sample 12 | 15.44 to 15.74 | extracted core |
-| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.030 % | tt | 0.021 to 0.030 | extracted core |
+| Test-mode corner at tt from a 12 ms step | 12.72 to 19.08 Hz | 14.74 Hz | tt | | extracted core |
+| Test-mode corner from a 12 ms step | 12.72 to 19.08 Hz | 14.13 Hz | ss_cold | 14.13 to 15.26 | extracted core |
+| Test-mode corner, 16 mismatch samples at tt | 12.72 to 19.08 Hz | 14.65 Hz | tt, sample 12 | 14.65 to 14.88 | extracted core |
+| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.081 % | ff_hot | 0.065 to 0.081 | extracted core |
 | Input noise, 100 Hz to 10 kHz, estimate | at most 40 µVrms | 18.4 µVrms | tt | | extracted core |
-| Analog power, clocks running, buffer off | at most 250 nW | 208 nW | tt | | extracted core |
+| Analog power, clocks running, buffer off | at most 250 nW | 209 nW | tt | | extracted core |
 | Differential phase margin | at least 60° | 89.3° | ff_hot | 89.3 to 89.3 | extracted core |
 | Common-mode phase margin | at least 45° | 63.3° | ff_hot | 63.3 to 83.5 | extracted core |
 | Test buffer phase margin | at least 45° | 58.9° | ff_hot | 58.9 to 77.9 | schematic buffer, extracted core |
 | Reference current after start-up | at least 2 nA | 7.67 nA | ss_cold | 7.67 to 12.43 | schematic bias |
 | Reference settling after the ramp | at most 1000 µs | 91 µs | ss_cold | 9 to 91 | schematic bias |
+| Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.957 Hz | ss_cold | 0.957 to 1.045 | model, parameters from the extracted core |
+| Model against transistors, test-mode corner | at most 10 % | 0.48 % | ss_cold | 0.14 to 0.48 | model and extracted core |
+| Logic testbench and reset test failures | 0 | 0 | | | RTL in Icarus |
+| Violations after the stock flow | 0 | 0 | | | sky130hd flow |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 19.39 ns | | | sky130hd flow |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.128 ns | | | sky130hd flow |
 | Test-mode corner, 70 °C over 0 °C (stretch) | at most 1.1 | 1.013 | tt | | extracted core |
 | Input noise (stretch) | at most 30 µVrms | 18.4 µVrms | tt | | extracted core |
 | CM sense error over ±260 mV (own row) | at most 20 mV | 15.1 mV | ss_cold | 6.4 to 15.1 | schematic OTA cell, sense alone |
-| x against vx at release, 10 µs ramp (own row) | at most 10 mV | 1.39 mV | tt | 0.44 to 1.39 | extracted core |
-| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 1.41 mV | tt | 1.30 to 1.41 | extracted core |
+| x against vx at release, 10 µs ramp (own row) | at most 10 mV | 1.04 mV | ff_hot | 0.32 to 1.04 | extracted core |
+| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 1.03 mV | ff_hot | 0.57 to 1.03 | extracted core |
 | Core gain at 1 kHz, core alone (signoff/core.toml) | 19 to 21 dB | 19.87 dB | ss_cold | 19.87 to 19.94 | extracted core |
-| Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.957 Hz | ss_cold | 0.957 to 1.045 | model, `signoff sim` on 018cb66 (see Model) |
-| Model against transistors | at most 10 % | 0.48 % | ss_cold | 0.14 to 0.48 | model and extracted core, `signoff sim` on 018cb66 |
-| Logic bench failures, flow violations and slack | 0 failures, 0 violations, slack at least 0 | | | | not built |
 
-The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. In the same run signoff planted both faults of the project and caught each: a shorted start-up injector in the bias (row startup_current) and a missing via on C_C's lower plate in the drawing script (lvs). What is not built or not met stands in signoff/pending with its reason.
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. The flow rows come from one run of the stock flow, which times its own slow and fast corners. In the same run signoff planted the four faults of the project and caught each: a shorted start-up injector in the bias (startup_current fell to 0.0005 nA), a missing via on C_C's lower plate in the drawing script (lvs), a transfer slot picked again at every sample period in the logic (13,667 failures), and C_F drawn and netlisted with 44 units (the normal-mode corner on the model rose to 1.26 to 1.38 Hz).
+
+The fast settle and the dither lowered the test-mode corner from 15.55 Hz to 14.74 Hz at tt against the run before them. The dither alone accounts for it, because its ripple is not part of the fitted model (doc/design_review.rst, M1).
 
 The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run and names its commit. Every row was met at every crossing in that run.
 
@@ -85,7 +90,7 @@ Each bench is a plain ngspice deck under benches/ that `signoff run` simulates a
 | model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, two transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 350 s |
 | early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 23 s and 35 s |
 
-The extracted core made the transient runs at tt 30 to 70 % slower than on the schematic. The step run now exceeds its budget of 2.5 minutes by about 70 %. At ff_hot the start-up run and the slow early-release run exceeded the 1 minute budget of a start-up run on the schematic (63 s and 198 s), because the first microseconds of the 1 ms ramp take nanosecond time steps, and they were not timed apart on the extracted core. The whole of CI still took 19 minutes. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
+The extracted core made the transient runs at tt 30 to 70 % slower than on the schematic. The step run now exceeds its budget of 2.5 minutes by about 70 %. At ff_hot the start-up run and the slow early-release run exceeded the 1 minute budget of a start-up run on the schematic (63 s and 198 s), because the first microseconds of the 1 ms ramp take nanosecond time steps, and they were not timed apart on the extracted core. The whole of CI took 29 minutes. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 
 signoff notes that the step, thd and power benches reach their starting point only through ngspice's transient fallback. Each of them starts in reset, which holds every node at its operating point for 2 ms before any figure is taken, and each checks x against vx in its window.
 
@@ -158,7 +163,7 @@ rst_n and test are asynchronous, so each has a 20 ns bound into its synchroniser
 
 ## Model
 
-model/crusa_model.sv is a real-number SystemVerilog model that contains rtl/crusa_ctrl.sv itself, and `make all` builds it into build/crusa_model.vvp. doc/model.md gives its equations, its parameters and its plusargs. The model bench takes every parameter from block simulations of the extracted core at the corner, runs the model, and runs the transistor step beside it. At the last runs, on commit 018cb66, it gave these figures.
+model/crusa_model.sv is a real-number SystemVerilog model that contains rtl/crusa_ctrl.sv itself, and `make all` builds it into build/crusa_model.vvp. doc/model.md gives its equations, its parameters and its plusargs. The model bench takes every parameter from block simulations of the extracted core at the corner, runs the model, and runs the transistor step beside it. In the last whole run (Results) it gave these figures.
 
 | Corner | Normal-mode corner, model | Test-mode corner, model | Test-mode corner, transistors | Agreement |
 |---|---|---|---|---|
@@ -166,7 +171,5 @@ model/crusa_model.sv is a real-number SystemVerilog model that contains rtl/crus
 | ss_cold | 0.957 Hz | 14.06 Hz | 14.13 Hz | 0.48 % |
 | ff_hot | 1.045 Hz | 15.24 Hz | 15.26 Hz | 0.14 % |
 
-The transistors' test-mode corner is lower than in the results table above, which was run before the logic had its fast settle and dither. The model followed the same change.
-
-`make records` runs the model's records that are too long for the transistors (the power-up settle, THD against level and the offset from coherent tones with and without dither) and writes doc/model_records.md. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side, and the model bench then gave a normal-mode corner of 1.326 Hz at tt.
+`make records` runs the model's records that are too long for the transistors (the power-up settle, THD against level and the offset from coherent tones with and without dither) and writes doc/model_records.md. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side, and in the last whole run the model bench then gave a normal-mode corner of 1.26 to 1.38 Hz over the corners.
 

@@ -1,0 +1,163 @@
+# Crusa datasheet
+
+Crusa is an always-on acoustic front end for SKY130. It takes a differential microphone signal through input capacitors and gives it 20 dB of gain in a fully differential, capacitively coupled amplifier with 1 pF on each output. The DC feedback of each side is a sample-and-average feedback resistor (SAFR), a small capacitor that moves charge from a filtered copy of the output to the amplifier's input node once per feedback period. The high-pass corner is therefore set by the 32 kHz clock and a capacitor ratio, not by a pseudo-resistor, and it holds over process and temperature. The amplifier draws about 210 nW from its analog supply.
+
+A test mode raises the feedback rate sixteen times, which moves the corner from about 1 Hz to about 15 Hz, so that a tester can fit it from a 12 ms step capture on two buffered test pads.
+
+```
+ inp ──||── x_p ──┬── OTA with CT CMFB ──┬── outp ──► test buffer ──► tpp
+       C_in       ├──||── C_F ───────────┤
+                  └── SAFR ◄─────────────┘      (outn mirrors outp)
+ bias: beta multiplier ──► tails, cascodes, vcm, vx, buffer bias
+ logic: 32 kHz clock ──► s1, s1b, chg, xfer, hold, bufen, ready
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | Differential input, coupled through C_in (about 6.4 pF a side with its wiring) |
+| outp, outn | out | Amplifier outputs, designed for 1 pF each |
+| tpp, tpn | out | Test buffer outputs, high impedance in normal mode |
+| clk | in | 32.000 kHz clock |
+| rst_n | in | Reset, active low |
+| test | in | Test mode, active high, synchronised inside |
+| ready | out | High once the feedback rate has reached its final value |
+| vdda, vssa | supply | Analog supply |
+| vddd, vssd | supply | Logic supply, for the phase logic and the switch drivers |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| vdda | 1.62 V to 1.98 V |
+| vddd | 1.62 V to 1.98 V, independent of vdda |
+| Temperature | 0 °C to 70 °C |
+| Load on each output | 1 pF |
+| Load on each test pad | up to 50 pF and 1 MΩ to vssa (a tester channel) |
+| Clock | 32.000 kHz, full vddd swing |
+| Input common mode | any level within the supplies, settled before hold falls, because the input is capacitively coupled |
+
+There is no trim. Every figure below is untrimmed.
+
+## Operation
+
+While rst_n is low, every node is held at its operating point: each input node x is held at vx, outp is shorted to outn, the SAFR's capacitors sit on the outputs and the test buffer follows test. After rst_n rises, a two-flop synchroniser releases the logic, and hold stays high for a further 2 ms so that the bias can start and x can settle. Drive the input common mode to its final level before hold falls, because only the SAFR moves it afterwards, with a time constant of seconds in normal mode.
+
+When hold falls, the feedback rate f_fb starts at 16 kHz and halves after every 16 transfers until it reaches its final rate. ready then rises and stays high until the next reset.
+
+| Mode | test | f_fb | High-pass corner | ready after hold falls |
+|---|---|---|---|---|
+| Normal | low | 250 Hz | 0.99 Hz nominal | 63 ms |
+| Test | high | 4 kHz | 15.9 Hz nominal | 3 ms |
+
+The corner follows f_hp = f_fb·C_C/(2π·C_F)/(1 + (f_fb/f_s)·C_C/C_A), where f_s = 16 kHz is the sampling rate of the SAFR's pre-filter, C_C is the transfer capacitor with its parasitics, C_F the feedback capacitor and C_A the sampling capacitor. The divisor is 1.036 in test mode and 1.002 in normal mode with the drawn core's effective C_C, so the normal-mode corner is the test-mode corner divided by 16 and multiplied by 1.034. At tt the formula gives 15.63 Hz and 1.010 Hz with the extraction's capacitances (C_F 636 fF, C_C 16.2 fF, C_A 111 fF). A 12 ms step fit of the test mode reads about 5 % lower than the formula because of the dither (Test-mode procedure), so on the model the normal-mode corner is 1/14.6 of the fitted test-mode corner (1.006 Hz against 14.68 Hz at tt).
+
+A transfer occurs exactly once in every feedback period, in a sample period picked by a 16-bit LFSR. The dither breaks the fixed phase at which C_C would otherwise sample a tone at a multiple of f_fb (1 kHz is four times the normal-mode f_fb), which would otherwise leave a DC offset on the outputs. A change of test takes effect at the next sample-period boundary and never cuts a pulse. The test buffer is on only in test mode.
+
+## Results
+
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 772b969, which ran `signoff run` on both sign-off configurations and ended SIGNOFF PASS on both. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
+
+| Parameter | Condition | Limit | Worst | Range over the corners | Source |
+|---|---|---|---|---|---|
+| Midband gain | 1 kHz, differential | 19 to 21 dB | 19.87 dB | 19.87 to 19.93 dB | extracted core |
+| Upper −3 dB bandwidth | | at least 5 kHz | 6.07 kHz | 6.07 to 9.16 kHz | extracted core |
+| Test-mode corner | 12 ms step, fitted | 12.72 to 19.08 Hz | 14.13 Hz | 14.13 to 15.26 Hz (14.74 Hz at tt) | extracted core |
+| Test-mode corner over mismatch | 16 samples at tt | 12.72 to 19.08 Hz | 14.65 Hz | 14.65 to 14.88 Hz | extracted core |
+| Normal-mode corner | step on the model | 0.792 to 1.188 Hz | 0.957 Hz | 0.957 to 1.045 Hz | model |
+| Model against transistors | test-mode corner | at most 10 % | 0.48 % | 0.14 to 0.48 % | model and extracted core |
+| THD | 300 mVrms differential output, 1 kHz | at most 1 % | 0.081 % | 0.065 to 0.081 % | extracted core |
+| Input noise | 100 Hz to 10 kHz, tt, .noise estimate | at most 40 µVrms | 18.4 µVrms | | extracted core |
+| Analog power | tt, clocks running, buffer off | at most 250 nW | 209 nW | | extracted core |
+| Differential phase margin | | at least 60° | 89.3° | 89.3 to 89.3° | extracted core |
+| Common-mode phase margin | | at least 45° | 63.3° | 63.3 to 83.5° | extracted core |
+| Test buffer phase margin | 50 pF and 1 MΩ | at least 45° | 58.9° | 58.9 to 77.9° | schematic buffer, extracted core |
+| Reference current | after 10 µs and 1 ms supply ramps | at least 2 nA | 7.67 nA | 7.67 to 12.43 nA | schematic bias |
+| Reference settling | after the ramp | at most 1000 µs | 91 µs | 9 to 91 µs | schematic bias |
+| x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 1.04 mV | 0.32 to 1.04 mV | extracted core |
+| Test-mode corner, 70 °C over 0 °C | tt | at most 1.1 (stretch) | 1.013 | | extracted core |
+| Logic testbench and reset test | RTL in Icarus | 0 failures | 0 | | RTL |
+| Stock flow on sky130hd | slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 19.39 ns, hold 0.128 ns | | flow |
+
+The core measures 228 µm by 294 µm (66,951 µm²). The logic is 58 flip-flops of sky130_fd_sc_hd.
+
+## Test-mode procedure
+
+A tester measures the high-pass corner in test mode from one step.
+
+1. Hold rst_n low with test high and the clock running, and bring the inputs to their common mode.
+2. Release rst_n. hold falls about 2.05 ms later, and ready rises 3 ms after that.
+3. After ready is high, apply a differential input step of 20 mV (10 mV on each input in opposite directions).
+4. Capture tpp − tpn for 12 ms from the step, with at least 100 samples.
+5. Fit the capture with tools/fit_corner.py, which fits the second-order step response y(t) = A·L⁻¹{(s + ω_p)/(s² + s·ω_p + ω_hp·ω_p)} + offset with A, ω_hp, ω_p and the offset free, and reports f_hp = ω_hp/2π:
+
+        .venv/bin/python tools/fit_corner.py capture.txt --step STEP_TIME --length 12e-3
+
+   The capture is a text file of time and voltage columns, and STEP_TIME is the time of the step in the capture's own time base. The fit leaves out the first 0.2 ms after the step.
+6. Accept the part when f_hp lies between 12.72 Hz and 19.08 Hz.
+
+A single-exponential fit is biased by more than the window allows, because the SAFR's pre-filter puts a second pole about ten times above the corner. The dither lowers the fitted corner by about 5 % against a fixed transfer slot at tt (14.74 Hz against 15.57 Hz, both from `signoff sim` of the step bench on commit 2fc428d, the fixed slot from a scratch copy of its logic), because its ripple is not part of the fitted model. The figures in the results table include it.
+
+## Real-number model
+
+model/crusa_model.sv is a real-number SystemVerilog model of the whole amplifier that contains the logic itself, so the phases, the fast settle and the dither are the real ones. Each OTA side is a transconductor with its output resistance and load and a common-mode loop, and each SAFR is charge conservation on its capacitors at every phase edge.
+
+`make all` builds it into build/crusa_model.vvp, and you run it with plusargs:
+
+    vvp -n build/crusa_model.vvp +test=1 +step_s=5.2e-3 +step_v=0.02 +stop_s=17.3e-3 +record=step.txt
+
+| Plusarg | Meaning | Default |
+|---|---|---|
+| test | 1 for test mode, 0 for normal mode | 1 |
+| step_s, step_v | time and size of a differential input step | 5.2 ms, 0 V |
+| tone_hz, tone_v | frequency and differential peak of an input tone from time 0 | 1 kHz, 0 V |
+| stop_s | length of the run | 17.3 ms |
+| record | file of time, differential output, x's common mode against vx and the differential voltage on C_B | model.txt |
+
+Every circuit parameter is a plusarg too, and the defaults are rounded tt values. doc/model.md gives the equations and the full list. The model bench (tools/model_bench.py) reads the parameters at each corner from block simulations of the extracted core: the capacitances from the extraction, the OTA's transconductance, output conductance and loads from an .ac of the core, the common-mode loop from Tian's method, and C_C's effective value and each side's injected charge from two transients of one transfer. It then runs the model and the transistor step side by side.
+
+In the run of the results table the model bench gave the following.
+
+| Corner | Normal-mode corner, model | Test-mode corner, model | Test-mode corner, transistors | Agreement |
+|---|---|---|---|---|
+| tt | 1.006 Hz | 14.68 Hz | 14.74 Hz | 0.41 % |
+| ss_cold | 0.957 Hz | 14.06 Hz | 14.13 Hz | 0.48 % |
+| ff_hot | 1.045 Hz | 15.24 Hz | 15.26 Hz | 0.14 % |
+
+`make records` runs the records that are too long for transistors on the tt parameters in model/params_tt.txt, and writes doc/model_records.md. Its run on commit 772b969 gave the following.
+
+| Record | Result |
+|---|---|
+| Normal-mode power-up | differential output offset within 0.1 mV of its final 2.4 mV after 0.17 s, x's common mode settled 85 mV above vx after 8 s |
+| THD at 1 kHz, 50 to 500 mVrms output | 0.004 % to 0.0065 % (the model's only nonlinearity is the input pair's tanh, so the transistors give more) |
+| Offset from a 250 Hz tone at 300 mVrms | −7.9 mV dithered, 150.6 mV with the transfer fixed |
+| Offset from a 1 kHz tone at 300 mVrms | 3.6 mV dithered, −53.8 mV with the transfer fixed |
+
+The runs with the transfer fixed use a copy of the logic in build/ patched by model/no_dither.patch, so the product has no switch for it.
+
+## Plots
+
+The plots are drawn by tools/plot_datasheet.py from the benches' own records at tt (`make plots`), with crusa_core simulated from its extracted layout. Each title names the commit of the run.
+
+![Test-mode step and its fit](plots/step.png)
+
+![Frequency response](plots/response.png)
+
+![Input-referred noise](plots/noise.png)
+
+![Output spectrum](plots/thd_spectrum.png)
+
+The spectrum covers the four whole cycles from which the THD figure is taken. The bins between the harmonics come from the output's settling in its first milliseconds after release, while the fast settle runs.
+
+![Drawn core](crusa_core_layout.png)
+
+## Known limits
+
+- x's common mode settles about 85 mV above vx in normal mode (67 mV at ss_cold, 105 mV at ff_hot), by the model's power-up record, because the part of C_C's switched node that does not follow its lower plate carries charge at every transfer. It takes seconds. The upper input window of the inverter pair shrinks by as much, to about 60 mV at ss_cold. No row is missed, but the transistor benches run for milliseconds and see only the first 5 mV of the rise.
+- The dither lowers the fitted test-mode corner by about 5 % against a fixed transfer slot (Test-mode procedure).
+- The noise figure is an estimate from .noise with the switches held static, because ngspice has no periodic noise analysis. It leaves out the sampled noise of the SAFR.
+- The normal-mode corner is known from the model only. A transistor run would need seconds of circuit time.
+- Mismatch is run for the test-mode corner only, at tt, over 16 samples.
+- The model's THD is far below the transistors', because it models only the input pair's nonlinearity. Use the transistor figure.
+- The step run takes about 260 s of CPU on the extracted core, against a budget of 150 s.
