@@ -54,6 +54,7 @@ def test_worst_corner_wins():
     found = flow_figures.figures(0, corners)
     assert found["setup_slack_ns"] == pytest.approx(19.403059264)
     assert found["hold_slack_ns"] == pytest.approx(0.145597816)
+    assert flow_figures.figures(0, corners[::-1]) == found
 
 
 @pytest.mark.parametrize("missing", ["drc", "log", "corner"])
