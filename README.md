@@ -12,7 +12,7 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit 09a7e95 with an empty HOME. It took 28 minutes on 8 cores and exited 0. signoff/core.toml and signoff/crusa.toml both ended SIGNOFF PASS, with every row met at every corner of its row and all four planted faults caught, and signoff/pending was empty. Its table of figures was the same as that of the run before it, on commit 772b969, which the datasheet names.
+The last whole run was `.ci/run` on a clean clone of commit 6ba9058 with an empty HOME. It took 26 minutes on 8 cores and exited 0. signoff/core.toml and signoff/crusa.toml both ended SIGNOFF PASS, with every row met at every corner of its row and all four planted faults caught, and signoff/pending was empty. Its table of figures was the same as those of the runs on commits 772b969 and 09a7e95, which the datasheet names.
 
 In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
 

@@ -57,7 +57,7 @@ A transfer occurs exactly once in every feedback period, in a sample period pick
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 772b969, which ran `signoff run` on both sign-off configurations and ended SIGNOFF PASS on both. The same run on commit 09a7e95, after the datasheet was written, gave the same table. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 772b969, which ran `signoff run` on both sign-off configurations and ended SIGNOFF PASS on both. The same run on commits 09a7e95 and 6ba9058, after the datasheet was written, gave the same table. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
 
 | Parameter | Condition | Limit | Worst | Range over the corners | Source |
 |---|---|---|---|---|---|
