@@ -57,9 +57,11 @@ module crusa_ctrl (
     assign bufen = test_sync[1];
 
     // Next state at the rising edge
-    // A feedback period is 2**rate sample periods. Its transfer comes in the sample period
-    // that the LFSR picked at its start, so f_fb stays exact while the phase at which C_C
-    // samples a tone moves from one period to the next.
+    // A feedback period is 2**rate sample periods. In normal mode its transfer comes in the
+    // sample period that the LFSR picked at its start, so f_fb stays exact while the phase at
+    // which C_C samples a tone moves from one period to the next. In test mode the transfer
+    // stays in the first sample period, because the dither's pattern within the tester's
+    // 12 ms window would move the fitted corner with the time of the step.
     logic       boundary;
     logic       hold_next;
     logic       mode_next;
@@ -94,6 +96,7 @@ module crusa_ctrl (
         period_end = hold || mode_next != test_mode || count == last;
 
         rate_next = rate;
+        mask_next = 6'((7'd1 << rate) - 7'd1);
         count_next = count;
         slot_next = slot;
         transfers_next = transfers;
@@ -119,7 +122,7 @@ module crusa_ctrl (
                 end
                 count_next = 6'd0;
                 mask_next = 6'((7'd1 << rate_next) - 7'd1);
-                slot_next = pick & mask_next;
+                slot_next = mode_next ? 6'd0 : pick & mask_next;
             end else
                 count_next = count + 6'd1;
             carry_next = count_next == slot_next;

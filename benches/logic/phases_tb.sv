@@ -440,7 +440,7 @@ module phases_tb;
         if (start != ready_after)
             fail("the step-down does not end at the ready time");
 
-        // One transfer in each final period, at a dithered sample period
+        // One transfer in each final period, dithered in normal mode and first in test mode
         length = SAMPLE << final_rate;
         foreach (seen[i])
             seen[i] = 0;
@@ -461,7 +461,10 @@ module phases_tb;
             distinct += seen[i];
         $display("logic phases: %s, transfers at %0d of %0d sample periods over %0d final periods",
                  name, distinct, 1 << final_rate, DITHER_PERIODS);
-        if (distinct < ((1 << final_rate) < 8 ? (1 << final_rate) : 8))
+        if (mode) begin
+            if (distinct != 1 || !seen[0])
+                fail($sformatf("test mode put its transfers in %0d sample periods, expected the first alone", distinct));
+        end else if (distinct < ((1 << final_rate) < 8 ? (1 << final_rate) : 8))
             fail($sformatf("the transfer dither reached %0d sample periods of %0d", distinct, 1 << final_rate));
 
         end_run(started_at);
