@@ -35,7 +35,7 @@ rxp xtiep vx 1k
 rxn xtien vx 1k
 
 * Start the outputs, x and the references near their levels
-.nodeset v(outp)=0.80 v(outn)=0.80 v(vx)=0.527 v(vcm)=0.80 v(xcore.xp)=0.527 v(xcore.xn)=0.527
+.nodeset v(outp)=0.80 v(outn)=0.80 v(vx)=0.56 v(vcm)=0.80 v(xcore.xp)=0.56 v(xcore.xn)=0.56
 
 * Load every node with 1 POhm, because C_B and C_C float while their switches are open
 .options rshunt=1e15

@@ -43,7 +43,7 @@ rxn xtien vx 1k
 * Start the outputs, x, the references and the CM feedback near their levels
 * Newton then starts inside the operating point's basin at every corner.
 .nodeset v(outp)=0.76 v(outn)=0.76 v(fbp)=0.76 v(fbn)=0.76 v(xcore.xota_cmfb)={vdd-0.82}
-+ v(vx)=0.527 v(vcm)=0.80 v(xcore.xp)=0.527 v(xcore.xn)=0.527
++ v(vx)=0.56 v(vcm)=0.80 v(xcore.xp)=0.56 v(xcore.xn)=0.56
 
 * Load every node with 1 POhm
 * Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin

@@ -29,7 +29,7 @@ rxn xtien xamp.vx 1k
 * Start the outputs, x, the references and the CM feedback near their levels
 * Newton then starts inside the operating point's basin at every corner.
 .nodeset v(outp)=0.80 v(outn)=0.80 v(xamp.xcore.xota_cmfb)={vdd-0.82}
-+ v(xamp.vx)=0.527 v(xamp.vcm)=0.80 v(xamp.xcore.xp)=0.527 v(xamp.xcore.xn)=0.527
++ v(xamp.vx)=0.56 v(xamp.vcm)=0.80 v(xamp.xcore.xp)=0.56 v(xamp.xcore.xn)=0.56
 
 * Load every node with 1 POhm
 * Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin

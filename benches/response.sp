@@ -30,7 +30,7 @@ rxn xtien xamp.vx 1k
 * references, ss at 0 C with vdda at 1.98 V and vddd at 1.62 V fell back to a transient
 * operating point with x 410 mV off vx.
 .nodeset v(outp)=0.80 v(outn)=0.80 v(xamp.xcore.xota_cmfb)={vdd-0.82}
-+ v(xamp.vx)=0.527 v(xamp.vcm)=0.80 v(xamp.xcore.xp)=0.527 v(xamp.xcore.xn)=0.527
++ v(xamp.vx)=0.56 v(xamp.vcm)=0.80 v(xamp.xcore.xp)=0.56 v(xamp.xcore.xn)=0.56
 
 * Load every node with 1 POhm
 * Floating nodes (C_B and C_C while their switches are open) otherwise stop Newton in gmin

@@ -13,7 +13,7 @@ rinn inn0 inn 1k
 
 .tran 1u 17.3m
 .control
-save v(tpp) v(tpn) v(outp) v(ready) v(vdda) v(xdut.vx) v(xdut.xcore.xp) v(xdut.xcore.xn)
+save v(tpp) v(tpn) v(outp) v(outn) v(ready) v(vdda) v(xdut.vx) v(xdut.xcore.xp) v(xdut.xcore.xn)
 + v(xdut.xcore.xota_tailp) v(xdut.xcore.xota_tailn) v(xdut.xcore.xota_dpp) v(xdut.xcore.xota_dnp)
 run
 
@@ -38,6 +38,13 @@ let win_hi_mv = 1000*(vdda0 - 0.1 - tailp0)
 let swing_lo_mv = 1000*(outp0 - dnp0 - 0.1)
 let swing_hi_mv = 1000*(dpp0 - 0.1 - outp0)
 print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
+
+* Print the differential output offset over the test-mode feedback period before the step
+let t00 = 4.95m
+let vout = v(outp) - v(outn)
+meas tran offset_v avg vout from=$&t00 to=$&t0
+let offset_mv = 1000*offset_v
+print offset_mv
 
 * Write the pad voltage for the corner fit
 * Nothing is written unless x sits within 10 mV of vx and ready is high, so the fit

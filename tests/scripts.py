@@ -23,9 +23,9 @@ def garble(path, line, text):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_script(name, *args):
+def run_script(name, *args, env=None):
     return subprocess.run([sys.executable, str(TOOLS / name), *map(str, args)],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=env)
 
 
 def figures(stdout):

@@ -51,8 +51,8 @@ def expand(path, vvp):
     return lines
 
 
-def write_deck(folder, header, netlist, deck, temperature):
-    """A copy of the step deck at one temperature."""
+def write_deck(folder, header, netlist, deck, temperature=None):
+    """A copy of a deck with the corner's header, at another temperature if one is given."""
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "crusa_ctrl.vvp"
     if not link.exists():
@@ -62,12 +62,14 @@ def write_deck(folder, header, netlist, deck, temperature):
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     # Put the temperature in place of the corner's own
-    head = [line for line in header.read_text().splitlines()
-            if not line.lower().startswith(".temp")]
-    if len(head) == len(header.read_text().splitlines()):
-        raise ValueError(f"{header} has no .temp line")
+    head = header.read_text().splitlines()
+    if temperature is not None:
+        head = [line for line in head if not line.lower().startswith(".temp")]
+        if len(head) == len(header.read_text().splitlines()):
+            raise ValueError(f"{header} has no .temp line")
+        head.append(f".temp {temperature}")
     body = expand(deck, "crusa_ctrl.vvp")
-    text = [body[0], *head, f".temp {temperature}", f".include {netlist}", *body[1:]]
+    text = [body[0], *head, f".include {netlist}", *body[1:]]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
 
 
