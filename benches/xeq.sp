@@ -14,11 +14,6 @@ vinn inn0 0 pwl(0 {vdd/2} {tcm} {vdd/2} {tcm+1u} {vdd/2+cmstep})
 rinp inp0 inp 1k
 rinn inn0 inn 1k
 
-* Tight current tolerance
-* A transfer moves about a femtocoulomb, so the default abstol of 1 pA would leave
-* errors of the same size over each sample period.
-.options abstol=1e-14
-
 .tran 1u 4.0m
 .control
 save v(xdut.xfer) v(vdda) v(xdut.vx) v(xdut.xcore.xp) v(xdut.xcore.xn)
