@@ -128,8 +128,9 @@ xcinn57 xn inn crusa_unit10
 xcinn58 xn inn crusa_unit10
 
 * Feedback capacitors, 58 units a side
-* 58 units put the test-mode and normal-mode corners equally inside their windows on the
-* extracted core, where C_C's switched node carries about 4 fF of wiring besides its junctions
+* 58 units put the normal-mode corner at the middle of its window and the test-mode corner
+* 4 % under the middle of its own on the extracted core, where C_C's switched node carries
+* about 3.5 fF that does not move with its lower plate
 xcfp1 xp fbp crusa_unit10
 xcfp2 xp fbp crusa_unit10
 xcfp3 xp fbp crusa_unit10

@@ -36,6 +36,12 @@ xxbn   mid  xfer x    vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 a
 xxbp   mid  xfrn x    vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxcn   mid  chg  vx   vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxcp   mid  chgn vx   vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Charge balance on the middle node
+* Two shorted NMOS on mid, gated by xfrn, give back at the start of each transfer about
+* the charge that the parasitic of cc, the switches' channels and xfer's coupling push into x
+* (1.4 fC at tt), so the push is within 0.25 fC at every corner; one device leaves 0.7 fC.
+xxd1   mid  xfrn mid  vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxd2   mid  xfrn mid  vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Lower plate of C_C
 * vcm while on C_B, vx while on x, so x settles near vx and not at vcm
@@ -69,6 +75,16 @@ xcb7  sb vssa crusa_unit16
 xcb8  sb vssa crusa_unit16
 * C_C is one unit, top plate on the switched node
 xcc   cc cl   sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+
+* Restoring units on the middle node
+* mid is reset to vx in every sample period and joins x at each transfer, so these four
+* units pull x's common mode back to vx against the residual push and the leakage out of x.
+* Four keep x within 7 mV of vx at 250 Hz with the leakage at ff_hot (55 fA), and 17 mV at
+* 62.5 Hz. Each unit also raises the DC gain from the OTA's offset to the output.
+xcr1  mid vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcr2  mid vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcr3  mid vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xcr4  mid vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 
 .ends crusa_safr
 

@@ -12,7 +12,11 @@ C_F = 58
 C_A = 8
 C_B = 128
 C_C = 1
+C_R = 4
 C_CM = 8
+
+# Shorted NMOS on each middle node that balance the transfer switch's charge
+BALANCE = 2
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/crusa_core.gds"
 
@@ -146,6 +150,14 @@ def array_units():
                     kind = "cf"
                 units[(j, row + 1)] = (kind, side)
     ncol = 2 + 2 * len(order)
+    # Tie the ring unit under each C_C to its lower plate, so that it shields C_C's line, and
+    # put the restoring units on the ring sites beside it, outward from the array's centre
+    for (j, i), (kind, side) in list(units.items()):
+        if kind == "cc":
+            units[(j, i - 1)] = ("shield", side)
+            outward = -1 if side == "p" else 1
+            for k in range(C_R):
+                units[(j + outward * (k + 1), i - 1)] = ("cr", side)
     for j in range(ncol):
         for i in range(ROWS + 2):
             units.setdefault((j, i), ("dummy", ""))
@@ -154,8 +166,14 @@ def array_units():
 
 def draw_unit(x, y, kind, side):
     rect("capm", x, y, x + CAP, y + CAP)
-    right = x + CAP + 0.14 if kind != "cc" else x + 2.75
+    right = x + CAP + 0.14 if kind not in ("cc", "shield") else x + 2.75
     rect("m3", x - 0.5, y - 0.14, right, y + CAP + 0.14)
+    if kind == "shield":
+        # Join both plates to the lower-plate line beside the unit, clear of C_C's line above it
+        cut("via3", x + 1.9, y + 1.6, 0.2)
+        cut("via3", x + 2.42, y + 1.6, 0.2)
+        rect("m4", x + 1.735, y + 1.435, x + 2.59, y + 1.765)
+        return
     if kind != "cc":
         cut("via2", x - 0.31, y + TRACKS[bottom_net(kind, side)], 0.2)
     if kind == "dummy":
@@ -164,8 +182,10 @@ def draw_unit(x, y, kind, side):
         cut("via3", x - 0.24, y + 1.6, 0.2)
         rect("m4", x - 0.405, y + 1.435, x + 0.405, y + 1.765)
         return
+    # Take a restoring unit's top plate at its left edge, where the middle node's line runs
+    top_x = x + 0.25 if kind == "cr" else x + 1.075
     for k in range(5):
-        cut("via3", x + 1.075, y + 0.275 + 0.4 * k, 0.2)
+        cut("via3", top_x, y + 0.275 + 0.4 * k, 0.2)
     if kind == "cc":
         cut("via3", x + 2.42, y + 1.075, 0.2)
 
@@ -199,7 +219,7 @@ for (j, i), (kind, side) in units.items():
 # Bottom-plate tracks along each row, as far as the last unit on each
 reach = {}
 for (j, i), (kind, side) in units.items():
-    if kind != "cc":
+    if kind not in ("cc", "shield"):
         net = bottom_net(kind, side)
         reach[(i, net)] = max(reach.get((i, net), AX), unit_x(j))
 for (i, net), x in reach.items():
@@ -288,7 +308,7 @@ def row(groups, x_positions, y0, track_key=lambda net: net, near=()):
                 names.append(track_key(net))
         if track_key(group.bulk) not in sd_nets:
             sd_nets.append(track_key(group.bulk))
-    sd_nets.sort(key=lambda net: net in near)
+    sd_nets.sort(key=lambda net: near.index(net) + 1 if net in near else 0)
     wmax = max(group.w for group in groups)
     yd = y0 + 0.3 + 0.5 * (len(sd_nets) - 1) + 1.4
     sd_y = {net: y0 + 0.3 + 0.5 * k for k, net in enumerate(sd_nets)}
@@ -381,7 +401,8 @@ def safr_groups(side, fb, x):
          Group(n, 0.42, 0.15, [s + "chgn", "chg", "vssd", "xfer", s + "xfrn"], "vssa"),
          Group(n, 0.42, 0.15, ["vssd", "hold", s + "hldn"], "vssa"),
          Group(n, 0.42, 0.15, [fb, "s1", s + "sa", "s1b", s + "sb"], "vssa"),
-         Group(n, 0.42, 0.15, ["vx", "chg", s + "mid", "xfer", x, "hold", "vx"], "vssa")],
+         Group(n, 0.42, 0.15, ["vx", "chg"] + [s + "mid", s + "xfrn"] * BALANCE + [s + "mid", "xfer", x, "hold", "vx"],
+               "vssa")],
         [Group(p, 0.42, 0.35, [fb, s + "s1n", s + "sa", s + "s1bn", s + "sb"], "vdda", lvt=True),
          Group(p, 0.42, 0.35, ["vx", s + "chgn", s + "mid", s + "xfrn", x, s + "hldn", "vx"], "vdda", lvt=True)],
         [Group(p, 0.84, 0.15, [s + "s1n", "s1", "vddd", "s1b", s + "s1bn"], "vddd"),
@@ -426,7 +447,8 @@ for k in range(4):
     line = cc_x if k < 2 else cl_x
     groups = [clusters["p"][k], clusters["n"][k]]
     xs = [line[side] - sd_centre(group, 2) for side, group in zip(("p", "n"), groups)]
-    near = ["cc", "cl"]
+    # Put cc's track next to the diffusion and mid's beside it, because mid joins cc at each transfer
+    near = ["sb", "mid", "cc", "cl"]
     height = row_height(groups, shared_track)
     y -= height
     row(groups, xs, y, shared_track, near)
@@ -507,9 +529,23 @@ def riser(net, x, layer, width, low=None, high=None):
 for side, x in cc_lines.items():
     bottom = unit_y(1)
     riser(side + ".cc", x + 1.075, "m4", 0.34, SAFR_BOTTOM, bottom)
-    rect("m4", x + 0.775, bottom, x + 1.375, bottom + CAP)
+    rect("m4", x + 0.8, bottom, x + 1.35, bottom + CAP)
     riser(side + ".cl", x + 2.42, "m4", 0.34, SAFR_BOTTOM, bottom)
     rect("m4", x + 2.25, bottom, x + 2.59, bottom + 1.3)
+
+# Drop each restoring unit onto the middle node's track of the first switch row
+for (j, i), (kind, side) in units.items():
+    if kind == "cr":
+        found = max(bus_list(side + ".mid"), key=lambda b: b["y"])
+        x = unit_x(j) + 0.25
+        rect("m4", x - 0.165, found["y"] - 0.3, x + 0.165, unit_y(i) + CAP)
+        stack(x, found["y"])
+        drop(found, x)
+        # Extend the row's phase tracks as far past the n side's lines, because the p side's
+        # lines cross them on their way to the channel and both middle nodes must see the same edges
+        if side == "n":
+            for net in ("xfer", "chg"):
+                drop(max(bus_list(net), key=lambda b: b["y"]), x + 0.5)
 
 # Local risers of each feedback resistor, between the strips of the columns above
 for side in ("p", "n"):
