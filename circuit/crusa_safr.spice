@@ -36,10 +36,13 @@ xxbn   mid  xfer x    vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 a
 xxbp   mid  xfrn x    vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxcn   mid  chg  vx   vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxcp   mid  chgn vx   vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Charge balance on the middle node
-* Two shorted NMOS on mid, gated by xfrn, give back at the start of each transfer about
-* the charge that the parasitic of cc, the switches' channels and xfer's coupling push into x
-* (1.4 fC at tt), so the push is within 0.25 fC at every corner; one device leaves 0.7 fC.
+* Two shorted NMOS on mid, gated by xfrn, release their channel charge just after xfer
+* rises, while mid is joined to x, and take it back only after the transfer switch has
+* opened. This cancels the charge that cc's parasitic, the switches' channels and xfer's
+* coupling push into x at each transfer (1.4 fC at tt) to within about 0.25 fC at every
+* corner. One device left 0.7 fC.
 xxd1   mid  xfrn mid  vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxd2   mid  xfrn mid  vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -79,8 +82,9 @@ xcc   cc cl   sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 * Restoring units on the middle node
 * mid is reset to vx in every sample period and joins x at each transfer, so these four
 * units pull x's common mode back to vx against the residual push and the leakage out of x.
-* Four keep x within 7 mV of vx at 250 Hz with the leakage at ff_hot (55 fA), and 17 mV at
-* 62.5 Hz. Each unit also raises the DC gain from the OTA's offset to the output.
+* Four keep x within 7 mV of vx at 250 Hz with the leakage at ff_hot (58 fA), and 17 mV at
+* 62.5 Hz. Two left it 17 mV below vx at 250 Hz, because their shorter lines also cross less
+* of xfer. The units raise the DC gain from the OTA's offset to the output to about 5.
 xcr1  mid vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcr2  mid vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
 xcr3  mid vssa sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
