@@ -149,3 +149,57 @@ def test_garbled_parameters_fail(tmp_path):
     path.write_text("# header\nc_in = 6.36e-12\ng_m 1.31e-6\n")
     with pytest.raises(ValueError):
         model_bench.read_parameters(path)
+
+
+@pytest.mark.parametrize("readings", [[15.0, 15.3, 15.15], [15.3, 15.15, 15.0]])
+def test_capture_spread(readings):
+    print(f"checking the spread of the captures {readings}")
+    assert model_bench.capture_spread(readings) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("readings", [[], [15.0], [15.0, 0.0], [-15.0, 15.0]])
+def test_capture_spread_fails(readings):
+    print(f"checking that {readings} gives no spread")
+    with pytest.raises(ValueError):
+        model_bench.capture_spread(readings)
+
+
+@pytest.mark.parametrize("readings", [[15.3, 14.55, 15.0], [14.55, 15.0, 15.3]])
+def test_capture_error_takes_the_worst(readings):
+    print(f"checking the worst error of {readings} against 15 Hz")
+    assert model_bench.capture_error(readings, 15.0) == pytest.approx(3.0)
+
+
+def test_capture_error_sign():
+    print("checking that a reading above the record counts as much as one below it")
+    assert model_bench.capture_error([15.6], 15.0) == pytest.approx(4.0)
+    assert model_bench.capture_error([14.4], 15.0) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("readings, reference", [([], 15.0), ([15.0], 0.0), ([0.0, 15.0], 15.0)])
+def test_capture_error_fails(readings, reference):
+    print(f"checking that {readings} against {reference} Hz gives no error")
+    with pytest.raises(ValueError):
+        model_bench.capture_error(readings, reference)
+
+
+@pytest.mark.parametrize("step_s", [5.2e-3, 30e-3])
+def test_capture_run_covers_its_window(step_s):
+    print(f"checking that the run of a step at {step_s * 1e3:g} ms records its whole window")
+    run, fit_args = model_bench.capture_run(step_s, 12e-3)
+    assert run["test"] == 1 and run["step_s"] == step_s
+    assert run["record_from_s"] < step_s
+    assert run["stop_s"] > step_s + 12e-3
+    assert fit_args == ["--step", f"{step_s:.6g}", "--length", "0.012"]
+
+
+def test_model_only_runs_no_transistor_step(tmp_path, monkeypatch, capsys):
+    print("checking that the model-only bench stops on a garbled netlist before any simulation")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(garbled(CASE.read_text(), "Cw3 xp fbn 2.5e-16", "Cw3 xp fbn 2.5e-16 0"))
+    bench_environment(monkeypatch, tmp_path, netlist)
+    with pytest.raises(SystemExit) as stop:
+        model_bench.main(["--model-only"])
+    assert stop.value.code != 0
+    assert not (tmp_path / "transistor").exists()
+    assert not (tmp_path / "ota").exists()

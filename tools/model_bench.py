@@ -27,6 +27,11 @@ TEST_RUN = {"test": 1, "step_s": 5.2e-3, "step_v": 0.02, "stop_s": 17.3e-3,
             "steps_per_slot": 8, "record_every": 1, "record_from_s": 0.0}
 TEST_FIT = ["--step", "5.2e-3", "--length", "12e-3"]
 
+# Production captures in test mode, steps at these times after reset, and the long record
+CAPTURE_STEPS_S = (5.2e-3, 6e-3, 7e-3, 8e-3, 10e-3, 15e-3, 20e-3, 30e-3)
+CAPTURE_LENGTH_S = 12e-3
+RECORD_LENGTH_S = 60e-3
+
 # Normal mode, a step well after ready and a record of seven time constants
 NORMAL_RUN = {"test": 0, "step_s": 0.08, "step_v": 0.02, "stop_s": 1.28,
               "steps_per_slot": 4, "record_every": 8, "record_from_s": 0.075}
@@ -43,6 +48,31 @@ def agreement(model, transistor):
     if not transistor > 0 or not model > 0:
         raise ValueError(f"a corner is not positive: model {model}, transistor {transistor}")
     return 100 * abs(model - transistor) / transistor
+
+
+def capture_spread(readings):
+    """Highest capture reading over lowest, less one, in percent."""
+    if len(readings) < 2:
+        raise ValueError("needs at least two capture readings")
+    if not min(readings) > 0:
+        raise ValueError(f"a capture reading is not positive: {readings}")
+    return 100 * (max(readings) / min(readings) - 1)
+
+
+def capture_error(readings, reference):
+    """Largest error of a capture reading against the long record's corner, in percent."""
+    if not readings:
+        raise ValueError("no capture readings")
+    if not reference > 0 or not min(readings) > 0:
+        raise ValueError(f"a corner is not positive: {readings} against {reference}")
+    return max(100 * abs(reading - reference) / reference for reading in readings)
+
+
+def capture_run(step_s, length_s):
+    """A test-mode run and its fit for a step at step_s, recorded for length_s."""
+    run = {"test": 1, "step_s": step_s, "step_v": 0.02, "stop_s": step_s + length_s + 1e-4,
+           "steps_per_slot": 8, "record_every": 1, "record_from_s": step_s - 1e-4}
+    return run, ["--step", f"{step_s:.6g}", "--length", f"{length_s:.6g}"]
 
 
 def side_nets(side):
@@ -482,9 +512,50 @@ def read_parameters(path):
     return parameters
 
 
+def simulate_blocks(pool, work, header, netlist, tails, units, wires, vdd, corner):
+    """The model's parameters from the OTA deck and the two transfer decks."""
+    print("model_bench: simulating the OTA and its loads", file=sys.stderr)
+    ota = pool.submit(run_spice, work / "ota", ota_deck(header, netlist, tails),
+                      ["vx_v", "vcm_v", "x_off_mv", "out_cm_mv", "i_sat", "gm_s",
+                       "in_over_x", "c_unit", "i_re", "i_im", "x_re", "x_im",
+                       "o_re", "o_im", "c_out", "f_cm"]).result()
+    if abs(ota["x_off_mv"]) > 20:
+        raise RuntimeError(f"x is {ota['x_off_mv']:.1f} mV off vx at the operating point")
+
+    print("model_bench: simulating the transfer charge", file=sys.stderr)
+    transfers = [pool.submit(run_spice, work / f"transfer_{name}",
+                             transfer_deck(header, netlist, ota["vcm_v"], ota["vx_v"],
+                                           sign * TRANSFER_LEVEL), ["q_p", "q_n"])
+                 for name, sign in (("plus", 1), ("minus", -1))]
+    plus, minus = (job.result() for job in transfers)
+
+    core = core_capacitances(units, wires, ota["c_unit"])
+    parameters = model_parameters(core, ota, plus, minus, vdd)
+    write_parameters(work / "model_params.txt", parameters, corner)
+    return ota, parameters
+
+
+def run_captures(pool, work, parameters):
+    """The production capture at every step time and the long record, on the model."""
+    print(f"model_bench: fitting {len(CAPTURE_STEPS_S)} captures and a "
+          f"{RECORD_LENGTH_S * 1e3:g} ms record", file=sys.stderr)
+    jobs = []
+    for step_s in CAPTURE_STEPS_S:
+        run, fit_args = capture_run(step_s, CAPTURE_LENGTH_S)
+        jobs.append(pool.submit(run_model, work / f"capture_{step_s * 1e6:.0f}us",
+                                parameters, run, fit_args))
+    run, fit_args = capture_run(CAPTURE_STEPS_S[0], RECORD_LENGTH_S)
+    record = pool.submit(run_model, work / "record", parameters, run, fit_args)
+    readings = [job.result()[0] for job in jobs]
+    return readings, record.result()[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--model-only", action="store_true",
+                        help="run no transistor step, and fit the production capture "
+                             "at several step times on the model")
+    args = parser.parse_args(argv)
 
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -511,48 +582,41 @@ def main(argv=None):
     if not MODEL.exists():
         fail(f"{MODEL} is not built; run make all")
 
-    with ThreadPoolExecutor(3) as pool:
-        # Start the transistor step, the longest run
-        print("model_bench: simulating the transistor step", file=sys.stderr)
-        try:
-            tempco.write_deck(work / "transistor", header, netlist, STEP_DECK, temperature)
-        except (OSError, ValueError) as error:
-            fail(str(error))
-        transistor = pool.submit(tempco.run_one, work / "transistor", TEST_FIT)
+    # Two runs at a time, the transistor step beside the rest
+    with ThreadPoolExecutor(2) as pool:
+        transistor = None
+        if not args.model_only:
+            print("model_bench: simulating the transistor step", file=sys.stderr)
+            try:
+                tempco.write_deck(work / "transistor", header, netlist, STEP_DECK, temperature)
+            except (OSError, ValueError) as error:
+                fail(str(error))
+            transistor = pool.submit(tempco.run_one, work / "transistor", TEST_FIT)
 
         try:
-            # Simulate the blocks
-            print("model_bench: simulating the OTA and its loads", file=sys.stderr)
-            ota = pool.submit(run_spice, work / "ota", ota_deck(header, netlist, tails),
-                              ["vx_v", "vcm_v", "x_off_mv", "out_cm_mv", "i_sat", "gm_s",
-                               "in_over_x", "c_unit", "i_re", "i_im", "x_re", "x_im",
-                               "o_re", "o_im", "c_out", "f_cm"]).result()
-            if abs(ota["x_off_mv"]) > 20:
-                raise RuntimeError(f"x is {ota['x_off_mv']:.1f} mV off vx at the operating point")
-            print("model_bench: simulating the transfer charge", file=sys.stderr)
-            transfers = [pool.submit(run_spice, work / f"transfer_{name}",
-                                     transfer_deck(header, netlist, ota["vcm_v"], ota["vx_v"],
-                                                   sign * TRANSFER_LEVEL), ["q_p", "q_n"])
-                         for name, sign in (("plus", 1), ("minus", -1))]
-            plus, minus = (job.result() for job in transfers)
+            ota, parameters = simulate_blocks(pool, work, header, netlist, tails, units,
+                                              wires, vdd, corner)
 
-            core = core_capacitances(units, wires, ota["c_unit"])
-            parameters = model_parameters(core, ota, plus, minus, vdd)
-            write_parameters(work / "model_params.txt", parameters, corner)
-
-            # Run the model in both modes
+            # Run the model
             print("model_bench: running the model", file=sys.stderr)
-            test_job = pool.submit(run_model, work / "model_test", parameters, TEST_RUN, TEST_FIT)
             normal_job = pool.submit(run_model, work / "model_normal", parameters, NORMAL_RUN,
                                      NORMAL_FIT)
-            fhp_test, test_figures = test_job.result()
+            if args.model_only:
+                readings, fhp_record = run_captures(pool, work, parameters)
+                spread_pct = capture_spread(readings)
+                error_pct = capture_error(readings, fhp_record)
+            else:
+                fhp_test, test_figures = pool.submit(run_model, work / "model_test", parameters,
+                                                     TEST_RUN, TEST_FIT).result()
             fhp_normal, normal_figures = normal_job.result()
 
-            print("model_bench: waiting for the transistor step", file=sys.stderr)
-            fhp_transistor = transistor.result()
-            agreement_pct = agreement(fhp_test, fhp_transistor)
+            if transistor is not None:
+                print("model_bench: waiting for the transistor step", file=sys.stderr)
+                fhp_transistor = transistor.result()
+                agreement_pct = agreement(fhp_test, fhp_transistor)
         except (RuntimeError, ValueError, OSError) as error:
-            transistor.cancel()
+            if transistor is not None:
+                transistor.cancel()
             fail(str(error))
 
     # Parameters in readable units
@@ -564,13 +628,20 @@ def main(argv=None):
     print(f"c_c_units = {(parameters['c_ccl'] + parameters['c_p']) / ota['c_unit']:.4g}")
     print(f"c_unit_ff = {ota['c_unit'] * 1e15:.5g}")
     print(f"f_cm_hz = {ota['f_cm']:.5g}")
-    print(f"x_test_mv = {test_figures['x_at_step_mv']:.4g}")
     print(f"x_normal_mv = {normal_figures['x_at_step_mv']:.4g}")
-
     print(f"fhp_normal_hz = {fhp_normal:.5g}")
-    print(f"fhp_test_model_hz = {fhp_test:.5g}")
-    print(f"fhp_test_transistor_hz = {fhp_transistor:.5g}")
-    print(f"agreement_pct = {agreement_pct:.4g}")
+
+    if args.model_only:
+        for step_s, reading in zip(CAPTURE_STEPS_S, readings):
+            print(f"fhp_at_{step_s * 1e6:.0f}us_hz = {reading:.5g}")
+        print(f"fhp_record_hz = {fhp_record:.5g}")
+        print(f"capture_spread_pct = {spread_pct:.4g}")
+        print(f"capture_error_pct = {error_pct:.4g}")
+    else:
+        print(f"x_test_mv = {test_figures['x_at_step_mv']:.4g}")
+        print(f"fhp_test_model_hz = {fhp_test:.5g}")
+        print(f"fhp_test_transistor_hz = {fhp_transistor:.5g}")
+        print(f"agreement_pct = {agreement_pct:.4g}")
     return 0
 
 

@@ -74,6 +74,10 @@ The record has four columns: time, the differential output, x's common mode agai
 
 The model bench (`signoff sim signoff/crusa.toml model --corner tt`) reads the extraction, simulates the OTA deck and two transfer decks, runs the model in test mode with the step bench's step and fit, and in normal mode with a 20 mV step at 80 ms fitted over 1.2 s, while the transistor step runs beside them. It prints the parameters, fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz and agreement_pct, and it writes the parameters to model_params.txt in its run folder. model/params_tt.txt is that file from a run at tt, which the records read.
 
+The model_alone bench (`signoff sim signoff/crusa.toml model_alone --corner tt`) runs `tools/model_bench.py --model-only`, which simulates the same blocks and runs the model in normal mode but runs no transistor step. It prints fhp_normal_hz for its own row at the same limits as the locked normal-mode row, so the planted C_F fault reruns only the blocks and the model at every corner.
+
+It also fits the production capture on the model. Test-mode runs with the 20 mV step at 5.2, 6, 7, 8, 10, 15, 20 and 30 ms after reset are each fitted over the 12 ms after the step, as the tester does, and a run with the step at 5.2 ms is fitted over 60 ms. The bench prints each reading (fhp_at_5200us_hz and so on), the long record's corner (fhp_record_hz), capture_spread_pct (the highest reading over the lowest, less one) and capture_error_pct (the largest error of a reading against the long record's corner). Their rows allow at most 1 % and 2 % at every corner.
+
 The model leaves out mismatch other than the two sides' injected charge, the OTA's response to x's common mode, the test buffer, and the part of the switches' injected charge that depends on level in the sampling of C_A and C_B.
 
 ## Records
