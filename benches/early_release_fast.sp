@@ -8,8 +8,13 @@ Crusa early release after a 10 us supply ramp
 * Release comes 40 us after the supply is up.
 vrst rstin 0 pwl(0 0 10u {vddd} 15u {vddd} 15.01u 0 50u 0 50.01u {vddd})
 
-.tran 1u 2.3m
+* KLU and a 5 us print step, which is also the largest time step
+.options klu
+.tran 5u 2.3m
 .control
+* Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
+* This halved the time points, and moved the figure by about 0.05 mV at tt and ff_hot.
+set xtrtol=7
 save v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
 run
 

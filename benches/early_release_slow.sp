@@ -8,8 +8,13 @@ Crusa early release after a 1 ms supply ramp
 * Release comes 40 us after the supply is up.
 vrst rstin 0 pwl(0 0 600u {0.6*vddd} 600.01u 0 1.04m 0 1.04001m {vddd})
 
-.tran 1u 3.3m
+* KLU and a 5 us print step, which is also the largest time step
+.options klu
+.tran 5u 3.3m
 .control
+* Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
+* This halved the time points, and moved the figure by about 0.05 mV at tt and ff_hot.
+set xtrtol=7
 save v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
 run
 

@@ -9,8 +9,13 @@ vinn inn0 0 {vdd/2}
 rinp inp0 inp 1k
 rinn inn0 inn 1k
 
-.tran 1u 7.2m
+* KLU and a 10 us print step, which is also the largest time step
+.options klu
+.tran 10u 7.2m
 .control
+* Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
+* This halved the time points at tt and left the power within 0.01 nW.
+set xtrtol=7
 save vdda#branch v(vdda) v(outp) v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
 + v(xdut.xcore.xota_tailp) v(xdut.xcore.xota_tailn) v(xdut.xcore.xota_dpp) v(xdut.xcore.xota_dnp)
 run

@@ -25,6 +25,7 @@ rtpn tpn 0 1meg
 vprobe probe 0 0.5
 xprobe probe xamp.vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+.options klu
 .control
 save vprobe#branch v(vdda)
 
