@@ -57,9 +57,9 @@ def write_deck(folder, header, netlist, deck, temperature):
     link = folder / "crusa_ctrl.vvp"
     if not link.exists():
         link.symlink_to(ROOT / "build" / "crusa_ctrl.vvp")
-    # Read the kit's models as they were written, on one thread
+    # Read the kit's models as they were written, on one thread, with no progress lines
     (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
 
     # Put the temperature in place of the corner's own
     head = [line for line in header.read_text().splitlines()
