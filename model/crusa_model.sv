@@ -20,6 +20,8 @@ module crusa_model;
     real c_p = 4.2e-15;
     real q_inj_p = 0.35e-15;
     real q_inj_n = 0.39e-15;
+    real i_leak_p = 0.0;
+    real i_leak_n = 0.0;
     real g_m = 1.31e-6;
     real g_o = 0.145e-9;
     real i_sat = 55.5e-9;
@@ -257,6 +259,8 @@ module crusa_model;
         void'($value$plusargs("c_p=%f", c_p));
         void'($value$plusargs("q_inj_p=%f", q_inj_p));
         void'($value$plusargs("q_inj_n=%f", q_inj_n));
+        void'($value$plusargs("i_leak_p=%f", i_leak_p));
+        void'($value$plusargs("i_leak_n=%f", i_leak_n));
         void'($value$plusargs("g_m=%f", g_m));
         void'($value$plusargs("g_o=%f", g_o));
         void'($value$plusargs("i_sat=%f", i_sat));
@@ -311,8 +315,11 @@ module crusa_model;
                 now_s = $realtime * 1e-9;
                 if (hold === 1'b1)
                     hold_state(now_s);
-                else
+                else begin
                     advance(now_s - h_s, h_s);
+                    q_x[P] -= i_leak_p * h_s;
+                    q_x[N] -= i_leak_n * h_s;
+                end
                 update_voltages(now_s);
                 step++;
                 if (now_s >= record_from_s && step % record_every == 0)

@@ -203,3 +203,49 @@ def test_model_only_runs_no_transistor_step(tmp_path, monkeypatch, capsys):
     assert stop.value.code != 0
     assert not (tmp_path / "transistor").exists()
     assert not (tmp_path / "ota").exists()
+
+
+def synthetic_transfers(c_ccl, c_p, q0_p, q0_n):
+    """Transfer charges of both runs from a known C_C and parasitic."""
+    level = model_bench.TRANSFER_LEVEL
+    slope = c_ccl + c_p
+    plus = {"q_p": q0_p + slope * level, "q_n": q0_n - slope * level}
+    minus = {"q_p": q0_p - slope * level, "q_n": q0_n + slope * level}
+    return plus, minus
+
+
+def known_blocks():
+    core = {"c_in": 6.4e-12, "c_f": 0.64e-12, "c_xb": 10e-15, "c_a": 110e-15, "c_b": 1.5e-12,
+            "c_ccl": 12e-15}
+    ota = {"gm_s": 1.3e-6, "in_over_x": 1.3, "i_re": -2e-9, "i_im": 0.0, "x_re": 1e-3,
+           "x_im": 0.0, "o_re": 1.0, "o_im": 0.0, "c_out": 2.5e-12, "f_cm": 2e4,
+           "i_sat": 55e-9, "vcm_v": 0.76, "vx_v": 0.52, "i_leak_p": 3e-15, "i_leak_n": -2e-15}
+    return core, ota
+
+
+@pytest.mark.parametrize("c_p", [1e-15, 4e-15])
+def test_transfer_slope_known_answer(c_p):
+    print(f"checking C_p and the injected charges with C_p at {c_p * 1e15:g} fF")
+    core, ota = known_blocks()
+    plus, minus = synthetic_transfers(core["c_ccl"], c_p, 0.3e-15, 0.5e-15)
+    found = model_bench.model_parameters(core, ota, plus, minus, 1.8)
+    assert found["c_p"] == pytest.approx(c_p, rel=1e-9)
+    assert found["q_inj_p"] == pytest.approx(0.3e-15 - c_p * 0.24, rel=1e-9)
+    assert found["q_inj_n"] == pytest.approx(0.5e-15 - c_p * 0.24, rel=1e-9)
+
+
+def test_swapped_transfer_runs_fail():
+    print("checking that the transfer runs in the wrong order give no parameters")
+    core, ota = known_blocks()
+    plus, minus = synthetic_transfers(core["c_ccl"], 4e-15, 0.3e-15, 0.5e-15)
+    with pytest.raises(ValueError):
+        model_bench.model_parameters(core, ota, minus, plus, 1.8)
+
+
+def test_leakage_is_carried_per_side():
+    print("checking that each side's leakage reaches the model with its sign")
+    core, ota = known_blocks()
+    plus, minus = synthetic_transfers(core["c_ccl"], 4e-15, 0.3e-15, 0.5e-15)
+    found = model_bench.model_parameters(core, ota, plus, minus, 1.8)
+    assert found["i_leak_p"] == pytest.approx(3e-15)
+    assert found["i_leak_n"] == pytest.approx(-2e-15)

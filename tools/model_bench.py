@@ -20,6 +20,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_SIDE = 2.15
 SLOT = 15.625e-6
 TRANSFER_LEVEL = 0.05
+RSHUNT = 1e15
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 # Test mode as the transistor step bench runs it
@@ -201,7 +202,8 @@ def read_figures(text, names):
 def deck_folder(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+        "set norefvalue\n")
 
 
 def run_spice(folder, text, names):
@@ -277,14 +279,14 @@ rxp xtiep vx 1k
 rxn xtien vx 1k
 .nodeset v(outp)=0.76 v(outn)=0.76 v(fbp)=0.76 v(fbn)=0.76 v(xcore.xota_cmfb)={{vdd-0.82}}
 + v(vx)=0.527 v(vcm)=0.80 v(xcore.xp)=0.527 v(xcore.xn)=0.527
-.options rshunt=1e15
+.options rshunt={RSHUNT:g}
 
 * One unit capacitor on its own
 vunit unit 0 dc 0 ac 1
 xunit unit 0 {MIM} w={UNIT_SIDE} l={UNIT_SIDE}
 
 .control
-save all {saves}
+save all lxp#branch lxn#branch {saves}
 op
 let vx_v = v(vx)
 let vcm_v = v(vcm)
@@ -292,6 +294,11 @@ let x_off_mv = 1000*(v(xcore.xp) - v(vx))
 let out_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
 let i_sat = {tail_sum}
 print vx_v vcm_v x_off_mv out_cm_mv i_sat
+
+* Leakage out of each x, less the shunt's own current
+let i_leak_p = -lxp#branch - v(xcore.xp)/{RSHUNT:g}
+let i_leak_n = -lxn#branch - v(xcore.xn)/{RSHUNT:g}
+print i_leak_p i_leak_n
 
 * Drive the inputs with the outputs shorted
 alter @vinp[acmag] = 0.5
@@ -452,6 +459,8 @@ def model_parameters(core, ota, plus, minus, vdd):
     parameters["c_l"] = ota["c_out"] - core["c_a"] - series
     parameters["g_cm"] = 2 * math.pi * ota["f_cm"] * ota["c_out"]
     parameters["i_sat"] = ota["i_sat"]
+    parameters["i_leak_p"] = ota["i_leak_p"]
+    parameters["i_leak_n"] = ota["i_leak_n"]
     parameters["vcm"] = ota["vcm_v"]
     parameters["vx"] = ota["vx_v"]
     parameters["vin"] = vdd / 2
@@ -518,7 +527,7 @@ def simulate_blocks(pool, work, header, netlist, tails, units, wires, vdd, corne
     ota = pool.submit(run_spice, work / "ota", ota_deck(header, netlist, tails),
                       ["vx_v", "vcm_v", "x_off_mv", "out_cm_mv", "i_sat", "gm_s",
                        "in_over_x", "c_unit", "i_re", "i_im", "x_re", "x_im",
-                       "o_re", "o_im", "c_out", "f_cm"]).result()
+                       "o_re", "o_im", "c_out", "f_cm", "i_leak_p", "i_leak_n"]).result()
     if abs(ota["x_off_mv"]) > 20:
         raise RuntimeError(f"x is {ota['x_off_mv']:.1f} mV off vx at the operating point")
 
@@ -620,8 +629,8 @@ def main(argv=None):
             fail(str(error))
 
     # Parameters in readable units
-    scale = {"c_": (1e15, "ff"), "g_": (1e9, "ns"), "i_": (1e9, "na"), "q_": (1e15, "fc"),
-             "v": (1e3, "mv")}
+    scale = {"c_": (1e15, "ff"), "g_": (1e9, "ns"), "i_leak": (1e15, "fa"), "i_": (1e9, "na"),
+             "q_": (1e15, "fc"), "v": (1e3, "mv")}
     for name, value in parameters.items():
         factor, unit = next(item for prefix, item in scale.items() if name.startswith(prefix))
         print(f"{name}_{unit} = {value * factor:.5g}")

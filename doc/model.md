@@ -11,7 +11,7 @@ Each side has two active nodes, x and the output o, and the SAFR's floating plat
     K_x = C_in + C_F + C_x + C_xb + xfer·(C_Cl + C_p)
     K_o = C_F + C_L + s1·C_A
 
-Here C_Cl is C_C's MIM unit with its wiring to cl, C_p the rest of cc's capacitance (wiring, junctions and the switches' level-dependent charge) and C_xb the wiring from x to its own side's sb. q_x changes only at phase edges. The OTA drives the output:
+Here C_Cl is C_C's MIM unit with its wiring to cl, C_p the rest of cc's capacitance (wiring, junctions and the switches' level-dependent charge) and C_xb the wiring from x to its own side's sb. Between phase edges q_x changes only by the side's leakage, dq_x/dt = −I_leak, and at the edges by the charge steps below. The OTA drives the output:
 
     dq_o/dt = −I_sat·tanh(g_m·(v_xp − v_xn)/(2·I_sat)) − g_o·(v_o − vcm) − g_cm·(v_oc − vcm)
 
@@ -51,6 +51,7 @@ tools/model_bench.py reads each parameter at the corner of its run and passes th
 | c_l | output load other than C_F, C_A and x | .ac at 1 kHz, current into the outputs |
 | g_cm | CM loop, 2π·f_cm times the output's capacitance | Tian's method on the CM loop |
 | i_sat | PMOS tail current | operating point |
+| i_leak_p, i_leak_n | leakage out of each x, with the switches static | operating point, the current in each 1 TH tie less that of the 1 PΩ shunt on x |
 | vcm, vx, vin | references and input level | operating point, vdd/2 |
 
 The unit capacitor is simulated at the corner, because it moves with the kit's capacitor corner (10.58 fF at tt and 12.79 fF at ss_cold).
@@ -78,7 +79,7 @@ The model_alone bench (`signoff sim signoff/crusa.toml model_alone --corner tt`)
 
 It also fits the production capture on the model. Test-mode runs with the 20 mV step at 5.2, 6, 7, 8, 10, 15, 20 and 30 ms after reset are each fitted over the 12 ms after the step, as the tester does, and a run with the step at 5.2 ms is fitted over 60 ms. The bench prints each reading (fhp_at_5200us_hz and so on), the long record's corner (fhp_record_hz), capture_spread_pct (the highest reading over the lowest, less one) and capture_error_pct (the largest error of a reading against the long record's corner). Their rows allow at most 1 % and 2 % at every corner.
 
-The model leaves out mismatch other than the two sides' injected charge, the OTA's response to x's common mode, the test buffer, and the part of the switches' injected charge that depends on level in the sampling of C_A and C_B.
+The model leaves out mismatch other than the two sides' injected charge, the OTA's response to x's common mode, the test buffer, and the part of the switches' injected charge that depends on level in the sampling of C_A and C_B. It also leaves out any charge that a transfer returns from x to vx through the transfer switch's middle node, because the measured slope of a transfer's charge against V_x is larger than the capacitances that move with x can explain.
 
 ## Records
 
