@@ -74,23 +74,28 @@ Run the sign-off:
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ that `signoff run` simulates at the corners of its rows. The CPU time is that of one run on one thread at tt on the extracted core, measured with `signoff sim` while other benches ran beside it.
+Each bench is a plain ngspice deck under benches/ that `signoff run` simulates at the corners of its rows. The CPU time is that of one run on one thread at tt on the extracted core, measured with `signoff sim` while other simulations shared the machine, so each can vary by a fifth from run to run. The runs in CI count each corner of the bench's rows, the 16 mismatch samples of the step bench at tt, and the reruns of the planted faults at every corner.
 
-| Bench | Figures | Method | CPU at tt |
-|---|---|---|---|
-| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 5.7 s |
-| noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 3.4 s |
-| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 8.4 s |
-| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1.4 s |
-| step | fhp_hz, fp_hz | Whole circuit in test mode, a 20 mV differential step at 5.2 ms, the test pads' 12 ms fitted by tools/fit_corner.py | 260 s |
-| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 514 s for both |
-| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 106 s |
-| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 93 s |
-| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 6.5 s |
-| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, two transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 350 s |
-| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 23 s and 35 s |
+| Bench | Figures | Method | CPU at tt | Runs in CI | CPU-minutes in CI |
+|---|---|---|---|---|---|
+| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 5.7 s | 3 | 0.3 |
+| noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 3.4 s | 1 | 0.1 |
+| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 8.4 s | 3 | 0.4 |
+| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1.4 s | 3 | 0.1 |
+| step | fhp_hz, fp_hz | Whole circuit in test mode, a 20 mV differential step at 5.2 ms, the test pads' 12 ms fitted by tools/fit_corner.py | 190 s | 19 | 60.2 |
+| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 380 s for both | 1 | 6.3 |
+| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 145 s | 3 | 7.3 |
+| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 92 s | 1 | 1.5 |
+| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 8 s | 6 | 0.8 |
+| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, two transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 288 s | 3 | 14.4 |
+| model_alone | fhp_normal_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 132 s | 6 | 13.2 |
+| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 13 s and 19 s | 3 each | 1.6 |
+| logic | failures | The logic's testbench and reset test in Icarus | 2 s | 2 | 0.1 |
+| flow | violations, setup_slack_ns, hold_slack_ns | The stock flow and its timing at both corners | about 4 min | 1 | 4 |
 
-The extracted core made the transient runs at tt 30 to 70 % slower than on the schematic. The step run now exceeds its budget of 2.5 minutes by about 70 %. At ff_hot the start-up run and the slow early-release run exceeded the 1 minute budget of a start-up run on the schematic (63 s and 198 s), because the first microseconds of the 1 ms ramp take nanosecond time steps, and they were not timed apart on the extracted core. The whole of CI took 29 minutes. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
+The table sums to about 110 CPU-minutes, against about 150 before the solver settings and the model_alone bench, and it leaves out signoff/core.toml (DRC, LVS, the extraction, the core_gain bench and the layout fault), which was not timed. The CI limit of 120 CPU-minutes must also hold about 30 CPU-minutes of supply and equilibrium benches still to come, so it is not met yet and stands on the pending list. The step runs are most of it: 19 in the step bench, 2 in tempco and 3 in the model bench. The response, noise, loop, cmsense and logic figures are those of earlier runs and were not timed again, and the flow's is an estimate from its 2 minutes on two threads. At ff_hot the slow early-release run took 83 s and the fast one 27 s, so the start-up benches cost more there than the table's tt figures say.
+
+The step deck runs with KLU, Gear integration, a 10 µs print step and `set xtrtol=7`, which restores the truncation tolerance that ngspice lowers from 7 to 1 whenever XSPICE devices are present. Against the default solver and a 1 µs print step this moved the fitted corner by 0.02 % at tt, 0.11 % at ss_cold and 0.13 % at ff_hot. The power and early-release decks use KLU and xtrtol with the trapezoidal rule, and the start-up deck KLU. The thd deck keeps the default solver, because every other setting moved its THD from 0.073 % to about 0.088 %. The model bench's transistor step is the step deck itself, and the C_F fault reruns the model_alone bench, so no fault reruns a transistor step. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 
 signoff notes that the step, thd and power benches reach their starting point only through ngspice's transient fallback. Each of them starts in reset, which holds every node at its operating point for 2 ms before any figure is taken, and each checks x against vx in its window.
 

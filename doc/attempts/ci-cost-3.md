@@ -6,6 +6,6 @@ Figures of the step deck, against the default solver with a 1 µs print step: 15
 
 Figures of the other decks at tt, before and after: power 208.52 nW and 208.51 nW (31,255 and 16,324 time points); the early-release fast figure 0.894 mV and 0.844 mV (6,819 and 3,484 time points), and 1.043 mV and 0.981 mV at ff_hot (96 s and 23 s); the slow one 0.918 mV and 0.868 mV (38 s and 16 s), and 1.026 mV and 0.965 mV at ff_hot (83 s and 80 s); start-up 9.460 nA and 26.6 µs in both, 10.3 s and 7.9 s. The early-release figures moved by about 0.05 mV, a tenth of ngspice's relative tolerance on a node at 0.5 V, against their 10 mV limit.
 
-The estimated CI total after these changes is about 115 CPU-minutes, against about 150 before, so with about 30 CPU-minutes of benches still to come the 120-minute limit is not met. The step deck at about 190 s is also still over its 150 s. The step runs remain most of the cost (19 in the step bench, 2 in tempco and 3 in the model bench).
+The estimated CI total after these changes is about 110 CPU-minutes, against about 150 before, so with about 30 CPU-minutes of benches still to come the 120-minute limit is not met. The step deck at about 190 s is also still over its 150 s. The step runs remain most of the cost (19 in the step bench, 2 in tempco and 3 in the model bench).
 
 Runs: `signoff sim signoff/crusa.toml BENCH --corner CORNER --samples 0 -j 1` and trial copies of the decks through a scratch configuration in build/, on commits 750e8c8 to 8aabe08, with other simulations sharing the machine.

@@ -1,0 +1,7 @@
+# Capture against the long record, attempt 1
+
+Change: the model_alone bench, which fits the production capture (12 ms from the step, tools/fit_corner.py) for steps at 5.2, 6, 7, 8, 10, 15, 20 and 30 ms after reset, and a step at 5.2 ms over 60 ms, on the model with each corner's parameters.
+
+Figures: the largest error of a 12 ms reading against the 60 ms record's corner was 0.55 % at tt, 2.08 % at ss_cold and 0.52 % at ff_hot, against at most 2 %. At ss_cold the readings were 14.887 Hz to 14.907 Hz and the record gave 14.603 Hz. The readings spread by 0.10 %, 0.13 % and 0.09 %, so the time of the step does not matter now that test mode's transfer stays in one sample period. Fitting the same ss_cold record over 20, 30, 45 and 60 ms gave 14.661, 14.618, 14.606 and 14.603 Hz, so the long record's corner has converged and the 12 ms window itself reads about 2 % high at ss_cold. Its second pole also moves with the window (159 Hz over 12 ms, 165 Hz over 60 ms), so the response is not exactly the fitted second-order form.
+
+Run: `signoff sim signoff/crusa.toml model_alone --corner tt` (and ss_cold, ff_hot) with `-j 1`, and tools/fit_corner.py on the record that the ss_cold run wrote, on commit 0b3b1a8.
