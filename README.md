@@ -176,5 +176,5 @@ model/crusa_model.sv is a real-number SystemVerilog model that contains rtl/crus
 | ss_cold | 0.957 Hz | 14.06 Hz | 14.13 Hz | 0.48 % |
 | ff_hot | 1.045 Hz | 15.24 Hz | 15.26 Hz | 0.14 % |
 
-`make records` runs the model's records that are too long for the transistors (the power-up settle, THD against level and the offset from coherent tones with and without dither) and writes doc/model_records.md. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side, and in the last whole run the model bench then gave a normal-mode corner of 1.26 to 1.38 Hz over the corners.
+`make records` runs the model's records that are too long for the transistors (the power-up settle, THD against level and the offset from coherent tones with and without dither) and writes doc/model_records.md. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side, and in the last whole run the model bench then gave a normal-mode corner of 1.26 to 1.38 Hz over the corners. The fault now targets the normal-mode row of the model_alone bench, which takes the same figure from the same block simulations and model run but runs no transistor step.
 
