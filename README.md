@@ -93,7 +93,7 @@ Each bench is a plain ngspice deck under benches/ that `signoff run` simulates a
 | logic | failures | The logic's testbench and reset test in Icarus | 2 s | 2 | 0.1 |
 | flow | violations, setup_slack_ns, hold_slack_ns | The stock flow and its timing at both corners | about 4 min | 1 | 4 |
 
-The table sums to about 110 CPU-minutes, against about 150 before the solver settings and the model_alone bench, and it leaves out signoff/core.toml (DRC, LVS, the extraction, the core_gain bench and the layout fault), which was not timed. The CI limit of 120 CPU-minutes must also hold about 30 CPU-minutes of supply and equilibrium benches still to come, so it is not met yet and stands on the pending list. The step runs are most of it: 19 in the step bench, 2 in tempco and 3 in the model bench. The response, noise, loop, cmsense and logic figures are those of earlier runs and were not timed again, and the flow's is an estimate from its 2 minutes on two threads. At ff_hot the slow early-release run took 83 s and the fast one 27 s, so the start-up benches cost more there than the table's tt figures say.
+The table sums to about 110 CPU-minutes, against about 150 before the solver settings and the model_alone bench, and it leaves out signoff/core.toml (DRC, LVS, the extraction, the core_gain bench and the layout fault), which was not timed. The CI limit of 120 CPU-minutes must also hold about 30 CPU-minutes of supply and equilibrium benches still to come, so it is not met yet and stands on the pending list. The step runs are most of it: 19 in the step bench, 2 in tempco and 3 in the model bench. The response, noise, loop, cmsense and logic figures are those of earlier runs and were not timed again, and the flow's is an estimate from its 2 minutes on two threads. At ff_hot the start-up run took 88 s, the slow early-release run 83 s and the fast one 27 s, because the first microseconds of each ramp take nanosecond time steps, so with those corners counted CI comes to about 115 CPU-minutes.
 
 The step deck runs with KLU, Gear integration, a 10 µs print step and `set xtrtol=7`, which restores the truncation tolerance that ngspice lowers from 7 to 1 whenever XSPICE devices are present. Against the default solver and a 1 µs print step this moved the fitted corner by 0.02 % at tt, 0.11 % at ss_cold and 0.13 % at ff_hot. The power and early-release decks use KLU and xtrtol with the trapezoidal rule, and the start-up deck KLU. The thd deck keeps the default solver, because every other setting moved its THD from 0.073 % to about 0.088 %. The model bench's transistor step is the step deck itself, and the C_F fault reruns the model_alone bench, so no fault reruns a transistor step. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 
