@@ -85,7 +85,7 @@ It also fits the production capture on the model. Test-mode runs with the 20 mV 
 | ss_cold | 14.887 to 14.907 Hz | 14.603 Hz | 0.13 % | 2.08 % |
 | ff_hot | 15.990 to 16.004 Hz | 16.073 Hz | 0.09 % | 0.52 % |
 
-The error at ss_cold misses its row. Fits of the same ss_cold record over 30 ms and 45 ms gave 14.618 Hz and 14.606 Hz, so the long record's corner has settled and the 12 ms window reads high there. The reading from a step at 5.2 ms is the highest at every corner, by under 0.1 %.
+The error at ss_cold misses its row. Fits of the same ss_cold record over 30 ms and 45 ms gave 14.618 Hz and 14.606 Hz, so the long record's corner has settled and the 12 ms window reads high there. The transistors agree: a 65 ms run of the step deck at ss_cold fitted 14.970 Hz over 12 ms and 14.496 Hz over 60 ms. The reading from a step at 5.2 ms is the highest at every corner, by under 0.1 %.
 
 The model leaves out mismatch other than the two sides' injected charge, the OTA's response to x's common mode, the test buffer, and the part of the switches' injected charge that depends on level in the sampling of C_A and C_B. It also leaves out any charge that a transfer returns from x to vx through the transfer switch's middle node, because the measured slope of a transfer's charge against V_x is larger than the capacitances that move with x can explain.
 
