@@ -83,7 +83,7 @@ Each bench is a plain ngspice deck under benches/ that `signoff run` simulates a
 | loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 8.4 s | 3 | 0.4 |
 | cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1.4 s | 3 | 0.1 |
 | step | fhp_hz, fp_hz | Whole circuit in test mode, a 20 mV differential step at 5.2 ms, the test pads' 12 ms fitted by tools/fit_corner.py | 190 s | 19 | 60.2 |
-| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 380 s for both | 1 | 6.3 |
+| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 415 s for both | 1 | 6.9 |
 | thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 145 s | 3 | 7.3 |
 | power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 92 s | 1 | 1.5 |
 | startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 8 s | 6 | 0.8 |
