@@ -11,7 +11,7 @@ Each side has two active nodes, x and the output o, and the SAFR's floating plat
     K_x = C_in + C_F + C_x + C_xb + xfer·(C_Cl + C_p)
     K_o = C_F + C_L + s1·C_A
 
-Here C_Cl is C_C's MIM unit with its wiring to cl, C_p the rest of cc's capacitance (wiring, junctions and the switches' level-dependent charge) and C_xb the wiring from x to its own side's sb. q_x changes only at phase edges. The OTA drives the output:
+Here C_Cl is C_C's MIM unit with its wiring to cl, C_p the rest of cc's capacitance (wiring, junctions and the switches' level-dependent charge) and C_xb the wiring from x to its own side's sb. Between phase edges q_x changes only by the side's leakage, dq_x/dt = −I_leak, and at the edges by the charge steps below. The OTA drives the output:
 
     dq_o/dt = −I_sat·tanh(g_m·(v_xp − v_xn)/(2·I_sat)) − g_o·(v_o − vcm) − g_cm·(v_oc − vcm)
 
@@ -51,6 +51,7 @@ tools/model_bench.py reads each parameter at the corner of its run and passes th
 | c_l | output load other than C_F, C_A and x | .ac at 1 kHz, current into the outputs |
 | g_cm | CM loop, 2π·f_cm times the output's capacitance | Tian's method on the CM loop |
 | i_sat | PMOS tail current | operating point |
+| i_leak_p, i_leak_n | leakage out of each x, with the switches static | operating point, the current in each 1 TH tie less that of the 1 PΩ shunt on x |
 | vcm, vx, vin | references and input level | operating point, vdd/2 |
 
 The unit capacitor is simulated at the corner, because it moves with the kit's capacitor corner (10.58 fF at tt and 12.79 fF at ss_cold).
@@ -74,7 +75,19 @@ The record has four columns: time, the differential output, x's common mode agai
 
 The model bench (`signoff sim signoff/crusa.toml model --corner tt`) reads the extraction, simulates the OTA deck and two transfer decks, runs the model in test mode with the step bench's step and fit, and in normal mode with a 20 mV step at 80 ms fitted over 1.2 s, while the transistor step runs beside them. It prints the parameters, fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz and agreement_pct, and it writes the parameters to model_params.txt in its run folder. model/params_tt.txt is that file from a run at tt, which the records read.
 
-The model leaves out mismatch other than the two sides' injected charge, the OTA's response to x's common mode, the test buffer, and the part of the switches' injected charge that depends on level in the sampling of C_A and C_B.
+The model_alone bench (`signoff sim signoff/crusa.toml model_alone --corner tt`) runs `tools/model_bench.py --model-only`, which simulates the same blocks and runs the model in normal mode but runs no transistor step. It prints fhp_normal_hz for its own row at the same limits as the locked normal-mode row, so the planted C_F fault reruns only the blocks and the model at every corner.
+
+It also fits the production capture on the model. Test-mode runs with the 20 mV step at 5.2, 6, 7, 8, 10, 15, 20 and 30 ms after reset are each fitted over the 12 ms after the step, as the tester does, and a run with the step at 5.2 ms is fitted over 60 ms. The bench prints each reading (fhp_at_5200us_hz and so on), the long record's corner (fhp_record_hz), capture_spread_pct (the highest reading over the lowest, less one) and capture_error_pct (the largest error of a reading against the long record's corner). Their rows allow at most 1 % and 2 % at every corner. On commit 0b3b1a8 the bench gave the following.
+
+| Corner | 12 ms readings | 60 ms record | Spread | Largest error |
+|---|---|---|---|---|
+| tt | 15.475 to 15.491 Hz | 15.407 Hz | 0.10 % | 0.55 % |
+| ss_cold | 14.887 to 14.907 Hz | 14.603 Hz | 0.13 % | 2.08 % |
+| ff_hot | 15.990 to 16.004 Hz | 16.073 Hz | 0.09 % | 0.52 % |
+
+The error at ss_cold misses its row. Fits of the same ss_cold record over 30 ms and 45 ms gave 14.618 Hz and 14.606 Hz, so the long record's corner has settled and the 12 ms window reads high there. The transistors agree: a 65 ms run of the step deck at ss_cold fitted 14.970 Hz over 12 ms and 14.496 Hz over 60 ms. The reading from a step at 5.2 ms is the highest at every corner, by under 0.1 %.
+
+The model leaves out mismatch other than the two sides' injected charge, the OTA's response to x's common mode, the test buffer, and the part of the switches' injected charge that depends on level in the sampling of C_A and C_B. It also leaves out any charge that a transfer returns from x to vx through the transfer switch's middle node, because the measured slope of a transfer's charge against V_x is larger than the capacitances that move with x can explain.
 
 ## Records
 
