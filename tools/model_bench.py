@@ -278,7 +278,7 @@ lxn xcore.xn xtien 1T
 rxp xtiep vx 1k
 rxn xtien vx 1k
 .nodeset v(outp)=0.76 v(outn)=0.76 v(fbp)=0.76 v(fbn)=0.76 v(xcore.xota_cmfb)={{vdd-0.82}}
-+ v(vx)=0.527 v(vcm)=0.80 v(xcore.xp)=0.527 v(xcore.xn)=0.527
++ v(vx)=0.56 v(vcm)=0.80 v(xcore.xp)=0.56 v(xcore.xn)=0.56
 .options rshunt={RSHUNT:g}
 
 * One unit capacitor on its own
@@ -411,12 +411,16 @@ xbias 0 vbp vbn vcp vcn vcm vx vbufp vbufn vdda 0 crusa_bias
 * Hold the outputs and x at fixed levels
 * Fixed sources, not copies of vcm and vx, because the switch edges kick those
 * references by millivolts and the copies would carry the kicks into every capacitor.
+* x is held through 1 kOhm, because at ss_cold the bare source's current stopped the time
+* step at chg's edge; with 7 pF on x that delays the charge by 7 ns.
 vfbp fbp 0 {vcm + level:.6f}
 vfbn fbn 0 {vcm - level:.6f}
 vop otap 0 {vcm + level:.6f}
 von otan 0 {vcm - level:.6f}
-vxp xcore.xp 0 {vx:.6f}
-vxn xcore.xn 0 {vx:.6f}
+vxp xpin 0 {vx:.6f}
+vxn xnin 0 {vx:.6f}
+rxp xpin xcore.xp 1k
+rxn xnin xcore.xn 1k
 .nodeset v(xcore.xota_cmfb)={{vdd-0.82}} v(vx)={vx:.4f} v(vcm)={vcm:.4f}
 
 * Gear integration and tight charge tolerances
