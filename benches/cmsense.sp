@@ -6,7 +6,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * References from the bias block, buffer off
-xbias 0 vbp vbn vcp vcn vcm vx vbufp vbufn vdda 0 crusa_bias
+xbias 0 vbp vbn vcp vcn vcm vx vbufp vbufn bias_good vdda 0 vddd 0 crusa_bias
 
 * Outputs at vcm + c + d and vcm + c - d
 vd dd 0 dc 0

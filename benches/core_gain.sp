@@ -21,7 +21,7 @@ rinn inn0 inn 1k
 
 * Close the feedback at the outputs, as the whole circuit does
 xcore inp inn outp outn outp outn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda 0 vddd 0 crusa_core
-xbias 0 vbp vbn vcp vcn vcm vx vbufp vbufn vdda 0 crusa_bias
+xbias 0 vbp vbn vcp vcn vcm vx vbufp vbufn bias_good vdda 0 vddd 0 crusa_bias
 cop outp 0 1p
 con outn 0 1p
 

@@ -21,7 +21,7 @@ rinn cm inn 1k
 
 * Amplifier with its outputs apart from the feedback side
 xcore inp inn outp outn fbp fbn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda 0 vddd 0 crusa_core
-xbias bufen vbp vbn vcp vcn vcm vx vbufp vbufn vdda 0 crusa_bias
+xbias bufen vbp vbn vcp vcn vcm vx vbufp vbufn bias_good vdda 0 vddd 0 crusa_bias
 xbuf outp outn tpp tpn bufen vbufp vbufn vdda 0 crusa_testbuf
 cop outp 0 1p
 con outn 0 1p

@@ -1,6 +1,6 @@
 * Crusa reference and bias
 
-.subckt crusa_bias bufen vbp vbn vcp vcn vcm vx vbufp vbufn vdda vssa
+.subckt crusa_bias bufen vbp vbn vcp vcn vcm vx vbufp vbufn bias_good vdda vssa vddd vssd
 
 * Beta multiplier
 * I = n*U_T*ln(4)/R, about 9.5 nA at tt, so both diodes are tail units and vbp and vbn feed the OTA directly
@@ -72,6 +72,19 @@ XMe1p enb bufen vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 XMe1n enb bufen vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMe2p ena enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMe2n ena enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Bias-good flag
+* gs follows vdda once the multiplier runs and su has fallen, and sits at vssa while su is up
+* or vdda is out. It drives inverters on vddd directly: their PMOS sees at most 0.36 V of V_SG
+* when vdda is the lower supply, and with vdda at 0 V every gate on gs is at vssa, so the flag
+* is low whatever the order of the supplies.
+XMg1 gs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 nA while running, no current once gs is up
+XMg2 gs su vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds gs low while the start-up injects
+XCg gs vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, so the gates' coupling from vddd can't lift gs while vdda is out
+XMg3p gb gs vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMg3n gb gs vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMg4p bias_good gb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMg4n bias_good gb vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Test buffer bias, 20 nA diodes
 XMbp1 vbufp vbufp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbufp diode

@@ -50,6 +50,7 @@ module crusa_model;
         .clk(clk),
         .rst_n(rst_n),
         .test(test_pin),
+        .bias_good(1'b1),
         .s1(s1),
         .s1b(s1b),
         .chg(chg),

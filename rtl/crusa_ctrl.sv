@@ -4,6 +4,7 @@ module crusa_ctrl (
     input  logic clk,
     input  logic rst_n,
     input  logic test,
+    input  logic bias_good,
     output logic s1,
     output logic s1b,
     output logic chg,
@@ -14,7 +15,7 @@ module crusa_ctrl (
 );
 
     // Hold lasts 32 sample periods (64 clock periods) after the reset synchroniser
-    // releases. This covers the bias start-up (up to 1 ms) and lets x settle on vx.
+    // releases with the bias good. This lets x settle on vx once vx is there.
     // The input common mode must be settled by the time hold falls, because only the
     // SAFR moves it afterwards, with a time constant of 114 ms to 1.8 s.
     localparam int SETTLE_PERIODS = 32;
@@ -23,6 +24,7 @@ module crusa_ctrl (
     localparam logic [2:0] TEST_RATE = 3'd2;
     localparam logic [15:0] LFSR_SEED = 16'hace1;
 
+    logic       release_n;
     logic [1:0] reset_sync;
     logic [1:0] test_sync;
     logic       reset_q;
@@ -39,8 +41,12 @@ module crusa_ctrl (
     logic [3:0] fall_q;
 
     // Release reset on a clock edge
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
+    // A fall of the bias-good flag resets the logic at once, as rst_n does, so hold rises
+    // and ready falls while vdda is out. The same two flops synchronise its return.
+    assign release_n = rst_n && bias_good;
+
+    always_ff @(posedge clk or negedge release_n)
+        if (!release_n)
             reset_sync <= 2'b00;
         else
             reset_sync <= {reset_sync[0], 1'b1};

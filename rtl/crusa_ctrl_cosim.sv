@@ -3,15 +3,16 @@
 `timescale 1ns / 1ns
 
 module crusa_ctrl_cosim (
-    input  logic [2:0] in,
+    input  logic [3:0] in,
     output logic [6:0] out
 );
 
     // Keep one vector each way, in the order of the subcircuit's bracketed lists
     crusa_ctrl ctrl (
-        .clk(in[2]),
-        .rst_n(in[1]),
-        .test(in[0]),
+        .clk(in[3]),
+        .rst_n(in[2]),
+        .test(in[1]),
+        .bias_good(in[0]),
         .s1(out[6]),
         .s1b(out[5]),
         .chg(out[4]),

@@ -221,7 +221,7 @@ rinn inn0 inn 1k
 
 * Amplifier with the OTA's output current sensed and the loops broken at fb
 xcore inp inn otap otan fbp fbn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda 0 vddd 0 crusa_core
-xbias bufen vbp vbn vcp vcn vcm vx vbufp vbufn vdda 0 crusa_bias
+xbias bufen vbp vbn vcp vcn vcm vx vbufp vbufn bias_good vdda 0 vddd 0 crusa_bias
 xbuf outp outn tpp tpn bufen vbufp vbufn vdda 0 crusa_testbuf
 vsp otap outp 0
 vsn otan outn 0
@@ -369,7 +369,7 @@ rinp cm inp 1k
 rinn cm inn 1k
 
 xcore inp inn otap otan fbp fbn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda 0 vddd 0 crusa_core
-xbias 0 vbp vbn vcp vcn vcm vx vbufp vbufn vdda 0 crusa_bias
+xbias 0 vbp vbn vcp vcn vcm vx vbufp vbufn bias_good vdda 0 vddd 0 crusa_bias
 
 * Hold the outputs and x at fixed levels
 * Fixed sources, not copies of vcm and vx, because the switch edges kick those

@@ -13,6 +13,6 @@ xbben  0    0 0 vddd vddd bufen sky130_fd_sc_hd__buf_2
 
 * Amplifier, bias and tester buffers
 xcore inp inn outp outn outp outn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda 0 vddd 0 crusa_core
-xbias bufen vbp vbn vcp vcn vcm vx vbufp vbufn vdda 0 crusa_bias
+xbias bufen vbp vbn vcp vcn vcm vx vbufp vbufn bias_good vdda 0 vddd 0 crusa_bias
 xbuf outp outn tpp tpn bufen vbufp vbufn vdda 0 crusa_testbuf
 .ends amp_static

@@ -24,12 +24,18 @@ module phases_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic test = 1'b0;
+    logic bias_good = 1'b1;
     logic s1, s1b, chg, xfer, hold, bufen, ready;
+
+    // The logic is in reset while either rst_n or the bias-good flag is low
+    logic release_n;
+    assign release_n = rst_n && bias_good;
 
     crusa_ctrl dut (
         .clk(clk),
         .rst_n(rst_n),
         .test(test),
+        .bias_good(bias_good),
         .s1(s1),
         .s1b(s1b),
         .chg(chg),
@@ -81,6 +87,7 @@ module phases_tb;
     int cuts_after_ready = 0;
     int ready_by_change = 0;
     int mid_resets = 0;
+    int flag_drops = 0;
 
     // Transfers seen in a run
     longint transfer_at [MAX_TRANSFERS];
@@ -197,17 +204,17 @@ module phases_tb;
         ref_observed = 0;
     endtask
 
-    always @(negedge rst_n) begin
+    always @(negedge release_n) begin
         armed = 1;
         reference_clear();
     end
 
     always @(posedge clk)
-        if (armed && rst_n)
+        if (armed && release_n)
             reference_rise();
 
     always @(negedge clk)
-        if (armed && rst_n && ref_edges > 0)
+        if (armed && release_n && ref_edges > 0)
             ref_slot++;
 
     // Compare every output late in each slot
@@ -293,7 +300,7 @@ module phases_tb;
     always @(posedge chg) if (armed) check_gap("chg", xfer, xfer_fell_at);
     always @(posedge xfer) if (armed) check_gap("xfer", chg, chg_fell_at);
 
-    // Check that outputs move only at a clock edge, once, or as rst_n falls
+    // Check that outputs move only at a clock edge, once, or as the logic enters reset
     longint edge_at = 0;
     longint reset_fell_at = -1;
     longint changed_at [7];
@@ -303,7 +310,7 @@ module phases_tb;
             changed_at[i] = -1;
 
     always @(clk) edge_at = $time;
-    always @(negedge rst_n) reset_fell_at = $time;
+    always @(negedge release_n) reset_fell_at = $time;
 
     task automatic note_change(input int index, input string name);
         if (!armed)
@@ -324,14 +331,14 @@ module phases_tb;
     always @(ready) note_change(6, "ready");
 
     // Record the events of a run
-    always @(posedge rst_n) reset_rose_at = $time;
+    always @(posedge release_n) reset_rose_at = $time;
 
     always @(negedge hold)
         if (armed) begin
             hold_fell_at = $time;
             hold_falls++;
             if ($time - reset_rose_at <= HOLD_TIME + PERIOD || $time - reset_rose_at >= HOLD_TIME + 2 * PERIOD)
-                fail($sformatf("hold fell %0d ns after rst_n rose", $time - reset_rose_at));
+                fail($sformatf("hold fell %0d ns after the reset ended", $time - reset_rose_at));
         end
 
     always @(posedge ready)
@@ -366,14 +373,28 @@ module phases_tb;
         off_edge();
     endtask
 
+    task automatic restart_counts();
+        transfer_count = 0;
+        hold_falls = 0;
+        ready_rises = 0;
+    endtask
+
     task automatic reset_pulse(input longint width);
         off_edge();
         rst_n = 1'b0;
         wait_for(width);
         rst_n = 1'b1;
-        transfer_count = 0;
-        hold_falls = 0;
-        ready_rises = 0;
+        restart_counts();
+    endtask
+
+    // Drop the bias-good flag, as a dip of vdda does
+    task automatic flag_drop(input longint width);
+        off_edge();
+        bias_good = 1'b0;
+        flag_drops++;
+        wait_for(width);
+        bias_good = 1'b1;
+        restart_counts();
     endtask
 
     task automatic start_run(input string name);
@@ -470,6 +491,57 @@ module phases_tb;
         end_run(started_at);
     endtask
 
+    // Lose the bias after ready, or gain it after the reset, in test mode
+    localparam int FLAG_AFTER_READY = 0;
+    localparam int FLAG_LATE = 1;
+    localparam int FLAG_LOW_AT_RELEASE = 2;
+
+    task automatic run_flag(input string name, input int kind, input int seed_value);
+        longint started_at;
+
+        seed = seed_value;
+        started_at = $time;
+        start_run(name);
+        test = 1'b1;
+
+        case (kind)
+            FLAG_AFTER_READY: begin
+                reset_pulse(5 * PERIOD + below(10 * PERIOD));
+                #(HOLD_TIME + 2 * PERIOD + READY_TEST + 8 * SAMPLE);
+                if (ready !== 1'b1)
+                    fail("ready is not high before the bias is lost");
+                flag_drop(200000 + below(4 * PERIOD));
+            end
+            FLAG_LATE: begin
+                off_edge();
+                bias_good = 1'b0;
+                reset_pulse(5 * PERIOD + below(10 * PERIOD));
+                wait_for(2200000 + below(4 * PERIOD));
+                bias_good = 1'b1;
+                restart_counts();
+            end
+            default: begin
+                off_edge();
+                rst_n = 1'b0;
+                wait_for(below(4 * PERIOD));
+                bias_good = 1'b0;
+                wait_for(2 * PERIOD + below(4 * PERIOD));
+                rst_n = 1'b1;
+                wait_for(below(4 * PERIOD));
+                bias_good = 1'b1;
+                restart_counts();
+            end
+        endcase
+
+        #(HOLD_TIME + 2 * PERIOD + READY_TEST + 8 * SAMPLE);
+        if (hold_falls != 1 || ready_rises != 1)
+            fail($sformatf("hold fell %0d times and ready rose %0d times after the bias returned, expected once each",
+                           hold_falls, ready_rises));
+        else if (ready_rose_at - hold_fell_at != READY_TEST)
+            fail($sformatf("ready rose %0d ns after hold fell, expected %0d ns", ready_rose_at - hold_fell_at, READY_TEST));
+        end_run(started_at);
+    endtask
+
     // Change test at random times, with test pulses and resets between
     task automatic run_random(input int seed_value, input longint length);
         int choice;
@@ -501,10 +573,11 @@ module phases_tb;
                 test = !test;
                 wait_for(below(2 * PERIOD));
                 test = !test;
-            end else begin
+            end else if (choice < 90) begin
                 mid_resets++;
                 reset_pulse(below(10 * PERIOD));
-            end
+            end else
+                flag_drop(below(10 * PERIOD));
         end
         end_run(started_at);
     endtask
@@ -517,14 +590,17 @@ module phases_tb;
         #(3 * PERIOD + 7000);
         run_fixed("normal mode from reset", 1'b0, 7);
         run_fixed("test mode from reset", 1'b1, 8);
+        run_flag("bias lost after ready", FLAG_AFTER_READY, 9);
+        run_flag("bias good late after the reset", FLAG_LATE, 10);
+        run_flag("bias good low at the reset's release", FLAG_LOW_AT_RELEASE, 12);
         foreach (seeds[i])
             run_random(seeds[i], 150 * MS);
 
         // Fail a run that exercised too little
         $display("logic phases: %0d sample periods, %0d complete and %0d cut feedback periods",
                  sample_periods, complete_periods, cut_periods);
-        $display("logic phases: %0d cuts before ready, %0d after, %0d changes that set ready, %0d resets in a run",
-                 cuts_before_ready, cuts_after_ready, ready_by_change, mid_resets);
+        $display("logic phases: %0d cuts before ready, %0d after, %0d changes that set ready, %0d resets and %0d bias losses in a run",
+                 cuts_before_ready, cuts_after_ready, ready_by_change, mid_resets, flag_drops);
         run_name = "coverage";
         if (complete_periods < 2000)
             fail($sformatf("only %0d complete feedback periods were checked", complete_periods));
@@ -534,6 +610,8 @@ module phases_tb;
             fail("too few changes of test that set ready");
         if (mid_resets < 2)
             fail("too few resets during a run");
+        if (flag_drops < 3)
+            fail("too few losses of the bias during a run");
 
         $display("logic phases: finished with %0d failures", failures);
         $finish;

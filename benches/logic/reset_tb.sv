@@ -4,7 +4,7 @@
 
 // Count samples at which an output is unknown, or off its reset level in reset
 module reset_watch (
-    input logic       rst_n,
+    input logic       release_n,
     input logic       armed,
     input logic [6:0] outputs
 );
@@ -23,7 +23,7 @@ module reset_watch (
             unknown++;
             if (unknown <= 10)
                 $display("  FAIL at %0d ns, %m: outputs {s1 s1b chg xfer hold bufen ready} are %b", $time, outputs);
-        end else if (rst_n === 1'b0 && outputs !== RESET_LEVELS) begin
+        end else if (release_n === 1'b0 && outputs !== RESET_LEVELS) begin
             wrong++;
             if (wrong <= 10)
                 $display("  FAIL at %0d ns, %m: outputs are %b in reset, expected %b", $time, outputs, RESET_LEVELS);
@@ -36,7 +36,7 @@ module reset_watch (
         sample();
     end
 
-    always @(negedge rst_n) begin
+    always @(negedge release_n) begin
         #1;
         sample();
     end
@@ -63,6 +63,7 @@ module reset_tb;
     logic clk_run = 1'b0;
     logic rst_run = 1'b1;
     logic test_run = 1'bx;
+    logic good_run = 1'bx;
     logic armed_run = 1'b0;
     logic [6:0] out_run;
 
@@ -70,6 +71,7 @@ module reset_tb;
     logic clk_stopped = 1'b0;
     logic rst_stopped;
     logic test_stopped = 1'bz;
+    logic good_stopped = 1'bz;
     logic armed_stopped = 1'b0;
     logic [6:0] out_stopped;
     bit clock_started = 0;
@@ -78,6 +80,7 @@ module reset_tb;
         .clk(clk_run),
         .rst_n(rst_run),
         .test(test_run),
+        .bias_good(good_run),
         .s1(out_run[6]),
         .s1b(out_run[5]),
         .chg(out_run[4]),
@@ -91,6 +94,7 @@ module reset_tb;
         .clk(clk_stopped),
         .rst_n(rst_stopped),
         .test(test_stopped),
+        .bias_good(good_stopped),
         .s1(out_stopped[6]),
         .s1b(out_stopped[5]),
         .chg(out_stopped[4]),
@@ -100,8 +104,15 @@ module reset_tb;
         .ready(out_stopped[0])
     );
 
-    reset_watch watch_run (.rst_n(rst_run), .armed(armed_run), .outputs(out_run));
-    reset_watch watch_stopped (.rst_n(rst_stopped), .armed(armed_stopped), .outputs(out_stopped));
+    // Either rst_n or the bias-good flag low holds the reset levels
+    logic release_run;
+    logic release_stopped;
+
+    assign release_run = rst_run && good_run;
+    assign release_stopped = rst_stopped && good_stopped;
+
+    reset_watch watch_run (.rst_n(release_run), .armed(armed_run), .outputs(out_run));
+    reset_watch watch_stopped (.rst_n(release_stopped), .armed(armed_stopped), .outputs(out_stopped));
 
     always #HALF clk_run = !clk_run;
     always #HALF if (clock_started) clk_stopped = !clk_stopped;
@@ -140,6 +151,7 @@ module reset_tb;
         clock_started = 1;
         #(3 * PERIOD + 4000);
         test_stopped = 1'b0;
+        good_stopped = 1'b1;
         rst_stopped = 1'b1;
         #(2 * MS + 20 * PERIOD);
         expect_activity("transfers after a reset with the clock stopped", transfers_stopped, 8);
@@ -151,7 +163,10 @@ module reset_tb;
         rst_run = 1'b0;
         #(7 * PERIOD);
         test_run = 1'b1;
+        good_run = 1'b0;
         rst_run = 1'b1;
+        #(3 * PERIOD);
+        good_run = 1'b1;
         #(5 * MS + 3 * PERIOD);
         expect_activity("ready after a reset from power-up", ready_run, 1);
         expect_activity("transfers after a reset from power-up", transfers_run, 16);
@@ -185,6 +200,23 @@ module reset_tb;
         #(2 * MS + 20 * PERIOD);
         expect_activity("transfers after a short reset pulse", transfers_run, 8);
         report("short reset pulse done");
+
+        // Lose the bias in a transfer, with rst_n falling and rising while it is out
+        @(posedge out_run[3]);
+        #(5000);
+        good_run = 1'b0;
+        #(2 * PERIOD);
+        rst_run = 1'b0;
+        #(2 * PERIOD);
+        rst_run = 1'b1;
+        #(3 * PERIOD);
+        good_run = 1'b1;
+        transfers_run = 0;
+        ready_run = 0;
+        #(5 * MS + 3 * PERIOD);
+        expect_activity("ready after the bias returned", ready_run, 1);
+        expect_activity("transfers after the bias returned", transfers_run, 16);
+        report("loss of the bias done");
 
         failures += watch_run.unknown + watch_run.wrong + watch_stopped.unknown + watch_stopped.wrong;
         if (watch_run.samples == 0 || watch_stopped.samples == 0) begin
