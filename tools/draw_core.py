@@ -384,9 +384,9 @@ def safr_groups(side, fb, x):
          Group(n, 0.42, 0.15, ["vx", "chg", s + "mid", "xfer", x, "hold", "vx"], "vssa")],
         [Group(p, 0.42, 0.35, [fb, s + "s1n", s + "sa", s + "s1bn", s + "sb"], "vdda", lvt=True),
          Group(p, 0.42, 0.35, ["vx", s + "chgn", s + "mid", s + "xfrn", x, s + "hldn", "vx"], "vdda", lvt=True)],
-        [Group(p, 0.84, 0.15, [s + "s1n", "s1", "vddd", "s1b", s + "s1bn"], "vddd"),
-         Group(p, 0.84, 0.15, [s + "chgn", "chg", "vddd", "xfer", s + "xfrn"], "vddd"),
-         Group(p, 0.84, 0.15, ["vddd", "hold", s + "hldn"], "vddd")],
+        [Group(p, 0.84, 0.15, [s + "s1n", "s1", "vdda", "s1b", s + "s1bn"], "vdda"),
+         Group(p, 0.84, 0.15, [s + "chgn", "chg", "vdda", "xfer", s + "xfrn"], "vdda"),
+         Group(p, 0.84, 0.15, ["vdda", "hold", s + "hldn"], "vdda")],
     ]
 
 
@@ -404,7 +404,7 @@ def sd_centre(group, k):
 core_groups = [
     [Group(n, 0.42, 0.15, ["hldc", "hold", "vssd"], "vssa"), Group(n, 0.42, 0.15, ["fbp", "hold", "fbn"], "vssa")],
     [Group(p, 0.42, 0.35, ["fbp", "hldc", "fbn"], "vdda", lvt=True)],
-    [Group(p, 0.84, 0.15, ["hldc", "hold", "vddd"], "vddd")],
+    [Group(p, 0.84, 0.15, ["hldc", "hold", "vdda"], "vdda")],
 ]
 left = safr_groups("p", "fbp", "xp")
 right = [mirrored(groups) for groups in safr_groups("n", "fbn", "xn")]
@@ -529,6 +529,13 @@ x = AX - 3.0
 for net in channel:
     # Keep a free slot either side of the outputs and of x, to hold their coupling down
     x -= 0.8 if net in quiet else 0.0
+
+    # Give vddd a pin alone, because the switch drivers' PMOS halves sit on vdda
+    if not bus_list(net):
+        rect("m3", x - 0.2, SAFR_BOTTOM + 1.0, x + 0.2, SAFR_BOTTOM + 3.0)
+        label("m3", net, x, SAFR_BOTTOM + 2.0)
+        x -= 0.8
+        continue
     found = riser(net, x, "m3", 0.4)
     if net in ports + probes:
         label("m3", net, x, found[0]["y"])
