@@ -111,8 +111,8 @@ module reset_tb;
     assign release_run = rst_run && good_run;
     assign release_stopped = rst_stopped && good_stopped;
 
-    reset_watch watch_run (.rst_n(release_run), .armed(armed_run), .outputs(out_run));
-    reset_watch watch_stopped (.rst_n(release_stopped), .armed(armed_stopped), .outputs(out_stopped));
+    reset_watch watch_run (.release_n(release_run), .armed(armed_run), .outputs(out_run));
+    reset_watch watch_stopped (.release_n(release_stopped), .armed(armed_stopped), .outputs(out_stopped));
 
     always #HALF clk_run = !clk_run;
     always #HALF if (clock_started) clk_stopped = !clk_stopped;

@@ -1,0 +1,48 @@
+Crusa analog supply lost for 200 us after ready
+.include $ROOT/circuit/crusa.spice
+.include $ROOT/benches/include/drive_supply.spice
+.options klu
+
+* Both supplies from 0 V, then vdda out from 5.31 ms to 5.51 ms
+* ready rises near 5.1 ms. The input common mode follows vdda.
+vddd vddd 0 pwl(0 0 10u {vddd})
+vdda vdda 0 pwl(0 0 10u {vdd} 5.3m {vdd} 5.31m 0 5.51m 0 5.52m {vdd})
+vcmin cm 0 pwl(0 0 10u {vdd/2} 5.3m {vdd/2} 5.31m 0 5.51m 0 5.52m {vdd/2})
+
+* Reset rises with vddd and falls once past the logic threshold
+* The co-simulated logic needs a falling edge after time zero to clear its registers.
+vrst rstin 0 pwl(0 0 10u {vddd} 15u {vddd} 15.01u 0 50u 0 50.01u {vddd})
+
+.tran 1u 7.85m
+.control
+save v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx) v(ready) v(vdda)
+run
+
+* Take no figure unless ready was high as vdda fell
+meas tran ready0 find v(ready) at=5.29m
+if ready0 < 0.8
+  echo "vdda_dip: ready is low before the dip"
+  quit 1
+end
+
+* Time from vdda's return to hold's last fall
+meas tran tup when v(vdda)=1.5 rise=last
+meas tran thold when v(xdut.hold)=0.8 fall=last
+let wait = 1000*(thold - tup)
+echo "hold_wait_ms = $&wait"
+
+* Compare x's common mode with vx 2 us after hold falls
+let tx = thold + 2u
+meas tran xp1 find v(xdut.xcore.xp) at=$&tx
+meas tran xn1 find v(xdut.xcore.xn) at=$&tx
+meas tran vx1 find v(xdut.vx) at=$&tx
+let xerr = 1000*abs((xp1 + xn1)/2 - vx1)
+echo "x_error_mv = $&xerr"
+
+* Time with ready high while vdda is under 1.5 V
+let out = (v(ready) gt 0.8) * (v(vdda) lt 1.5)
+meas tran high integ out from=0 to=7.85m
+let high_us = 1e6*high
+echo "ready_high_us = $&high_us"
+.endc
+.end
