@@ -5,17 +5,18 @@
 * Gate complements on vdda
 * minimum inverters: the phases leave a whole slot between uses, so delay is free
 * Each PMOS gate sits at vdda while its phase is low, with vddd present or not, so no switch
-* conducts with vddd at 0 V. A phase at vddd leaves at most 0.36 V of V_SG on the inverter's PMOS.
+* conducts with vddd at 0 V. A phase at vddd leaves up to 0.36 V of V_SG on the inverter's PMOS,
+* which is long for that reason: at ff_hot a PMOS of l=0.15 leaked 1.8 uA there, one of l=1 25 pA.
 xis1n  s1n  s1   vssd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xis1p  s1n  s1   vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xis1p  s1n  s1   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xis1bn s1bn s1b  vssd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xis1bp s1bn s1b  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xis1bp s1bn s1b  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xichn  chgn chg  vssd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xichp  chgn chg  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xichp  chgn chg  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xixfn  xfrn xfer vssd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xixfp  xfrn xfer vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xixfp  xfrn xfer vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xihdn  hldn hold vssd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xihdp  hldn hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xihdp  hldn hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Transmission gates
 * Every gate is a minimum NMOS with an LVT PMOS. At ss_cold the NMOS alone

@@ -384,9 +384,9 @@ def safr_groups(side, fb, x):
          Group(n, 0.42, 0.15, ["vx", "chg", s + "mid", "xfer", x, "hold", "vx"], "vssa")],
         [Group(p, 0.42, 0.35, [fb, s + "s1n", s + "sa", s + "s1bn", s + "sb"], "vdda", lvt=True),
          Group(p, 0.42, 0.35, ["vx", s + "chgn", s + "mid", s + "xfrn", x, s + "hldn", "vx"], "vdda", lvt=True)],
-        [Group(p, 0.84, 0.15, [s + "s1n", "s1", "vdda", "s1b", s + "s1bn"], "vdda"),
-         Group(p, 0.84, 0.15, [s + "chgn", "chg", "vdda", "xfer", s + "xfrn"], "vdda"),
-         Group(p, 0.84, 0.15, ["vdda", "hold", s + "hldn"], "vdda")],
+        [Group(p, 0.42, 1, [s + "s1n", "s1", "vdda", "s1b", s + "s1bn"], "vdda"),
+         Group(p, 0.42, 1, [s + "chgn", "chg", "vdda", "xfer", s + "xfrn"], "vdda"),
+         Group(p, 0.42, 1, ["vdda", "hold", s + "hldn"], "vdda")],
     ]
 
 
@@ -404,7 +404,7 @@ def sd_centre(group, k):
 core_groups = [
     [Group(n, 0.42, 0.15, ["hldc", "hold", "vssd"], "vssa"), Group(n, 0.42, 0.15, ["fbp", "hold", "fbn"], "vssa")],
     [Group(p, 0.42, 0.35, ["fbp", "hldc", "fbn"], "vdda", lvt=True)],
-    [Group(p, 0.84, 0.15, ["hldc", "hold", "vdda"], "vdda")],
+    [Group(p, 0.42, 1, ["hldc", "hold", "vdda"], "vdda")],
 ]
 left = safr_groups("p", "fbp", "xp")
 right = [mirrored(groups) for groups in safr_groups("n", "fbn", "xn")]
