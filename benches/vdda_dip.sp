@@ -40,9 +40,20 @@ let xerr = 1000*abs((xp1 + xn1)/2 - vx1)
 echo "x_error_mv = $&xerr"
 
 * Time with ready high while vdda is under 1.5 V
+* The dip's part comes from the crossing times, because the flag acts within a fraction of the
+* print step.
 let out = (v(ready) gt 0.8) * (v(vdda) lt 1.5)
-meas tran high integ out from=0 to=7.85m
-let high_us = 1e6*high
+meas tran before integ out from=0 to=5.29m
+meas tran tlow when v(vdda)=1.5 fall=last
+meas tran tready when v(ready)=0.8 fall=last
+let dip = tready - tlow
+if tready > tup
+  let dip = tup - tlow
+end
+if dip < 0
+  let dip = 0
+end
+let high_us = 1e6*(before + dip)
 echo "ready_high_us = $&high_us"
 .endc
 .end

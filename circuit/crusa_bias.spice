@@ -77,14 +77,35 @@ XMe2n ena enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 * gs follows vdda once the multiplier runs and su has fallen, and sits at vssa while su is up
 * or vdda is out. It drives inverters on vddd directly: their PMOS sees at most 0.36 V of V_SG
 * when vdda is the lower supply, and with vdda at 0 V every gate on gs is at vssa, so the flag
-* is low whatever the order of the supplies.
-XMg1 gs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 nA while running, no current once gs is up
+* is low whatever the order of the supplies. XCg holds gs's rise near 0.03 V/us: at twice that,
+* the whole circuit's operating point left the flag halfway and ngspice gave up alternating
+* between the analog and the logic solutions.
+XMg1 gs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 nA while running
 XMg2 gs su vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds gs low while the start-up injects
-XCg gs vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, so the gates' coupling from vddd can't lift gs while vdda is out
-XMg3p gb gs vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMg3n gb gs vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCg gs vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
+XMg3p gb gs vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.13 nA at ff_hot with vdda 0.36 V below vddd
+XMg3n gb gs vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMg4p bias_good gb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMg4n bias_good gb vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Fall detector
+* The reference keeps running down to about 1 V, so a fall of vdda would reach the flag only
+* near 0.4 V. held keeps vdda's level of the last 5 us, and XMk1 copies the local diode from it,
+* so its current grows e-fold for every 35 mV or so that vdda falls faster than held follows.
+* Once it passes half of XMg1's current, XMk3 pulls gs down and the flag falls. A fall slower
+* than about 20 mV/us is left to the reference.
+XRh1 hv vdda vssa sky130_fd_pr__res_high_po w=0.35 l=1000 $ five 1 MOhm segments from vdda
+XRh2 h1 hv vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+XRh3 h2 h1 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+XRh4 h3 h2 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+XRh5 held h3 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+XCh held vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+XMkd kd kd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode
+XMks kd vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA
+XCk kd vdda sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, so kd follows vdda within the fall
+XMk1 dk kd held vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on vdda, whose forward bias in a fall helps
+XMk2 dk dk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gates keep dk quick
+XMk3 gs dk vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 nA while vdda holds
 
 * Test buffer bias, 20 nA diodes
 XMbp1 vbufp vbufp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbufp diode
