@@ -4,9 +4,11 @@ Crusa analog supply enabled after the reset
 .options klu
 
 * vddd from the start, vdda from 0 V 2.2 ms after rst_n rises
-* The co-simulated logic needs a falling edge of rst_n after time zero to clear its registers.
-vddd vddd 0 {vddd}
-vrst rstin 0 pwl(0 {vddd} 5u {vddd} 5.01u 0 40u 0 40.01u {vddd})
+* vddd ramps in the first 10 us, because at ff_hot the run from an operating point with vddd
+* already up took 529 s against 282 s. rst_n rises with vddd and falls once past the logic
+* threshold, since the co-simulated logic needs a falling edge after time zero.
+vddd vddd 0 pwl(0 0 10u {vddd})
+vrst rstin 0 pwl(0 0 10u {vddd} 15u {vddd} 15.01u 0 40u 0 40.01u {vddd})
 vdda vdda 0 pwl(0 0 2.24m 0 2.25m {vdd})
 vcmin cm 0 pwl(0 0 2.24m 0 2.25m {vdd/2})
 
