@@ -9,8 +9,9 @@ vinn inn0 0 {vdd/2}
 rinp inp0 inp 1k
 rinn inn0 inn 1k
 
-* KLU and a 10 us print step, which is also the largest time step
-.options klu
+* A 10 us print step, which is also the largest time step
+* KLU is left out, because with it the transient operating point failed with the bias-good
+* flag halfway, alternating between the analog and the logic solutions.
 .tran 10u 7.2m
 .control
 * Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
