@@ -143,10 +143,86 @@ These cases were found by simulation once the logic had its fast settle and dith
    * - M1
      - With the dither, the transfer lands anywhere in its feedback period, and the ripple that this leaves on the pads is not part of the fitted step model. At tt the fitted test-mode corner fell from 15.57 Hz with the transfer fixed in the first sample period to 14.74 Hz, and the fast settle alone moved it by under 0.1 %.
      - low
-     - None. f_fb and f_hp are unchanged, the sequence is the same in every part after reset, and the corner stays at 14.13 Hz at ss_cold against the lower limit of 12.72 Hz. The datasheet gives the offset to the tester.
+     - None at first. Replaced by H3: test mode now keeps its transfer in the first sample period, and normal mode keeps the dither.
      - step at every corner and over mismatch, and the model's agreement, which runs the same logic.
    * - M2
      - The part of C_C's switched node that does not move with its lower plate (about 4 fF of wiring and junctions) and the switches' charge add to x at every transfer, so x's common mode settles 85 mV above vx at tt (67 mV at ss_cold, 105 mV at ff_hot). The fast settle brings the first 5 mV within 5 ms, and the model's power-up record takes 8 s to settle. The upper input window at ss_cold shrinks from 126 mV to about 60 mV.
      - medium
-     - Not fixed. No row is missed. A lower-plate level on C_B's side that cancels the parasitic share, or a dummy C_C on the other phase, would remove it, and either needs the model's record over seconds to show it.
+     - Not fixed at first. Replaced by H1: the xeq bench measured the equilibrium on the transistors, 46 mV above vx at tt, and the balance devices and restoring units now hold it within 5 mV in test mode.
      - The model's power-up record, and every transient bench's check of x against vx, which stays within 10 mV at their windows.
+
+Steady state, supplies and CI cost
+----------------------------------
+
+The signed-off design was reviewed again as a part that runs for hours, with supplies that come up in any order and a tester that steps it at any time. The cases below were found by reading and by simulation of the design as it was then, and the plan was changed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - H1
+     - x's steady state was never simulated on transistors. The part of C_C's switched node that does not follow its lower plate, the transfer switch's channel charge and xfer's coupling into the middle node pushed about 1.2 fC into x at every transfer against about 26 fF that returned it to vx, so x settled 46 mV above vx at tt, 45 mV at ss_cold and 43 mV at ff_hot (the xeq bench on the design before the fix). The transient benches measure within 17 ms of reset and saw 5 mV of it.
+     - high
+     - Fixed. The dummy unit under C_C is tied to C_C's lower plate, two shorted NMOS on the middle node, gated by xfrn, give back the switches' charge, and four MIM units from the middle node to vssa return x to vx at every transfer (doc/failures/x-steady-state-push.md, attempts in doc/attempts/x-steady-state-1.md to -4.md). C_C's switched node still carries about 3.2 to 3.6 fF, against the 1.6 fF that the plan aimed at. The model has the leakage term but not the restoring term, so its power-up record is not yet compared with xeq, and that stands on the pending list.
+     - xeq at every corner: x's equilibrium in test mode and at 250 Hz within 20 mV of vx, and the smaller input window there at least 50 mV.
+   * - H2
+     - hold ended 2 ms after the reset synchroniser released, whatever vdda did, so an analog supply enabled after the digital reset, or a dip of vdda, left x far from vx with ready high.
+     - high
+     - Fixed. crusa_bias gives a bias-good flag on vddd, low while the reference is not running and pulled low when vdda falls fast. The logic joins it with rst_n in front of the reset synchroniser. ready stays high for up to 1.2 µs while vdda is under 1.5 V in a 10 µs fall, because the flag trails vdda by about 1.8 µs (four attempts in doc/attempts/vdda-dip-ready-1.md to -4.md), and that row stands on the pending list.
+     - late_vdda and vdda_dip at every corner, the logic's testbench with the flag, and the planted fault tests/faults/hold_ignores_bias.patch, caught by late_vdda's hold_wait_ms.
+   * - H3
+     - With the dither in test mode, the fitted corner depended on when the tester applied its step (14.68 to 16.03 Hz on the model at tt for steps from 5.2 ms to 30 ms).
+     - high
+     - Fixed. Test mode keeps its transfer in the first sample period of its feedback period, and normal mode keeps the dither. The spread of the readings is now about 0.1 % on the model. Against a 60 ms record the 12 ms capture reads 2.2 % high at ss_cold on the model, against the 2 % that the row allows, and that row stands on the pending list with one attempt.
+     - model_alone at every corner: the spread of the 12 ms readings for steps from 5.2 ms to 30 ms (at most 1 %) and their error against a 60 ms record (at most 2 %). The logic's testbench checks the fixed slot.
+   * - H4
+     - The logic's power was measured nowhere (234 nW by OpenROAD's report on the routed logic at tt), so the always-on power is about twice the datasheet's analog figure.
+     - high
+     - Not done yet. It stands on the pending list (logic_power).
+     - None yet.
+   * - H5
+     - The drawn core couples hold, xfer and cmfb into the two sides unequally and has no guard rings.
+     - medium
+     - Not done yet. It stands on the pending list (core_coupling).
+     - None yet.
+   * - H6
+     - CI took about 160 CPU-minutes, mostly in step runs of 260 s, against 120 CPU-minutes for a machine of 2 cores.
+     - medium
+     - Partly fixed. The step deck runs with Gear integration, a 10 µs print step and ngspice's truncation tolerance restored (190 to 214 s at tt), and the C_F fault reruns the model_alone bench, which has no transistor step. The step run is still over its 150 s, and CI's total is on the pending list (ci_cost).
+     - The README's table of each bench's CPU time.
+   * - H7
+     - mask_next was assigned only when a feedback period ended, so Yosys's own reader took the logic as a latch, and the datasheet said that the test buffer follows test during reset.
+     - low
+     - Fixed. mask_next is assigned on every path, and the datasheet says that bufen is low in reset.
+     - The logic bench, the flow, and `read_verilog -sv` with Yosys's own reader.
+   * - P1
+     - vx was set low so that x would ride up on the parasitic. With x held on vx the lower input window was 40 mV at ss_cold and 49 mV at tt.
+     - high
+     - Fixed. vx comes from a reference stack of five 0.55/20 µm NMOS in series instead of three 1/20 µm, which lifts it by about 50 mV, so with x on vx both windows are about 80 mV at ss_cold. The crossings were not run again.
+     - xeq's window at every corner, and the windows that every amplifier bench prints.
+   * - P2
+     - About 57 fA leaks out of each x at ff_hot, which moved x's common mode by about 14 mV at 250 Hz with the restoring strength of the time, and the model had no leakage term.
+     - high
+     - Fixed for the 250 Hz rate. With about 72 fF returning x to vx at ff_hot the leakage moves x by 3 mV at 250 Hz. The model carries each side's leakage, read from the OTA deck. The lower normal-mode rates of a corner setting are not built.
+     - xeq at every corner, which measures the leakage with the switches static.
+   * - P3
+     - 100 CPU-minutes could not hold the plan's own benches, and the C_F fault reran the model bench's transistor step at every corner.
+     - medium
+     - The C_F fault targets the model_alone bench, and the supply benches run in test mode. See H6 for what is left.
+     - The README's table of each bench's CPU time.
+   * - P4
+     - With vddd at 0 V and vdda up, every switch's LVT PMOS half had its gate at 0 V, so the lower-plate switches joined vcm to vx and vdda drew about 1 µA.
+     - medium
+     - Fixed. The switch drivers sit on vdda (doc/failures/switches-without-vddd.md). The datasheet states that rst_n must be low while vddd is below 1.62 V.
+     - late_vddd at every corner: vdda's current with vddd at 0 V within 100 nA of its current in reset, and x against vx when hold falls.
+   * - P5
+     - Any capacitance that returns x to vx also multiplies the OTA's offset at the output, and no bench printed the output offset.
+     - medium
+     - The step bench prints the differential output offset over the feedback period before the step. At that time the offset has settled only part of the way to its DC value (an estimate of about half from the fast settle's time constants), so the figure is a lower bound.
+     - step over the 16 mismatch samples at tt, within 30 mV.
+

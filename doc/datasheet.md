@@ -35,14 +35,17 @@ A test mode raises the feedback rate sixteen times, which moves the corner from 
 | Temperature | 0 °C to 70 °C |
 | Load on each output | 1 pF |
 | Load on each test pad | up to 50 pF and 1 MΩ to vssa (a tester channel) |
-| Clock | 32.000 kHz, full vddd swing |
+| Clock | 32.000 kHz, full vddd swing, running whenever vdda is up |
+| Reset | rst_n low whenever vddd is below 1.62 V |
 | Input common mode | any level within the supplies, settled before hold falls, because the input is capacitively coupled |
 
 There is no trim. Every figure below is untrimmed.
 
 ## Operation
 
-While rst_n is low, every node is held at its operating point: each input node x is held at vx, outp is shorted to outn, the SAFR's capacitors sit on the outputs and the test buffer follows test. After rst_n rises, a two-flop synchroniser releases the logic, and hold stays high for a further 2 ms so that the bias can start and x can settle. Drive the input common mode to its final level before hold falls, because only the SAFR moves it afterwards, with a time constant of seconds in normal mode.
+While rst_n is low, every node is held at its operating point: each input node x is held at vx, outp is shorted to outn, the SAFR's capacitors sit on the outputs and the test buffer is off (bufen is low in reset). After rst_n rises, a two-flop synchroniser releases the logic, and hold stays high for a further 2 ms so that the bias can start and x can settle. Drive the input common mode to its final level before hold falls, because only the SAFR moves it afterwards, with a time constant of seconds in normal mode.
+
+The bias block gives the logic a bias-good flag, which is low while its reference is not running, with vdda at 0 V too, and which it pulls low when vdda falls faster than a copy of its level over the last 5 µs. A low flag resets the logic as rst_n does, and hold ends 2 ms after the later of the two rises. vdda may therefore come up before or after rst_n is released, and a dip of vdda puts the part back in hold, after which the sequence starts over. vddd must be up before rst_n is released, and rst_n must be low whenever vddd is below 1.62 V, as for any logic reset. With vddd at 0 V and vdda up, no switch conducts, and vdda draws within 10 nA of its current in reset. Keep the clock running whenever vdda is up, because without transfers x's common mode drifts by leakage (about 7 mV/s at 70 °C, an estimate), and reset the part after the clock has stopped.
 
 When hold falls, the feedback rate f_fb starts at 16 kHz and halves after every 16 transfers until it reaches its final rate. ready then rises and stays high until the next reset.
 
@@ -53,7 +56,9 @@ When hold falls, the feedback rate f_fb starts at 16 kHz and halves after every 
 
 The corner follows f_hp = f_fb·C_C/(2π·C_F)/(1 + (f_fb/f_s)·C_C/C_A), where f_s = 16 kHz is the sampling rate of the SAFR's pre-filter, C_C is the transfer capacitor with its parasitics, C_F the feedback capacitor and C_A the sampling capacitor. The divisor is 1.036 in test mode and 1.002 in normal mode with the drawn core's effective C_C, so the normal-mode corner is the test-mode corner divided by 16 and multiplied by 1.034. At tt the formula gives 15.63 Hz and 1.010 Hz with the extraction's capacitances (C_F 636 fF, C_C 16.2 fF, C_A 111 fF). A 12 ms step fit of the test mode reads about 5 % lower than the formula because of the dither (Test-mode procedure), so on the model the normal-mode corner is 1/14.6 of the fitted test-mode corner (1.006 Hz against 14.68 Hz at tt).
 
-A transfer occurs exactly once in every feedback period, in a sample period picked by a 16-bit LFSR. The dither breaks the fixed phase at which C_C would otherwise sample a tone at a multiple of f_fb (1 kHz is four times the normal-mode f_fb), which would otherwise leave a DC offset on the outputs. A change of test takes effect at the next sample-period boundary and never cuts a pulse. The test buffer is on only in test mode.
+A transfer occurs exactly once in every feedback period. In normal mode it comes in a sample period picked by a 16-bit LFSR. The dither breaks the fixed phase at which C_C would otherwise sample a tone at a multiple of f_fb (1 kHz is four times the normal-mode f_fb), which would otherwise leave a DC offset on the outputs. In test mode the transfer comes in the first sample period of its feedback period, so that the tester's reading does not depend on when it applies its step. A change of test takes effect at the next sample-period boundary and never cuts a pulse. The test buffer is on only in test mode.
+
+Each transfer also returns x's common mode to vx. The middle node of the transfer switch is reset to vx in every sample period and carries four capacitor units, and two small devices on it give back the switches' own charge, so x's common mode settles within a few millivolts of vx in both modes, with the leakage at 70 °C included.
 
 ## Results
 
@@ -88,7 +93,7 @@ A tester measures the high-pass corner in test mode from one step.
 
 1. Hold rst_n low with test high and the clock running, and bring the inputs to their common mode.
 2. Release rst_n. hold falls about 2.05 ms later, and ready rises 3 ms after that.
-3. After ready is high, apply a differential input step of 20 mV (10 mV on each input in opposite directions).
+3. At any time after ready is high, apply a differential input step of 20 mV (10 mV on each input in opposite directions).
 4. Capture tpp − tpn for 12 ms from the step, with at least 100 samples.
 5. Fit the capture with tools/fit_corner.py, which fits the second-order step response y(t) = A·L⁻¹{(s + ω_p)/(s² + s·ω_p + ω_hp·ω_p)} + offset with A, ω_hp, ω_p and the offset free, and reports f_hp = ω_hp/2π:
 

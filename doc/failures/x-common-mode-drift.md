@@ -4,4 +4,4 @@ C_C's lower plate moves from vcm to vx so that a transfer carries no charge once
 
 By the parameters of each corner, x settles 85 mV above vx at tt, 67 mV at ss_cold and 105 mV at ff_hot. The input pair's tails follow x's common mode, so the upper input window (win_hi_mv) shrinks by as much. At ss_cold it was 126 mV at the step, so about 60 mV would remain. No row is missed, and the benches that check x against vx measure within 6 ms of release, before the rise.
 
-This is not fixed. Candidates are a lower-plate level on C_B's side that cancels C_p's share, or a dummy C_C on the other switch phase, and either needs its own check of x over seconds, which only the model can run.
+These figures came from the model, which left out the middle node's own capacitance. The xeq bench later measured the equilibrium on the transistors, 46 mV above vx at tt after vx was re-centred, and doc/failures/x-steady-state-push.md gives the fix.
