@@ -38,6 +38,12 @@ def read_figure(text, name):
         raise ValueError(f"'{name}' is not a number: {found[0]}") from None
 
 
+def signoff_paths():
+    """The corner's header, the netlist and the run folder that signoff gives a command bench."""
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]))
+
+
 def expand(path, vvp):
     """The deck with its includes inlined and the logic pointed at a local link."""
     lines = []
@@ -97,9 +103,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, work = signoff_paths()
     except KeyError as error:
         fail(f"{error.args[0]} is not set")
 

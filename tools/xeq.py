@@ -2,7 +2,6 @@
 """Crusa steady state of x's common mode"""
 
 import argparse
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -120,9 +119,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, work = tempco.signoff_paths()
     except KeyError as error:
         fail(f"{error.args[0]} is not set")
 
