@@ -1,7 +1,10 @@
 Crusa analog supply enabled after the reset
 .include $ROOT/circuit/crusa.spice
 .include $ROOT/benches/include/drive_supply.spice
-.options klu
+* KLU and Gear integration
+* With the trapezoidal rule the late_vdda run at ff_hot took over 20 minutes of CPU, against about
+* 2 minutes with Gear and the 5 us print step.
+.options klu method=gear
 
 * vddd from the start, vdda from 0 V 2.2 ms after rst_n rises
 * vddd ramps in the first 10 us, because at ff_hot the run from an operating point with vddd
@@ -12,9 +15,11 @@ vrst rstin 0 pwl(0 0 10u {vddd} 15u {vddd} 15.01u 0 40u 0 40.01u {vddd})
 vdda vdda 0 pwl(0 0 2.24m 0 2.25m {vdd})
 vcmin cm 0 pwl(0 0 2.24m 0 2.25m {vdd/2})
 
-.tran 1u 4.6m
+.tran 5u 4.6m
 .control
 save v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx) v(ready) v(vdda)
+* Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
+set xtrtol=7
 run
 
 * Time from vdda's rise to hold's last fall

@@ -1,7 +1,10 @@
 Crusa logic supply enabled after the analog supply
 .include $ROOT/circuit/crusa.spice
 .include $ROOT/benches/include/drive_supply.spice
-.options klu
+* KLU and Gear integration
+* With the trapezoidal rule the late_vdda run at ff_hot took over 20 minutes of CPU, against about
+* 2 minutes with Gear and the 5 us print step.
+.options klu method=gear
 
 * vdda from 0 V, vddd 2 ms after it, rst_n low until 400 us after vddd is up
 * The logic's reset levels while vddd is up give vdda's current to compare with, with the test
@@ -11,9 +14,11 @@ vcmin cm 0 pwl(0 0 10u {vdd/2})
 vddd vddd 0 pwl(0 0 2.01m 0 2.02m {vddd})
 vrst rstin 0 pwl(0 0 2.42m 0 2.4201m {vddd})
 
-.tran 1u 4.6m
+.tran 5u 4.6m
 .control
 save v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx) v(ready) v(vdda) vdda#branch
+* Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
+set xtrtol=7
 run
 
 * Compare vdda's current with vddd at 0 V against its current in reset

@@ -12,7 +12,7 @@ rinn inn0 inn 1k
 * A 10 us print step, which is also the largest time step
 * KLU is left out, because with it the transient operating point failed with the bias-good
 * flag halfway, alternating between the analog and the logic solutions.
-.tran 10u 7.2m
+.tran 10u 7.45m
 .control
 * Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
 * This halved the time points at tt and left the power within 0.01 nW.

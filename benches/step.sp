@@ -4,8 +4,8 @@ Crusa test-mode step response
 .include $ROOT/benches/include/drive.spice
 
 * Differential 20 mV step through 1 kOhm
-* The step comes after ready, which rises near 5.09 ms once the fast settle is in.
-.param tstep=5.2m
+* The step comes after ready, which rises at 5.34 ms.
+.param tstep=5.45m
 vinp inp0 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1u} {vdd/2+0.01})
 vinn inn0 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1u} {vdd/2-0.01})
 rinp inp0 inp 1k
@@ -15,7 +15,7 @@ rinn inn0 inn 1k
 * KLU is left out, because with it the transient operating point failed with the bias-good
 * flag halfway, alternating between the analog and the logic solutions.
 .options method=gear
-.tran 10u 17.3m
+.tran 10u 17.55m
 .control
 * Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
 * With Gear it left a quarter fewer time points than the trapezoidal rule at trtol 1 and
@@ -27,7 +27,7 @@ save v(tpp) v(tpn) v(outp) v(outn) v(ready) v(vdda) v(xdut.vx) v(xdut.xcore.xp) 
 run
 
 * Check the state at the step
-let t0 = 5.2m
+let t0 = 5.45m
 meas tran rdy find v(ready) at=$&t0
 meas tran xp0 find v(xdut.xcore.xp) at=$&t0
 meas tran xn0 find v(xdut.xcore.xn) at=$&t0
@@ -49,7 +49,7 @@ let swing_hi_mv = 1000*(dpp0 - 0.1 - outp0)
 print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
 * Print the differential output offset over the test-mode feedback period before the step
-let t00 = 4.95m
+let t00 = 5.2m
 let vout = v(outp) - v(outn)
 meas tran offset_v avg vout from=$&t00 to=$&t0
 let offset_mv = 1000*offset_v

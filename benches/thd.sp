@@ -7,35 +7,35 @@ Crusa distortion at 300 mVrms differential output
 * The tone starts at zero phase at release, so no step is left on the outputs. Its
 * amplitude is fixed, because the co-simulated logic can't be run twice in one process.
 * 21.5 mV a side gives 300 mVrms differential at the gain of 19.89 dB.
-.param thold=2.09375m
+.param thold=2.34375m
 .param amp=21.5m
 vinp inp0 0 sin({vdd/2} {amp} 1k {thold} 0 0)
 vinn inn0 0 sin({vdd/2} {-amp} 1k {thold} 0 0)
 rinp inp0 inp 1k
 rinn inn0 inn 1k
 
-.tran 1u 7.2m
+.tran 1u 7.45m
 .control
 save v(outp) v(outn) v(vdda) v(xdut.hold) v(xdut.vx) v(xdut.vcm) v(xdut.xcore.xp) v(xdut.xcore.xn)
 + v(xdut.xcore.xota_tailp) v(xdut.xcore.xota_tailn) v(xdut.xcore.xota_dpp) v(xdut.xcore.xota_dnp)
 run
 
 * Window of four cycles from 1 ms after release
-let t1 = 3.09375m
-let t2 = 7.09375m
+let t1 = 3.34375m
+let t2 = 7.34375m
 let t1e = t1 + 1m
 let t2s = t2 - 1m
 
 * Check the release time
 meas tran thf when v(xdut.hold)=0.8 fall=1
-let lag_us = 1e6*(thf - 2.09375m)
+let lag_us = 1e6*(thf - 2.34375m)
 print lag_us
 
 * Measure the fundamental over the window
 let vd = v(outp) - v(outn)
 let win = (time ge t1) and (time lt t2)
-let re = 2*mean(win*vd*cos(2*pi*1k*(time - 2.09375m)))/mean(win)
-let im = 2*mean(win*vd*sin(2*pi*1k*(time - 2.09375m)))/mean(win)
+let re = 2*mean(win*vd*cos(2*pi*1k*(time - 2.34375m)))/mean(win)
+let im = 2*mean(win*vd*sin(2*pi*1k*(time - 2.34375m)))/mean(win)
 let amplitude_mvrms = 1000*sqrt(re*re + im*im)/sqrt(2)
 print amplitude_mvrms
 

@@ -1,7 +1,10 @@
 Crusa analog supply lost for 200 us after ready
 .include $ROOT/circuit/crusa.spice
 .include $ROOT/benches/include/drive_supply.spice
-.options klu
+* KLU and Gear integration
+* With the trapezoidal rule the late_vdda run at ff_hot took over 20 minutes of CPU, against about
+* 2 minutes with Gear and the 5 us print step.
+.options klu method=gear
 
 * Both supplies from 0 V, then vdda out from 5.31 ms to 5.51 ms
 * ready rises near 5.1 ms. The input common mode follows vdda.
@@ -13,9 +16,11 @@ vcmin cm 0 pwl(0 0 10u {vdd/2} 5.3m {vdd/2} 5.31m 0 5.51m 0 5.52m {vdd/2})
 * The co-simulated logic needs a falling edge after time zero to clear its registers.
 vrst rstin 0 pwl(0 0 10u {vddd} 15u {vddd} 15.01u 0 50u 0 50.01u {vddd})
 
-.tran 1u 7.85m
+.tran 5u 7.85m
 .control
 save v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx) v(ready) v(vdda)
+* Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
+set xtrtol=7
 run
 
 * Take no figure unless ready was high as vdda fell

@@ -4,17 +4,17 @@ Crusa x common mode during the fast settle
 .include $ROOT/benches/include/drive.spice
 
 * Common-mode input step of 35 mV through 1 kOhm
-* hold falls at 2.09375 ms and the first 16 transfers follow at 16 kHz, each in slot 1.
+* hold falls at 2.34375 ms and the first 16 transfers follow at 16 kHz, each in slot 1.
 * The step comes 9 us after the ninth transfer has ended and lifts x's common mode by about
 * 32 mV, so the drift of x per transfer is seen at two levels in one run.
-.param tcm=2.634m
+.param tcm=2.884m
 .param cmstep=0.035
 vinp inp0 0 pwl(0 {vdd/2} {tcm} {vdd/2} {tcm+1u} {vdd/2+cmstep})
 vinn inn0 0 pwl(0 {vdd/2} {tcm} {vdd/2} {tcm+1u} {vdd/2+cmstep})
 rinp inp0 inp 1k
 rinn inn0 inn 1k
 
-.tran 1u 4.0m
+.tran 1u 4.25m
 .control
 save v(xdut.xfer) v(vdda) v(xdut.vx) v(xdut.xcore.xp) v(xdut.xcore.xn)
 + v(xdut.xcore.xota_tailp) v(xdut.xcore.xota_tailn)

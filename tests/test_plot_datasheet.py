@@ -4,7 +4,7 @@ import numpy as np
 
 from scripts import assert_fails, figures, run_script, write_wave
 
-STEP = 5.2e-3
+STEP = 5.45e-3
 
 
 def run_folder(tmp_path, f_hp=15.0, f_p=150.0):
@@ -14,7 +14,7 @@ def run_folder(tmp_path, f_hp=15.0, f_p=150.0):
         (folder / "spec" / bench / "tt").mkdir(parents=True)
 
     # Step of the second-order model with known poles
-    time = np.linspace(0, 17.3e-3, 20000)
+    time = np.linspace(0, 17.55e-3, 20000)
     w_hp, w_p = 2 * np.pi * f_hp, 2 * np.pi * f_p
     roots = np.roots([1, w_p, w_hp * w_p])
     delay = np.clip(time - STEP, 0, None)

@@ -27,6 +27,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)
 TEST_RUN = {"test": 1, "step_s": 5.2e-3, "step_v": 0.02, "stop_s": 17.3e-3,
             "steps_per_slot": 8, "record_every": 1, "record_from_s": 0.0}
 TEST_FIT = ["--step", "5.2e-3", "--length", "12e-3"]
+TRANSISTOR_FIT = ["--step", "5.45e-3", "--length", "12e-3"]
 
 # Production captures in test mode, steps at these times after reset, and the long record
 CAPTURE_STEPS_S = (5.2e-3, 6e-3, 7e-3, 8e-3, 10e-3, 15e-3, 20e-3, 30e-3)
@@ -604,7 +605,7 @@ def main(argv=None):
                 tempco.write_deck(work / "transistor", header, netlist, STEP_DECK, temperature)
             except (OSError, ValueError) as error:
                 fail(str(error))
-            transistor = pool.submit(tempco.run_one, work / "transistor", TEST_FIT)
+            transistor = pool.submit(tempco.run_one, work / "transistor", TRANSISTOR_FIT)
 
         try:
             ota, parameters = simulate_blocks(pool, work, header, netlist, tails, units,

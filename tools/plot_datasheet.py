@@ -14,11 +14,11 @@ import numpy as np  # noqa: E402
 from fit_corner import fit, impulse, linear_part, window_means  # noqa: E402
 from wavefile import read_wave  # noqa: E402
 
-STEP_TIME = 5.2e-3
+STEP_TIME = 5.45e-3
 STEP_LENGTH = 12e-3
 STEP_SKIP = 0.2e-3
 THD_FREQUENCY = 1e3
-THD_START = 3.09375e-3
+THD_START = 3.34375e-3
 THD_CYCLES = 4
 SIZE = (6.0, 3.6)
 

@@ -98,7 +98,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--deck", default=str(ROOT / "benches" / "step.sp"))
     parser.add_argument("--temps", type=float, nargs="+", default=[0.0, 70.0])
-    parser.add_argument("--step", default="5.2e-3")
+    parser.add_argument("--step", default="5.45e-3")
     parser.add_argument("--length", default="12e-3")
     args = parser.parse_args(argv)
 

@@ -159,10 +159,13 @@ The spectrum covers the four whole cycles from which the THD figure is taken. Th
 
 ## Known limits
 
-- x's common mode settles about 85 mV above vx in normal mode (67 mV at ss_cold, 105 mV at ff_hot), by the model's power-up record, because the part of C_C's switched node that does not follow its lower plate carries charge at every transfer. It takes seconds. The upper input window of the inverter pair shrinks by as much, to about 60 mV at ss_cold. No row is missed, but the transistor benches run for milliseconds and see only the first 5 mV of the rise.
-- The dither lowers the fitted test-mode corner by about 5 % against a fixed transfer slot (Test-mode procedure).
+- In a fast dip of vdda (to 0 V in 10 µs), ready stays high for up to 1.2 µs while vdda is already below 1.5 V (1.16 µs at ss_cold, 0.17 µs at tt), because the bias-good flag trails vdda by about 1.8 µs. hold rises and the sequence starts over as soon as the flag falls, so x still lands on vx when hold falls again. Treat ready as valid only while vdda is within its range.
+- A fall of vdda slower than about 20 mV/µs reaches the flag only when the reference stops, near 0.7 V.
+- On the model, the 12 ms capture of the test mode reads up to 2.2 % above the corner of a 60 ms record at ss_cold (0.5 % at tt and ff_hot), because the window is short against the corner's time constant there.
+- The output offset in the results table is taken over the feedback period before the step, about 3 ms after hold falls, when the differential loop has settled only part of the way to its DC value.
+- x's common mode settles within a few millivolts of vx on the transistors (xeq), but the model carries no restoring term, so its power-up record of x's common mode (Real-number model) predates the restoring path and overstates the rise.
 - The noise figure is an estimate from .noise with the switches held static, because ngspice has no periodic noise analysis. It leaves out the sampled noise of the SAFR.
 - The normal-mode corner is known from the model only. A transistor run would need seconds of circuit time.
-- Mismatch is run for the test-mode corner only, at tt, over 16 samples.
+- Mismatch is run for the test-mode corner and the output offset only, at tt, over 16 samples.
 - The model's THD is far below the transistors', because it models only the input pair's nonlinearity. Use the transistor figure.
-- The step run takes about 260 s of CPU on the extracted core, against a budget of 150 s.
+- The crossings of the ranges (doc/crossings.md) were last run before vx was re-centred and the restoring path was added.
