@@ -169,16 +169,16 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
      - x's steady state was never simulated on transistors. The part of C_C's switched node that does not follow its lower plate, the transfer switch's channel charge and xfer's coupling into the middle node pushed about 1.2 fC into x at every transfer against about 26 fF that returned it to vx, so x settled 46 mV above vx at tt, 45 mV at ss_cold and 43 mV at ff_hot (the xeq bench on the design before the fix). The transient benches measure within 17 ms of reset and saw 5 mV of it.
      - high
      - Fixed. The dummy unit under C_C is tied to C_C's lower plate, two shorted NMOS on the middle node, gated by xfrn, give back the switches' charge, and four MIM units from the middle node to vssa return x to vx at every transfer (doc/failures/x-steady-state-push.md, attempts in doc/attempts/x-steady-state-1.md to -4.md). C_C's switched node still carries about 3.2 to 3.6 fF, against the 1.6 fF that the plan aimed at. The model has the leakage term but not the restoring term, so its power-up record is not yet compared with xeq, and that stands on the pending list.
-     - xeq at every corner: x's equilibrium in test mode and at 250 Hz within 20 mV of vx, and the smaller input window there at least 50 mV.
+     - xeq at every corner: x's equilibrium in test mode and at 250 Hz within 20 mV of vx, and the smaller input window there at least 50 mV. In the run on commit 771dfa2 x settled between 4.9 mV below and 0.7 mV above vx in test mode, 7.9 mV below at 250 Hz at ff_hot, with a window of at least 79.6 mV.
    * - H2
      - hold ended 2 ms after the reset synchroniser released, whatever vdda did, so an analog supply enabled after the digital reset, or a dip of vdda, left x far from vx with ready high.
      - high
-     - Fixed. crusa_bias gives a bias-good flag on vddd, low while the reference is not running and pulled low when vdda falls fast. The logic joins it with rst_n in front of the reset synchroniser. ready stays high for up to 1.2 µs while vdda is under 1.5 V in a 10 µs fall, because the flag trails vdda by about 1.8 µs (four attempts in doc/attempts/vdda-dip-ready-1.md to -4.md), and that row stands on the pending list.
+     - Fixed. crusa_bias gives a bias-good flag on vddd, low while the reference is not running and pulled low when vdda falls fast. The logic joins it with rst_n in front of the reset synchroniser. ready stays high for up to 1.3 µs while vdda is under 1.5 V in a 10 µs fall, because the flag trails vdda by about 1.8 µs (four attempts in doc/attempts/vdda-dip-ready-1.md to -4.md), and that row stands on the pending list.
      - late_vdda and vdda_dip at every corner, the logic's testbench with the flag, and the planted fault tests/faults/hold_ignores_bias.patch, caught by late_vdda's hold_wait_ms.
    * - H3
      - With the dither in test mode, the fitted corner depended on when the tester applied its step (14.68 to 16.03 Hz on the model at tt for steps from 5.2 ms to 30 ms).
      - high
-     - Fixed. Test mode keeps its transfer in the first sample period of its feedback period, and normal mode keeps the dither. The spread of the readings is now about 0.1 % on the model. Against a 60 ms record the 12 ms capture reads 2.2 % high at ss_cold on the model, against the 2 % that the row allows, and that row stands on the pending list with one attempt.
+     - Fixed. Test mode keeps its transfer in the first sample period of its feedback period, and normal mode keeps the dither. The spread of the readings is now about 0.1 % on the model. Against a 60 ms record the 12 ms capture reads 2.14 % high at ss_cold on the model, against the 2 % that the row allows, and that row stands on the pending list with one attempt.
      - model_alone at every corner: the spread of the 12 ms readings for steps from 5.2 ms to 30 ms (at most 1 %) and their error against a 60 ms record (at most 2 %). The logic's testbench checks the fixed slot.
    * - H4
      - The logic's power was measured nowhere (234 nW by OpenROAD's report on the routed logic at tt), so the always-on power is about twice the datasheet's analog figure.
@@ -193,7 +193,7 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - H6
      - CI took about 160 CPU-minutes, mostly in step runs of 260 s, against 120 CPU-minutes for a machine of 2 cores.
      - medium
-     - Partly fixed. The step deck runs with Gear integration, a 10 µs print step and ngspice's truncation tolerance restored (190 to 214 s at tt), and the C_F fault reruns the model_alone bench, which has no transistor step. The step run is still over its 150 s, and CI's total is on the pending list (ci_cost).
+     - Partly fixed. The step deck runs with Gear integration, a 10 µs print step and ngspice's truncation tolerance restored (184 to 201 s a run in the run on commit 771dfa2), and the C_F fault reruns the model_alone bench, which has no transistor step. The step run is still over its 150 s, and CI came to about 145 CPU-minutes with the new benches (21 minutes on 8 cores), which is on the pending list (ci_cost).
      - The README's table of each bench's CPU time.
    * - H7
      - mask_next was assigned only when a feedback period ended, so Yosys's own reader took the logic as a latch, and the datasheet said that the test buffer follows test during reset.

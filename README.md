@@ -6,57 +6,73 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
  inp ──||── x_p ──┬── OTA with CT CMFB ──┬── outp ──► test buffer ──► tpp
        C_in       ├──||── C_F ───────────┤ (fbp)
                   └── SAFR ◄─────────────┘      (outn mirrors outp)
- bias: beta multiplier ──► tails, cascodes, vcm, vx, buffer bias
- logic: 32 kHz clock ──► s1, s1b, chg, xfer, hold, bufen, ready
+ bias: beta multiplier ──► tails, cascodes, vcm, vx, buffer bias, bias_good
+ logic: 32 kHz clock, bias_good ──► s1, s1b, chg, xfer, hold, bufen, ready
 ```
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit 6ba9058 with an empty HOME. It took 26 minutes on 8 cores and exited 0. signoff/core.toml and signoff/crusa.toml both ended SIGNOFF PASS, with every row met at every corner of its row and all four planted faults caught, and signoff/pending was empty. Its table of figures was the same as those of the runs on commits 772b969 and 09a7e95, which the datasheet names.
+The last whole run was `.ci/run` on a clean clone of commit 771dfa2 with an empty HOME. It took 21 minutes on 8 cores and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner of their rows and all four of its planted faults caught. The two rows that it missed, capture_error and vdda_dip_ready, stand in signoff/pending with their best figures and reasons, and so do the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off.
 
 In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
 
 | Row | Limit | Worst | Worst corner | Range over the corners | Source |
 |---|---|---|---|---|---|
 | Midband gain at 1 kHz | 19 to 21 dB | 19.87 dB | ss_cold | 19.87 to 19.93 | extracted core |
-| Upper -3 dB bandwidth | at least 5 kHz | 6.07 kHz | ss_cold | 6.07 to 9.16 kHz | extracted core |
-| Test-mode corner at tt from a 12 ms step | 12.72 to 19.08 Hz | 14.74 Hz | tt | | extracted core |
-| Test-mode corner from a 12 ms step | 12.72 to 19.08 Hz | 14.13 Hz | ss_cold | 14.13 to 15.26 | extracted core |
-| Test-mode corner, 16 mismatch samples at tt | 12.72 to 19.08 Hz | 14.65 Hz | tt, sample 12 | 14.65 to 14.88 | extracted core |
-| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.081 % | ff_hot | 0.065 to 0.081 | extracted core |
-| Input noise, 100 Hz to 10 kHz, estimate | at most 40 µVrms | 18.4 µVrms | tt | | extracted core |
-| Analog power, clocks running, buffer off | at most 250 nW | 209 nW | tt | | extracted core |
+| Upper -3 dB bandwidth | at least 5 kHz | 6.07 kHz | ss_cold | 6.07 to 9.18 kHz | extracted core |
+| Test-mode corner at tt from a 12 ms step | 12.72 to 19.08 Hz | 15.18 Hz | tt | | extracted core |
+| Test-mode corner from a 12 ms step | 12.72 to 19.08 Hz | 14.83 Hz | ss_cold | 14.83 to 15.53 | extracted core |
+| Test-mode corner, 16 mismatch samples at tt | 12.72 to 19.08 Hz | 14.98 Hz | tt, sample 3 | 14.98 to 15.40 | extracted core |
+| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.061 % | tt | 0.058 to 0.061 | extracted core |
+| Input noise, 100 Hz to 10 kHz, estimate | at most 40 µVrms | 18.5 µVrms | tt | | extracted core |
+| Analog power, clocks running, buffer off | at most 250 nW | 227 nW | tt | | extracted core |
 | Differential phase margin | at least 60° | 89.3° | ff_hot | 89.3 to 89.3 | extracted core |
-| Common-mode phase margin | at least 45° | 63.3° | ff_hot | 63.3 to 83.5 | extracted core |
-| Test buffer phase margin | at least 45° | 58.9° | ff_hot | 58.9 to 77.9 | schematic buffer, extracted core |
-| Reference current after start-up | at least 2 nA | 7.67 nA | ss_cold | 7.67 to 12.43 | schematic bias |
-| Reference settling after the ramp | at most 1000 µs | 91 µs | ss_cold | 9 to 91 | schematic bias |
-| Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.957 Hz | ss_cold | 0.957 to 1.045 | model, parameters from the extracted core |
-| Model against transistors, test-mode corner | at most 10 % | 0.48 % | ss_cold | 0.14 to 0.48 | model and extracted core |
+| Common-mode phase margin | at least 45° | 66.9° | ff_hot | 66.9 to 85.2 | extracted core |
+| Test buffer phase margin | at least 45° | 60.5° | ff_hot | 60.5 to 79.1 | schematic buffer, extracted core |
+| Reference current after start-up | at least 2 nA | 7.67 nA | ss_cold | 7.67 to 12.44 | schematic bias |
+| Reference settling after the ramp | at most 1000 µs | 70 µs | tt | 8 to 70 | schematic bias |
+| Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.945 Hz | ss_cold | 0.945 to 1.005 | model, parameters from the extracted core |
+| The same, model_alone bench (own row) | 0.792 to 1.188 Hz | 0.945 Hz | ss_cold | 0.945 to 1.005 | model, parameters from the extracted core |
+| Model against transistors, test-mode corner | at most 10 % | 1.12 % | tt | 0.66 to 1.12 | model and extracted core |
 | Logic testbench and reset test failures | 0 | 0 | | | RTL in Icarus |
 | Violations after the stock flow | 0 | 0 | | | sky130hd flow |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 19.39 ns | | | sky130hd flow |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.128 ns | | | sky130hd flow |
-| Test-mode corner, 70 °C over 0 °C (stretch) | at most 1.1 | 1.013 | tt | | extracted core |
-| Input noise (stretch) | at most 30 µVrms | 18.4 µVrms | tt | | extracted core |
-| CM sense error over ±260 mV (own row) | at most 20 mV | 15.1 mV | ss_cold | 6.4 to 15.1 | schematic OTA cell, sense alone |
-| x against vx at release, 10 µs ramp (own row) | at most 10 mV | 1.04 mV | ff_hot | 0.32 to 1.04 | extracted core |
-| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 1.03 mV | ff_hot | 0.57 to 1.03 | extracted core |
-| Core gain at 1 kHz, core alone (signoff/core.toml) | 19 to 21 dB | 19.87 dB | ss_cold | 19.87 to 19.94 | extracted core |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 19.38 ns | | | sky130hd flow |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.114 ns | | | sky130hd flow |
+| Test-mode corner, 70 °C over 0 °C (stretch) | at most 1.1 | 1.007 | tt | | extracted core |
+| Input noise (stretch) | at most 30 µVrms | 18.5 µVrms | tt | | extracted core |
+| CM sense error over ±260 mV (own row) | at most 20 mV | 14.7 mV | ss_cold | 9.3 to 14.7 | schematic OTA cell, sense alone |
+| x against vx at release, 10 µs ramp (own row) | at most 10 mV | 0.65 mV | tt | 0.04 to 0.65 | extracted core |
+| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 0.66 mV | tt | 0.55 to 0.66 | extracted core |
+| x's steady state against vx, test mode (own row) | -20 to 20 mV | -4.9 mV | ff_hot | -4.9 to 0.7 | extracted core |
+| x's steady state against vx, 250 Hz with leakage (own row) | -20 to 20 mV | -7.9 mV | ff_hot | -7.9 to 0.6 | extracted core |
+| Smaller input window at x's steady state (own row) | at least 50 mV | 79.6 mV | ss_cold | 79.6 to 102.6 | extracted core |
+| Output offset before the step, 16 mismatch samples (own row) | -30 to 30 mV | -25.7 mV | tt, sample 5 | -25.7 to 22.4 | extracted core |
+| Spread of the 12 ms captures, steps 5.2 to 30 ms after reset (own row) | at most 1 % | 0.14 % | ss_cold | 0.09 to 0.14 | model |
+| Error of the 12 ms capture against a 60 ms record (own row) | at most 2 % | 2.14 %, missed | ss_cold | 0.49 to 2.14 | model |
+| x against vx as hold falls, vdda 2.2 ms after rst_n (own row) | at most 10 mV | 0.67 mV | tt | 0.04 to 0.67 | extracted core |
+| vdda up to hold's fall, vdda late (own row) | at least 2 ms | 2.06 ms | ff_hot | 2.06 to 2.13 | extracted core |
+| ready high with vdda under 1.5 V, vdda late (own row) | 0 µs | 0 µs | | | extracted core |
+| x against vx as hold falls, vddd late (own row) | at most 10 mV | 0.60 mV | tt | 0.44 to 0.60 | extracted core |
+| vdda up to hold's fall, vddd late (own row) | at least 2 ms | 4.46 ms | ss_cold | 4.46 to 4.46 | extracted core |
+| ready high with vdda under 1.5 V, vddd late (own row) | 0 µs | 0 µs | | | extracted core |
+| vdda's current with vddd at 0 V over that in reset (own row) | at most 100 nA | 5.6 nA | tt | 5.0 to 5.6 | extracted core |
+| x against vx as hold falls after a vdda dip (own row) | at most 10 mV | 0.66 mV | tt | 0.57 to 0.66 | extracted core |
+| vdda back up to hold's fall after a dip (own row) | at least 2 ms | 2.08 ms | ff_hot | 2.08 to 2.20 | extracted core |
+| ready high with vdda under 1.5 V in a dip (own row) | 0 µs | 1.30 µs, missed | ss_cold | 0 to 1.30 | extracted core |
 
-The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. The flow rows come from one run of the stock flow, which times its own slow and fast corners. In the same run signoff planted the four faults of the project and caught each: a shorted start-up injector in the bias (startup_current fell to 0.0005 nA), a missing via on C_C's lower plate in the drawing script (lvs), a transfer slot picked again at every sample period in the logic (13,667 failures), and C_F drawn and netlisted with 44 units (the normal-mode corner on the model rose to 1.26 to 1.38 Hz).
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. The flow rows come from one run of the stock flow, which times its own slow and fast corners. The output offset is taken over the feedback period before the step, about 3 ms after hold falls, when the differential loop has settled only part of the way to its DC value, so the settled offset is larger (signoff/pending). In the same run signoff planted the four faults of signoff/crusa.toml and caught each: a shorted start-up injector in the bias (startup_current fell to 0.0004 nA), a transfer slot picked again at every sample period in the logic (13,959 failures), C_F drawn and netlisted with 44 units (the normal-mode corner on the model_alone bench rose to 1.25 to 1.32 Hz), and a hold that ignores the bias-good flag (hold fell 0.15 ms before vdda was up in late_vdda). signoff/core.toml caught its own, a missing via on C_C's lower plate in the drawing script (lvs).
 
-The fast settle and the dither lowered the test-mode corner from 15.55 Hz to 14.74 Hz at tt against the run before them. The dither alone accounts for it, because its ripple is not part of the fitted model (doc/design_review.rst, M1).
+Test mode's transfer in the first sample period raised the tt corner from 14.74 Hz to 15.57 Hz (`signoff sim` of the step bench on commit 750e8c8), and the restoring units, the balance devices and the re-centred vx then took it to 15.18 Hz.
 
-The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run and names its commit. Every row was met at every crossing in that run.
+The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run, on commit 094fc95, before vx was re-centred, the restoring path was added and the switch drivers moved to vdda. They have not been run since, and that stands in signoff/pending.
 
 ## Layout
 
-tools/draw_core.py draws crusa_core with the klayout module into build/gds/crusa_core.gds (`make gds`, which `make all` runs). Every capacitor is a 2.15 µm unit MIM in one common-centroid array of 46 by 41 sites with a ring of dummies, in which the p and n units alternate by column so that each capacitor's two sides share a centroid. The script stops when they don't. C_C is one unit of the array, and its switches sit in short rows right under it. The input pairs and the tails are interdigitated with dummies at their ends. The core measures 228 µm by 294 µm (66,951 µm²).
+tools/draw_core.py draws crusa_core with the klayout module into build/gds/crusa_core.gds (`make gds`, which `make all` runs). Every capacitor is a 2.15 µm unit MIM in one common-centroid array of 46 by 41 sites with a ring of dummies, in which the p and n units alternate by column so that each capacitor's two sides share a centroid. The script stops when they don't. C_C is one unit of the array, and its switches sit in short rows right under it. The ring unit under each C_C is tied to C_C's lower plate, so C_C's switched line crosses its own lower plate, and the four restoring units of each side take the ring sites beside it, mirrored about the array's centre. The input pairs and the tails are interdigitated with dummies at their ends. The core measures 228 µm by 294 µm (66,969 µm²).
 
 ![Drawn core](doc/crusa_core_layout.png)
 
-The picture is made by tools/plot_layout.py (`make plot`). signoff/core.toml judges the drawn core on its own: DRC with the kit's decks, LVS through Magic and netgen, the capacitance-only extraction, and the core_gain bench (benches/core_gain.sp). Its extraction then replaces crusa_core in every bench of signoff/crusa.toml. The wiring puts about 4 fF on each C_C's switched node and 360 fF on each output, which the schematic's estimates had left out, so C_F is 58 units and C_in 580, counts chosen on the extracted core.
+The picture is made by tools/plot_layout.py (`make plot`). signoff/core.toml judges the drawn core on its own: DRC with the kit's decks, LVS through Magic and netgen, the capacitance-only extraction, and the core_gain bench (benches/core_gain.sp). Its extraction then replaces crusa_core in every bench of signoff/crusa.toml. The wiring puts about 3.2 to 3.6 fF that does not follow C_C's lower plate on each C_C's switched node and 360 fF on each output, which the schematic's estimates had left out, so C_F is 58 units and C_in 580, counts chosen on the extracted core.
 
 ## Set-up
 
@@ -74,32 +90,36 @@ Run the sign-off:
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ that `signoff run` simulates at the corners of its rows. The CPU time is that of one run on one thread at tt on the extracted core, measured with `signoff sim` while other simulations shared the machine, so each can vary by a fifth from run to run. The runs in CI count each corner of the bench's rows, the 16 mismatch samples of the step bench at tt, and the reruns of the planted faults at every corner.
+Each bench is a plain ngspice deck under benches/, or a command that writes and runs its own decks, that `signoff run` simulates at the corners of its rows. The times below come from the last whole run (Results). Each is the wall time of one run, read from the times of its files, while 8 runs shared 8 cores, and each ngspice run is one thread. Where a command runs two simulations side by side, its CPU in CI is counted as about 1.3 times its wall time for the model benches, 2 times for tempco and 1.1 times for xeq (whose second deck takes seconds). These factors are estimates. The runs in CI count each corner of the bench's rows and the 16 mismatch samples of the step bench at tt.
 
-| Bench | Figures | Method | CPU at tt | Runs in CI | CPU-minutes in CI |
+| Bench | Figures | Method | Time of one run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|---|
-| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 5.7 s | 3 | 0.3 |
-| noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 3.4 s | 1 | 0.1 |
-| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 8.4 s | 3 | 0.4 |
-| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1.4 s | 3 | 0.1 |
-| step | fhp_hz, fp_hz | Whole circuit in test mode, a 20 mV differential step at 5.2 ms, the test pads' 12 ms fitted by tools/fit_corner.py | 190 s | 19 | 60.2 |
-| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 415 s for both | 1 | 6.9 |
-| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 145 s | 3 | 7.3 |
-| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 92 s | 1 | 1.5 |
-| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 8 s | 6 | 0.8 |
-| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, two transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 288 s | 3 | 14.4 |
-| model_alone | fhp_normal_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 132 s | 6 | 13.2 |
-| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 13 s and 19 s | 3 each | 1.6 |
-| logic | failures | The logic's testbench and reset test in Icarus | 2 s | 2 | 0.1 |
-| flow | violations, setup_slack_ns, hold_slack_ns | The stock flow and its timing at both corners | about 4 min | 1 | 4 |
+| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 1 to 2 s | 3 | 0.1 |
+| noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 1 s | 1 | 0.0 |
+| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 7 to 9 s | 3 | 0.4 |
+| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1 to 3 s | 3 | 0.1 |
+| step | fhp_hz, fp_hz, offset_mv | Whole circuit in test mode, a 20 mV differential step at 5.45 ms, the test pads' 12 ms fitted by tools/fit_corner.py, and the differential output offset over the feedback period before the step | 184 to 201 s | 19 | 63.6 |
+| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 302 s | 1 | 10.1 |
+| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 108 to 120 s | 3 | 5.7 |
+| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 57 s | 1 | 1.0 |
+| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 5 to 142 s | 3 | 2.5 |
+| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, two transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 257 to 287 s | 3 | 17.4 |
+| model_alone | fhp_normal_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 87 to 95 s | 3 | 5.9 |
+| xeq | x_eq_test_mv, x_eq_normal_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 76 to 95 s | 3 | 4.5 |
+| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 15 to 168 s | 3 each | 6.4 |
+| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V 2.2 ms after rst_n rises | 43 to 145 s | 3 | 3.9 |
+| late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 28 to 31 s | 3 | 1.5 |
+| vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 63 to 65 s | 3 | 3.2 |
+| logic | failures | The logic's testbench and reset test in Icarus | 2 s | 1 | 0.0 |
+| flow | violations, setup_slack_ns, hold_slack_ns | The stock flow and its timing at both corners, on two threads | 180 s | 1 | 6.0 |
 
-The table sums to about 110 CPU-minutes, against about 150 before the solver settings and the model_alone bench, and it leaves out signoff/core.toml (DRC, LVS, the extraction, the core_gain bench and the layout fault), which was not timed. The CI limit of 120 CPU-minutes must also hold about 30 CPU-minutes of supply and equilibrium benches still to come, so it is not met yet and stands on the pending list. The step runs are most of it: 19 in the step bench, 2 in tempco and 3 in the model bench. The response, noise, loop, cmsense and logic figures are those of earlier runs and were not timed again, and the flow's is an estimate from its 2 minutes on two threads. At ff_hot the start-up run took 88 s, the slow early-release run 83 s and the fast one 27 s, because the first microseconds of each ramp take nanosecond time steps, so with those corners counted CI comes to about 115 CPU-minutes.
+The table sums to about 132 CPU-minutes. The planted faults of signoff/crusa.toml took 150 s of wall time side by side, about 11 CPU-minutes (the start-up, model_alone and late_vdda benches at three corners each), and signoff/core.toml, the build and the tests about 2 more, so CI comes to about 145 CPU-minutes, against its limit of 120. That stands in signoff/pending. The step runs are most of it: 19 in the step bench, 2 in tempco and 3 in the model bench. At ff_hot the early-release runs took 141 s and 168 s and the start-up run 142 s at tt, because the first microseconds of each ramp take nanosecond time steps.
 
-The step deck runs with KLU, Gear integration, a 10 µs print step and `set xtrtol=7`, which restores the truncation tolerance that ngspice lowers from 7 to 1 whenever XSPICE devices are present. Against the default solver and a 1 µs print step this moved the fitted corner by 0.02 % at tt, 0.11 % at ss_cold and 0.13 % at ff_hot. The power and early-release decks use KLU and xtrtol with the trapezoidal rule, and the start-up deck KLU. The thd deck keeps the default solver, because every other setting moved its THD from 0.073 % to about 0.088 %. The model bench's transistor step is the step deck itself, and the C_F fault reruns the model_alone bench, so no fault reruns a transistor step. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
+The step deck runs with Gear integration, a 10 µs print step and `set xtrtol=7`, which restores the truncation tolerance that ngspice lowers from 7 to 1 whenever XSPICE devices are present. Against the trapezoidal rule and a 1 µs print step this moved the fitted corner by 0.02 % at tt, 0.11 % at ss_cold and 0.13 % at ff_hot. The power deck uses xtrtol and a 10 µs print step, the early-release decks KLU and xtrtol with the trapezoidal rule, the start-up deck KLU, and the supply decks KLU, Gear, xtrtol and a 5 µs print step, which took late_vdda at ff_hot from over 20 minutes to about 2. The thd deck keeps the default solver, because every other setting moved its THD from 0.073 % to about 0.088 %. The model bench's transistor step is the step deck itself, and the C_F fault reruns the model_alone bench, so no fault reruns a transistor step. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 
-signoff notes that the step, thd and power benches reach their starting point only through ngspice's transient fallback. Each of them starts in reset, which holds every node at its operating point for 2 ms before any figure is taken, and each checks x against vx in its window.
+The step, thd, power and xeq decks bring both supplies up from 0 V in 10 µs and release rst_n at 300 µs, after the reference has started and raised the bias-good flag at every corner, so hold falls at 2.34375 ms in every run. Started from DC supplies, their operating point came from ngspice's fallbacks, which could end with the flag at either level, and ngspice then gave up in 4 of the 16 mismatch samples (doc/failures/klu-flag-operating-point.md). Each of them holds every node at its operating point for 2 ms before any figure is taken, and each checks x against vx in its window.
 
-The response, noise and loop benches hold the switches static. Each x then has no DC path, so those decks tie it to vx through a 1 TH inductor, which carries the SAFR's DC level and is open above 1 Hz (6 TΩ at 1 Hz against 29 GΩ for C_x). A 1 kΩ resistor in series with each inductor, a 1 PΩ load on every node and a nodeset on the outputs, x, vx, vcm and cmfb let the operating point converge. Each of these benches gives no figure when x lies more than 20 mV from vx at its operating point. At tt the 1 PΩ loads moved the bandwidth by 0.1 % and the noise by less than 0.01 %. Because both x nodes sit at vx, the differential loop is open at DC in these decks, so an input offset from a mismatch sample would rail the outputs, and these benches are run at the nominal corners only.
+The response, noise and loop benches hold the switches static. Each x then has no DC path, so those decks tie it to vx through a 1 TH inductor, which carries the SAFR's DC level and is open above 1 Hz (6 TΩ at 1 Hz against 29 GΩ for C_x). A 1 kΩ resistor in series with each inductor, a 1 PΩ load on every node and a nodeset on the outputs, x, vx, vcm and cmfb (x and vx at 0.56 V) let the operating point converge. Each of these benches gives no figure when x lies more than 20 mV from vx at its operating point. At tt the 1 PΩ loads moved the bandwidth by 0.1 % and the noise by less than 0.01 %. Because both x nodes sit at vx, the differential loop is open at DC in these decks, so an input offset from a mismatch sample would rail the outputs, and these benches are run at the nominal corners only.
 
 Every bench that runs the amplifier prints the input window of the inverter pair (win_lo_mv and win_hi_mv, each tail's V_DS less 0.1 V) and both swing margins (swing_lo_mv and swing_hi_mv, each cascode's headroom less 0.1 V at the output's level). The transient benches also print x against vx at the start of their window and give no figure beyond 10 mV.
 
@@ -173,9 +193,11 @@ model/crusa_model.sv is a real-number SystemVerilog model that contains rtl/crus
 
 | Corner | Normal-mode corner, model | Test-mode corner, model | Test-mode corner, transistors | Agreement |
 |---|---|---|---|---|
-| tt | 1.006 Hz | 14.68 Hz | 14.74 Hz | 0.41 % |
-| ss_cold | 0.957 Hz | 14.06 Hz | 14.13 Hz | 0.48 % |
-| ff_hot | 1.045 Hz | 15.24 Hz | 15.26 Hz | 0.14 % |
+| tt | 0.974 Hz | 15.01 Hz | 15.18 Hz | 1.12 % |
+| ss_cold | 0.945 Hz | 14.73 Hz | 14.83 Hz | 0.66 % |
+| ff_hot | 1.005 Hz | 15.40 Hz | 15.53 Hz | 0.84 % |
 
-`make records` runs the model's records that are too long for the transistors (the power-up settle, THD against level and the offset from coherent tones with and without dither) and writes doc/model_records.md. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side, and in the last whole run the model bench then gave a normal-mode corner of 1.26 to 1.38 Hz over the corners. The fault now targets the normal-mode row of the model_alone bench, which takes the same figure from the same block simulations and model run but runs no transistor step.
+The model carries each side's leakage out of x, read from the OTA deck, but not the capacitance that each transfer returns from x to vx (doc/failures/model-restoring-term.md), so it leaves x's common mode to the transistors' xeq bench.
+
+`make records` runs the model's records that are too long for the transistors (the power-up settle, THD against level and the offset from coherent tones with and without dither) and writes doc/model_records.md. Its last run predates the restoring path and was not repeated, so its power-up record of x's common mode no longer describes the circuit. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side. It targets the normal-mode row of the model_alone bench, which takes the same figure from the same block simulations and model run but runs no transistor step, and in the last whole run that figure rose to 1.25 to 1.32 Hz over the corners.
 

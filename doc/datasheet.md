@@ -1,6 +1,6 @@
 # Crusa datasheet
 
-Crusa is an always-on acoustic front end for SKY130. It takes a differential microphone signal through input capacitors and gives it 20 dB of gain in a fully differential, capacitively coupled amplifier with 1 pF on each output. The DC feedback of each side is a sample-and-average feedback resistor (SAFR), a small capacitor that moves charge from a filtered copy of the output to the amplifier's input node once per feedback period. The high-pass corner is therefore set by the 32 kHz clock and a capacitor ratio, not by a pseudo-resistor, and it holds over process and temperature. The amplifier draws about 210 nW from its analog supply.
+Crusa is an always-on acoustic front end for SKY130. It takes a differential microphone signal through input capacitors and gives it 20 dB of gain in a fully differential, capacitively coupled amplifier with 1 pF on each output. The DC feedback of each side is a sample-and-average feedback resistor (SAFR), a small capacitor that moves charge from a filtered copy of the output to the amplifier's input node once per feedback period. The high-pass corner is therefore set by the 32 kHz clock and a capacitor ratio, not by a pseudo-resistor, and it holds over process and temperature. The amplifier draws about 227 nW from its analog supply at 1.8 V and 27 °C. The logic's own power on vddd is not measured yet.
 
 A test mode raises the feedback rate sixteen times, which moves the corner from about 1 Hz to about 15 Hz, so that a tester can fit it from a 12 ms step capture on two buffered test pads.
 
@@ -54,7 +54,7 @@ When hold falls, the feedback rate f_fb starts at 16 kHz and halves after every 
 | Normal | low | 250 Hz | 0.99 Hz nominal | 63 ms |
 | Test | high | 4 kHz | 15.9 Hz nominal | 3 ms |
 
-The corner follows f_hp = f_fb·C_C/(2π·C_F)/(1 + (f_fb/f_s)·C_C/C_A), where f_s = 16 kHz is the sampling rate of the SAFR's pre-filter, C_C is the transfer capacitor with its parasitics, C_F the feedback capacitor and C_A the sampling capacitor. The divisor is 1.036 in test mode and 1.002 in normal mode with the drawn core's effective C_C, so the normal-mode corner is the test-mode corner divided by 16 and multiplied by 1.034. At tt the formula gives 15.63 Hz and 1.010 Hz with the extraction's capacitances (C_F 636 fF, C_C 16.2 fF, C_A 111 fF). A 12 ms step fit of the test mode reads about 5 % lower than the formula because of the dither (Test-mode procedure), so on the model the normal-mode corner is 1/14.6 of the fitted test-mode corner (1.006 Hz against 14.68 Hz at tt).
+The corner follows f_hp = f_fb·C_C/(2π·C_F)/(1 + (f_fb/f_s)·C_C/C_A), where f_s = 16 kHz is the sampling rate of the SAFR's pre-filter, C_C is the transfer capacitor with its parasitics, C_F the feedback capacitor and C_A the sampling capacitor. The divisor is about 1.036 in test mode and 1.002 in normal mode with the drawn core's effective C_C, so the normal-mode corner is the test-mode corner divided by 16 and multiplied by about 1.034. The model gives both corners from block simulations of the extracted core at each corner (Real-number model).
 
 A transfer occurs exactly once in every feedback period. In normal mode it comes in a sample period picked by a 16-bit LFSR. The dither breaks the fixed phase at which C_C would otherwise sample a tone at a multiple of f_fb (1 kHz is four times the normal-mode f_fb), which would otherwise leave a DC offset on the outputs. In test mode the transfer comes in the first sample period of its feedback period, so that the tester's reading does not depend on when it applies its step. A change of test takes effect at the next sample-period boundary and never cuts a pulse. The test buffer is on only in test mode.
 
@@ -62,37 +62,47 @@ Each transfer also returns x's common mode to vx. The middle node of the transfe
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 772b969, which ran `signoff run` on both sign-off configurations and ended SIGNOFF PASS on both. The same run on commits 09a7e95 and 6ba9058, after the datasheet was written, gave the same table. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 771dfa2, which ran `signoff run` on both sign-off configurations. signoff/core.toml ended SIGNOFF PASS, and signoff/crusa.toml ended SIGNOFF OPEN with two rows missed, which the table marks, so the design is not signed off. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
 
 | Parameter | Condition | Limit | Worst | Range over the corners | Source |
 |---|---|---|---|---|---|
 | Midband gain | 1 kHz, differential | 19 to 21 dB | 19.87 dB | 19.87 to 19.93 dB | extracted core |
-| Upper −3 dB bandwidth | | at least 5 kHz | 6.07 kHz | 6.07 to 9.16 kHz | extracted core |
-| Test-mode corner | 12 ms step, fitted | 12.72 to 19.08 Hz | 14.13 Hz | 14.13 to 15.26 Hz (14.74 Hz at tt) | extracted core |
-| Test-mode corner over mismatch | 16 samples at tt | 12.72 to 19.08 Hz | 14.65 Hz | 14.65 to 14.88 Hz | extracted core |
-| Normal-mode corner | step on the model | 0.792 to 1.188 Hz | 0.957 Hz | 0.957 to 1.045 Hz | model |
-| Model against transistors | test-mode corner | at most 10 % | 0.48 % | 0.14 to 0.48 % | model and extracted core |
-| THD | 300 mVrms differential output, 1 kHz | at most 1 % | 0.081 % | 0.065 to 0.081 % | extracted core |
-| Input noise | 100 Hz to 10 kHz, tt, .noise estimate | at most 40 µVrms | 18.4 µVrms | | extracted core |
-| Analog power | tt, clocks running, buffer off | at most 250 nW | 209 nW | | extracted core |
+| Upper −3 dB bandwidth | | at least 5 kHz | 6.07 kHz | 6.07 to 9.18 kHz | extracted core |
+| Test-mode corner | 12 ms step, fitted | 12.72 to 19.08 Hz | 14.83 Hz | 14.83 to 15.53 Hz (15.18 Hz at tt) | extracted core |
+| Test-mode corner over mismatch | 16 samples at tt | 12.72 to 19.08 Hz | 14.98 Hz | 14.98 to 15.40 Hz | extracted core |
+| Normal-mode corner | step on the model | 0.792 to 1.188 Hz | 0.945 Hz | 0.945 to 1.005 Hz | model |
+| Model against transistors | test-mode corner | at most 10 % | 1.12 % | 0.66 to 1.12 % | model and extracted core |
+| Spread of the 12 ms capture | steps 5.2 ms to 30 ms after reset | at most 1 % | 0.14 % | 0.09 to 0.14 % | model |
+| 12 ms capture against a 60 ms record | | at most 2 % | 2.14 %, missed | 0.49 to 2.14 % | model |
+| THD | 300 mVrms differential output, 1 kHz | at most 1 % | 0.061 % | 0.058 to 0.061 % | extracted core |
+| Input noise | 100 Hz to 10 kHz, tt, .noise estimate | at most 40 µVrms | 18.5 µVrms | | extracted core |
+| Analog power | tt, clocks running, buffer off | at most 250 nW | 227 nW | | extracted core |
 | Differential phase margin | | at least 60° | 89.3° | 89.3 to 89.3° | extracted core |
-| Common-mode phase margin | | at least 45° | 63.3° | 63.3 to 83.5° | extracted core |
-| Test buffer phase margin | 50 pF and 1 MΩ | at least 45° | 58.9° | 58.9 to 77.9° | schematic buffer, extracted core |
-| Reference current | after 10 µs and 1 ms supply ramps | at least 2 nA | 7.67 nA | 7.67 to 12.43 nA | schematic bias |
-| Reference settling | after the ramp | at most 1000 µs | 91 µs | 9 to 91 µs | schematic bias |
-| x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 1.04 mV | 0.32 to 1.04 mV | extracted core |
-| Test-mode corner, 70 °C over 0 °C | tt | at most 1.1 (stretch) | 1.013 | | extracted core |
+| Common-mode phase margin | | at least 45° | 66.9° | 66.9 to 85.2° | extracted core |
+| Test buffer phase margin | 50 pF and 1 MΩ | at least 45° | 60.5° | 60.5 to 79.1° | schematic buffer, extracted core |
+| Reference current | after 10 µs and 1 ms supply ramps | at least 2 nA | 7.67 nA | 7.67 to 12.44 nA | schematic bias |
+| Reference settling | after the ramp | at most 1000 µs | 70 µs | 8 to 70 µs | schematic bias |
+| x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 0.66 mV | 0.04 to 0.66 mV | extracted core |
+| x's steady state against vx | test mode, and 250 Hz with the leakage | −20 to 20 mV | −7.9 mV | −7.9 to 0.7 mV | extracted core |
+| Smaller input window at x's steady state | | at least 50 mV | 79.6 mV | 79.6 to 102.6 mV | extracted core |
+| Output offset before the step | 16 samples at tt | −30 to 30 mV | −25.7 mV | −25.7 to 22.4 mV | extracted core |
+| x against vx as hold falls | vdda late, vddd late, vdda dip | at most 10 mV | 0.67 mV | 0.04 to 0.67 mV | extracted core |
+| vdda up to hold's fall | vdda late, vddd late, vdda dip | at least 2 ms | 2.06 ms | 2.06 to 4.46 ms | extracted core |
+| ready high with vdda under 1.5 V | vdda late and vddd late | 0 µs | 0 µs | | extracted core |
+| ready high with vdda under 1.5 V | vdda to 0 V in 10 µs for 200 µs | 0 µs | 1.30 µs, missed | 0 to 1.30 µs | extracted core |
+| vdda's current with vddd at 0 V | over its current in reset | at most 100 nA | 5.6 nA | 5.0 to 5.6 nA | extracted core |
+| Test-mode corner, 70 °C over 0 °C | tt | at most 1.1 (stretch) | 1.007 | | extracted core |
 | Logic testbench and reset test | RTL in Icarus | 0 failures | 0 | | RTL |
-| Stock flow on sky130hd | slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 19.39 ns, hold 0.128 ns | | flow |
+| Stock flow on sky130hd | slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 19.38 ns, hold 0.114 ns | | flow |
 
-The core measures 228 µm by 294 µm (66,951 µm²). The logic is 58 flip-flops of sky130_fd_sc_hd.
+The core measures 228 µm by 294 µm (66,969 µm²). The logic is 58 flip-flops of sky130_fd_sc_hd.
 
 ## Test-mode procedure
 
 A tester measures the high-pass corner in test mode from one step.
 
 1. Hold rst_n low with test high and the clock running, and bring the inputs to their common mode.
-2. Release rst_n. hold falls about 2.05 ms later, and ready rises 3 ms after that.
+2. Release rst_n. hold falls about 2.05 ms after the later of rst_n's release and the bias-good flag's rise, and ready rises 3 ms after that.
 3. At any time after ready is high, apply a differential input step of 20 mV (10 mV on each input in opposite directions).
 4. Capture tpp − tpn for 12 ms from the step, with at least 100 samples.
 5. Fit the capture with tools/fit_corner.py, which fits the second-order step response y(t) = A·L⁻¹{(s + ω_p)/(s² + s·ω_p + ω_hp·ω_p)} + offset with A, ω_hp, ω_p and the offset free, and reports f_hp = ω_hp/2π:
@@ -102,7 +112,7 @@ A tester measures the high-pass corner in test mode from one step.
    The capture is a text file of time and voltage columns, and STEP_TIME is the time of the step in the capture's own time base. The fit leaves out the first 0.2 ms after the step.
 6. Accept the part when f_hp lies between 12.72 Hz and 19.08 Hz.
 
-A single-exponential fit is biased by more than the window allows, because the SAFR's pre-filter puts a second pole about ten times above the corner. The dither lowers the fitted corner by about 5 % against a fixed transfer slot at tt (14.74 Hz against 15.57 Hz, both from `signoff sim` of the step bench on commit 2fc428d, the fixed slot from a scratch copy of its logic), because its ripple is not part of the fitted model. The figures in the results table include it.
+A single-exponential fit is biased by more than the window allows, because the SAFR's pre-filter puts a second pole about ten times above the corner. Test mode keeps its transfer in the first sample period of each feedback period, so the reading does not depend on when the step comes. On the model, captures of steps from 5.2 ms to 30 ms after reset read within 0.15 % of each other at every corner (the model_alone bench). Against the corner of a 60 ms record the 12 ms capture reads up to 2.14 % high at ss_cold (Known limits).
 
 ## Real-number model
 
@@ -120,17 +130,17 @@ model/crusa_model.sv is a real-number SystemVerilog model of the whole amplifier
 | stop_s | length of the run | 17.3 ms |
 | record | file of time, differential output, x's common mode against vx and the differential voltage on C_B | model.txt |
 
-Every circuit parameter is a plusarg too, and the defaults are rounded tt values. doc/model.md gives the equations and the full list. The model bench (tools/model_bench.py) reads the parameters at each corner from block simulations of the extracted core: the capacitances from the extraction, the OTA's transconductance, output conductance and loads from an .ac of the core, the common-mode loop from Tian's method, and C_C's effective value and each side's injected charge from two transients of one transfer. It then runs the model and the transistor step side by side.
+Every circuit parameter is a plusarg too, and the defaults are rounded tt values. doc/model.md gives the equations and the full list. The model bench (tools/model_bench.py) reads the parameters at each corner from block simulations of the extracted core: the capacitances from the extraction, the OTA's transconductance, output conductance and loads from an .ac of the core, the common-mode loop from Tian's method, C_C's effective value and each side's injected charge from two transients of one transfer, and each side's leakage out of x from the current in the OTA deck's ties at its operating point. It then runs the model and the transistor step side by side. The model carries no term for the capacitance that each transfer returns from x to vx, so it does not follow x's common mode as the circuit does.
 
 In the run of the results table the model bench gave the following.
 
 | Corner | Normal-mode corner, model | Test-mode corner, model | Test-mode corner, transistors | Agreement |
 |---|---|---|---|---|
-| tt | 1.006 Hz | 14.68 Hz | 14.74 Hz | 0.41 % |
-| ss_cold | 0.957 Hz | 14.06 Hz | 14.13 Hz | 0.48 % |
-| ff_hot | 1.045 Hz | 15.24 Hz | 15.26 Hz | 0.14 % |
+| tt | 0.974 Hz | 15.01 Hz | 15.18 Hz | 1.12 % |
+| ss_cold | 0.945 Hz | 14.73 Hz | 14.83 Hz | 0.66 % |
+| ff_hot | 1.005 Hz | 15.40 Hz | 15.53 Hz | 0.84 % |
 
-`make records` runs the records that are too long for transistors on the tt parameters in model/params_tt.txt, and writes doc/model_records.md. Its run on commit 772b969 gave the following.
+`make records` runs the records that are too long for transistors on the tt parameters in model/params_tt.txt, and writes doc/model_records.md. Its run on commit 772b969, before the restoring path was added, gave the following. It was not run again, so the power-up record's figure for x's common mode describes that earlier circuit.
 
 | Record | Result |
 |---|---|
@@ -159,9 +169,9 @@ The spectrum covers the four whole cycles from which the THD figure is taken. Th
 
 ## Known limits
 
-- In a fast dip of vdda (to 0 V in 10 µs), ready stays high for up to 1.2 µs while vdda is already below 1.5 V (1.16 µs at ss_cold, 0.17 µs at tt), because the bias-good flag trails vdda by about 1.8 µs. hold rises and the sequence starts over as soon as the flag falls, so x still lands on vx when hold falls again. Treat ready as valid only while vdda is within its range.
+- In a fast dip of vdda (to 0 V in 10 µs), ready stays high for up to 1.3 µs while vdda is already below 1.5 V (1.30 µs at ss_cold, 0.35 µs at tt), because the bias-good flag trails vdda by about 1.8 µs. hold rises and the sequence starts over as soon as the flag falls, so x still lands on vx when hold falls again. Treat ready as valid only while vdda is within its range.
 - A fall of vdda slower than about 20 mV/µs reaches the flag only when the reference stops, near 0.7 V.
-- On the model, the 12 ms capture of the test mode reads up to 2.2 % above the corner of a 60 ms record at ss_cold (0.5 % at tt and ff_hot), because the window is short against the corner's time constant there.
+- On the model, the 12 ms capture of the test mode reads up to 2.14 % above the corner of a 60 ms record at ss_cold (0.49 % at tt and 0.66 % at ff_hot), because the window is short against the corner's time constant there.
 - The output offset in the results table is taken over the feedback period before the step, about 3 ms after hold falls, when the differential loop has settled only part of the way to its DC value.
 - x's common mode settles within a few millivolts of vx on the transistors (xeq), but the model carries no restoring term, so its power-up record of x's common mode (Real-number model) predates the restoring path and overstates the rise.
 - The noise figure is an estimate from .noise with the switches held static, because ngspice has no periodic noise analysis. It leaves out the sampled noise of the SAFR.
