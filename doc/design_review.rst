@@ -203,7 +203,7 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - P1
      - vx was set low so that x would ride up on the parasitic. With x held on vx the lower input window was 40 mV at ss_cold and 49 mV at tt.
      - high
-     - Fixed. vx comes from a reference stack of five 0.55/20 µm NMOS in series instead of three 1/20 µm, which lifts it by about 50 mV, so with x on vx both windows are about 80 mV at ss_cold. The crossings were not run again.
+     - Fixed at the corners. vx comes from a reference stack of five 0.55/20 µm NMOS in series instead of three 1/20 µm, which lifts it by about 50 mV, so with x on vx both windows are about 80 mV at ss_cold. At the crossing of slow transistors with fast passives (ss_cold_fastrc) the upper window is 47.6 mV, and that stands on the pending list.
      - xeq's window at every corner, and the windows that every amplifier bench prints.
    * - P2
      - About 57 fA leaks out of each x at ff_hot, which moved x's common mode by about 14 mV at 250 Hz with the restoring strength of the time, and the model had no leakage term.

@@ -64,7 +64,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) an
 
 Test mode's transfer in the first sample period raised the tt corner from 14.74 Hz to 15.57 Hz (`signoff sim` of the step bench on commit 750e8c8), and the restoring units, the balance devices and the re-centred vx then took it to 15.18 Hz.
 
-The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run, on commit 094fc95, before vx was re-centred, the restoring path was added and the switch drivers moved to vdda. They have not been run since, and that stands in signoff/pending.
+The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run, on commit 4b5deac. Every row was met at every crossing, but at ss_cold_fastrc (slow transistors with fast passives, 0 °C, 1.62 V) the upper input window with x on vx was 47.6 mV, against the 50 mV that both windows must keep, and that stands in signoff/pending.
 
 ## Layout
 

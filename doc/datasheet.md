@@ -178,4 +178,4 @@ The spectrum covers the four whole cycles from which the THD figure is taken. Th
 - The normal-mode corner is known from the model only. A transistor run would need seconds of circuit time.
 - Mismatch is run for the test-mode corner and the output offset only, at tt, over 16 samples.
 - The model's THD is far below the transistors', because it models only the input pair's nonlinearity. Use the transistor figure.
-- The crossings of the ranges (doc/crossings.md) were last run before vx was re-centred and the restoring path was added.
+- At slow transistors with fast passives, 0 °C and 1.62 V (a crossing of the ranges, doc/crossings.md) the upper input window of the inverter pair is 47.6 mV with x on vx, below the 50 mV that the design keeps elsewhere. Every row was met there.
