@@ -23,7 +23,9 @@ TRANSFER_LEVEL = 0.05
 RSHUNT = 1e15
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
-# Test mode as the transistor step bench runs it
+# Test mode, the step 0.11 ms after ready as in the transistor step bench
+# The model releases its reset at 40 us and the transistor decks at 300 us, so the same step
+# comes at 5.2 ms on the model and at 5.45 ms on the transistors.
 TEST_RUN = {"test": 1, "step_s": 5.2e-3, "step_v": 0.02, "stop_s": 17.3e-3,
             "steps_per_slot": 8, "record_every": 1, "record_from_s": 0.0}
 TEST_FIT = ["--step", "5.2e-3", "--length", "12e-3"]
