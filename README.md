@@ -12,7 +12,7 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit 771dfa2 with an empty HOME. It took 21 minutes on 8 cores and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner of their rows and all four of its planted faults caught. The two rows that it missed, capture_error and vdda_dip_ready, stand in signoff/pending with their best figures and reasons, and so do the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off.
+The last whole run was `.ci/run` on a clean clone of commit 771dfa2 with an empty HOME. It took 21 minutes on 8 cores and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner of their rows and all four of its planted faults caught. The two rows that it missed, capture_error and vdda_dip_ready, stand in signoff/pending with their best figures and reasons, and so do the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off. The same run on commit 714a626, after failure notes and a comment in tools/model_bench.py changed, exited 0 in 19 minutes with the same verdicts and the same table, to the last digit.
 
 In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
 
