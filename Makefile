@@ -64,11 +64,15 @@ flow: venv
 	bash tools/flow.sh
 
 # Run the model records that are too long for the transistors, outside CI
+# The power-up record is compared with the xeq bench's run at tt, by default that of the last
+# signoff run in this checkout.
+XEQ ?= build/signoff/crusa/spec/xeq/tt/command.log
+
 records: build/crusa_model.vvp build/crusa_model_nodither.vvp venv
-	$(PYTHON) tools/model_records.py
+	$(PYTHON) tools/model_records.py --xeq $(XEQ)
 
 records-settle records-thd: build/crusa_model.vvp venv
-	$(PYTHON) tools/model_records.py $(@:records-%=%)
+	$(PYTHON) tools/model_records.py --xeq $(XEQ) $(@:records-%=%)
 
 records-offset: build/crusa_model.vvp build/crusa_model_nodither.vvp venv
 	$(PYTHON) tools/model_records.py offset

@@ -18,6 +18,7 @@ module crusa_model;
     real c_b = 1.50e-12;
     real c_ccl = 12.0e-15;
     real c_p = 4.2e-15;
+    real c_m = 55.0e-15;
     real q_inj_p = 0.35e-15;
     real q_inj_n = 0.39e-15;
     real i_leak_p = 0.0;
@@ -64,7 +65,7 @@ module crusa_model;
 
     // Per side: charge on x and on the output, voltages of the SAFR's floating plates
     real q_x[2], q_o[2];
-    real v_a[2], v_b[2], v_c[2], v_l[2];
+    real v_a[2], v_b[2], v_c[2], v_l[2], v_m[2];
     real v_x[2], v_o[2];
     logic a_on_output, c_on_x;
     real now_s;
@@ -86,7 +87,7 @@ module crusa_model;
 
     // Node totals follow the switches that the charges were last shared through
     function real x_total(input int side);
-        return c_in + c_f + c_x + c_xb + (c_on_x ? c_ccl + c_p : 0.0);
+        return c_in + c_f + c_x + c_xb + (c_on_x ? c_ccl + c_p + c_m : 0.0);
     endfunction
 
     function real o_total(input int side);
@@ -152,6 +153,7 @@ module crusa_model;
             v_b[side] = vcm;
             v_c[side] = vcm;
             v_l[side] = vcm;
+            v_m[side] = vx;
             charge_from_voltages(side, t);
         end
     endtask
@@ -168,20 +170,22 @@ module crusa_model;
             if (xfer_was === 1'b1 && xfer === 1'b0) begin
                 v_c[side] = v_x[side];
                 v_l[side] = vx;
-                q_x[side] -= c_ccl * (v_x[side] - vx) + c_p * v_x[side];
+                v_m[side] = v_x[side];
+                q_x[side] -= c_ccl * (v_x[side] - vx) + (c_p + c_m) * v_x[side];
                 q_x[side] += side == P ? q_inj_p : q_inj_n;
             end
 
             if (s1_was === 1'b0 && s1 === 1'b1)
                 q_o[side] += c_a * v_a[side];
             if (xfer_was === 1'b0 && xfer === 1'b1) begin
-                q_c = c_ccl * (v_c[side] - v_l[side]) + c_p * v_c[side];
+                q_c = c_ccl * (v_c[side] - v_l[side]) + c_p * v_c[side] + c_m * v_m[side];
                 v_l[side] = vx;
                 q_x[side] += q_c;
             end
             if (chg_was === 1'b0 && chg === 1'b1) begin
                 q_c = c_ccl * (v_c[side] - v_l[side]) + c_p * v_c[side];
                 v_l[side] = vcm;
+                v_m[side] = vx;
                 total = c_b * v_b[side] + q_c + c_ccl * vcm;
                 capacitance = c_b + c_ccl + c_p;
                 if (s1b === 1'b1) begin
@@ -258,6 +262,7 @@ module crusa_model;
         void'($value$plusargs("c_b=%f", c_b));
         void'($value$plusargs("c_ccl=%f", c_ccl));
         void'($value$plusargs("c_p=%f", c_p));
+        void'($value$plusargs("c_m=%f", c_m));
         void'($value$plusargs("q_inj_p=%f", q_inj_p));
         void'($value$plusargs("q_inj_n=%f", q_inj_n));
         void'($value$plusargs("i_leak_p=%f", i_leak_p));

@@ -205,13 +205,15 @@ def test_model_only_runs_no_transistor_step(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / "ota").exists()
 
 
-def synthetic_transfers(c_ccl, c_p, q0_p, q0_n):
-    """Transfer charges of both runs from a known C_C and parasitic."""
+def synthetic_transfers(c_ccl, c_p, q0_p, q0_n, c_m=50e-15):
+    """Transfer charges of the three runs from a known C_C, parasitic and middle node."""
     level = model_bench.TRANSFER_LEVEL
     slope = c_ccl + c_p
     plus = {"q_p": q0_p + slope * level, "q_n": q0_n - slope * level}
     minus = {"q_p": q0_p - slope * level, "q_n": q0_n + slope * level}
-    return plus, minus
+    back = (slope + c_m) * model_bench.X_SHIFT
+    shifted = {"q_p": q0_p - back, "q_n": q0_n - back}
+    return plus, minus, shifted
 
 
 def known_blocks():
@@ -227,9 +229,10 @@ def known_blocks():
 def test_transfer_slope_known_answer(c_p):
     print(f"checking C_p and the injected charges with C_p at {c_p * 1e15:g} fF")
     core, ota = known_blocks()
-    plus, minus = synthetic_transfers(core["c_ccl"], c_p, 0.3e-15, 0.5e-15)
-    found = model_bench.model_parameters(core, ota, plus, minus, 1.8)
+    plus, minus, shifted = synthetic_transfers(core["c_ccl"], c_p, 0.3e-15, 0.5e-15)
+    found = model_bench.model_parameters(core, ota, plus, minus, shifted, 1.8)
     assert found["c_p"] == pytest.approx(c_p, rel=1e-9)
+    assert found["c_m"] == pytest.approx(50e-15, rel=1e-9)
     assert found["q_inj_p"] == pytest.approx(0.3e-15 - c_p * 0.24, rel=1e-9)
     assert found["q_inj_n"] == pytest.approx(0.5e-15 - c_p * 0.24, rel=1e-9)
 
@@ -237,15 +240,34 @@ def test_transfer_slope_known_answer(c_p):
 def test_swapped_transfer_runs_fail():
     print("checking that the transfer runs in the wrong order give no parameters")
     core, ota = known_blocks()
-    plus, minus = synthetic_transfers(core["c_ccl"], 4e-15, 0.3e-15, 0.5e-15)
+    plus, minus, shifted = synthetic_transfers(core["c_ccl"], 4e-15, 0.3e-15, 0.5e-15)
     with pytest.raises(ValueError):
-        model_bench.model_parameters(core, ota, minus, plus, 1.8)
+        model_bench.model_parameters(core, ota, minus, plus, shifted, 1.8)
+
+
+@pytest.mark.parametrize("c_m", [20e-15, 60e-15])
+def test_middle_node_known_answer(c_m):
+    print(f"checking the middle node's share with it at {c_m * 1e15:g} fF")
+    core, ota = known_blocks()
+    plus, minus, shifted = synthetic_transfers(core["c_ccl"], 4e-15, 0.3e-15, 0.5e-15, c_m)
+    found = model_bench.model_parameters(core, ota, plus, minus, shifted, 1.8)
+    assert found["c_m"] == pytest.approx(c_m, rel=1e-9)
+    assert found["c_p"] == pytest.approx(4e-15, rel=1e-9)
+
+
+def test_x_shift_with_the_wrong_sign_fails():
+    print("checking that a run with x moved the wrong way gives no parameters")
+    core, ota = known_blocks()
+    plus, minus, shifted = synthetic_transfers(core["c_ccl"], 4e-15, 0.3e-15, 0.5e-15)
+    mirrored = {side: plus[side] + minus[side] - shifted[side] for side in shifted}
+    with pytest.raises(ValueError):
+        model_bench.model_parameters(core, ota, plus, minus, mirrored, 1.8)
 
 
 def test_leakage_is_carried_per_side():
     print("checking that each side's leakage reaches the model with its sign")
     core, ota = known_blocks()
-    plus, minus = synthetic_transfers(core["c_ccl"], 4e-15, 0.3e-15, 0.5e-15)
-    found = model_bench.model_parameters(core, ota, plus, minus, 1.8)
+    plus, minus, shifted = synthetic_transfers(core["c_ccl"], 4e-15, 0.3e-15, 0.5e-15)
+    found = model_bench.model_parameters(core, ota, plus, minus, shifted, 1.8)
     assert found["i_leak_p"] == pytest.approx(3e-15)
     assert found["i_leak_n"] == pytest.approx(-2e-15)

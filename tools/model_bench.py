@@ -20,6 +20,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_SIDE = 2.15
 SLOT = 15.625e-6
 TRANSFER_LEVEL = 0.05
+X_SHIFT = 0.03
 RSHUNT = 1e15
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
@@ -377,8 +378,8 @@ def pwl(levels, start_high):
     return "pwl(" + " ".join(points) + ")"
 
 
-def transfer_deck(header, netlist, vcm, vx, level):
-    """One transfer with x held at vx and each output held at vcm plus or minus level."""
+def transfer_deck(header, netlist, vcm, vx, level, shift=0.0):
+    """One transfer with x held at vx plus shift and each output at vcm plus or minus level."""
     start = 40e-6
     phases = {
         "s1": (True, [(5e-6, False), (start, True), (start + SLOT, False)]),
@@ -420,8 +421,8 @@ vfbp fbp 0 {vcm + level:.6f}
 vfbn fbn 0 {vcm - level:.6f}
 vop otap 0 {vcm + level:.6f}
 von otan 0 {vcm - level:.6f}
-vxp xpin 0 {vx:.6f}
-vxn xnin 0 {vx:.6f}
+vxp xpin 0 {vx + shift:.6f}
+vxn xnin 0 {vx + shift:.6f}
 rxp xpin xcore.xp 1k
 rxn xnin xcore.xn 1k
 .nodeset v(xcore.xota_cmfb)={{vdd-0.82}} v(vx)={vx:.4f} v(vcm)={vcm:.4f}
@@ -442,16 +443,21 @@ meas tran q_n integ vxn#branch from={begin:.6g} to={end:.6g}
 """
 
 
-def model_parameters(core, ota, plus, minus, vdd):
+def model_parameters(core, ota, plus, minus, shifted, vdd):
     """The model's parameters from the extraction and the block simulations."""
     parameters = {name: core[name] for name in ("c_in", "c_f", "c_xb", "c_a", "c_b", "c_ccl")}
 
     # Transfer: charge that reaches x with C_C at vcm +/- level, both sides
     slope = ((plus["q_p"] - minus["q_p"]) - (plus["q_n"] - minus["q_n"])) / (4 * TRANSFER_LEVEL)
     parameters["c_p"] = slope - core["c_ccl"]
+    returned = 0.0
     for side in "pn":
         common = (plus[f"q_{side}"] + minus[f"q_{side}"]) / 2
         parameters[f"q_inj_{side}"] = common - parameters["c_p"] * (ota["vcm_v"] - ota["vx_v"])
+        returned += (common - shifted[f"q_{side}"]) / X_SHIFT / 2
+
+    # Middle node: what a transfer returns from x to vx beyond C_C, from x held off vx
+    parameters["c_m"] = returned - slope
 
     # Amplifier: x's own capacitance, output conductance and load
     parameters["g_m"] = ota["gm_s"]
@@ -472,7 +478,7 @@ def model_parameters(core, ota, plus, minus, vdd):
     parameters["vx"] = ota["vx_v"]
     parameters["vin"] = vdd / 2
 
-    for name in ("c_in", "c_f", "c_a", "c_b", "c_ccl", "c_p", "c_x", "c_l", "g_m", "g_o",
+    for name in ("c_in", "c_f", "c_a", "c_b", "c_ccl", "c_p", "c_m", "c_x", "c_l", "g_m", "g_o",
                  "g_cm", "i_sat"):
         if not parameters[name] > 0:
             raise ValueError(f"{name} = {parameters[name]:.4g} is not positive")
@@ -529,7 +535,7 @@ def read_parameters(path):
 
 
 def simulate_blocks(pool, work, header, netlist, tails, units, wires, vdd, corner):
-    """The model's parameters from the OTA deck and the two transfer decks."""
+    """The model's parameters from the OTA deck and the three transfer decks."""
     print("model_bench: simulating the OTA and its loads", file=sys.stderr)
     ota = pool.submit(run_spice, work / "ota", ota_deck(header, netlist, tails),
                       ["vx_v", "vcm_v", "x_off_mv", "out_cm_mv", "i_sat", "gm_s",
@@ -539,14 +545,16 @@ def simulate_blocks(pool, work, header, netlist, tails, units, wires, vdd, corne
         raise RuntimeError(f"x is {ota['x_off_mv']:.1f} mV off vx at the operating point")
 
     print("model_bench: simulating the transfer charge", file=sys.stderr)
+    runs = (("plus", TRANSFER_LEVEL, 0.0), ("minus", -TRANSFER_LEVEL, 0.0),
+            ("x_shifted", 0.0, X_SHIFT))
     transfers = [pool.submit(run_spice, work / f"transfer_{name}",
-                             transfer_deck(header, netlist, ota["vcm_v"], ota["vx_v"],
-                                           sign * TRANSFER_LEVEL), ["q_p", "q_n"])
-                 for name, sign in (("plus", 1), ("minus", -1))]
-    plus, minus = (job.result() for job in transfers)
+                             transfer_deck(header, netlist, ota["vcm_v"], ota["vx_v"], level,
+                                           shift), ["q_p", "q_n"])
+                 for name, level, shift in runs]
+    plus, minus, shifted = (job.result() for job in transfers)
 
     core = core_capacitances(units, wires, ota["c_unit"])
-    parameters = model_parameters(core, ota, plus, minus, vdd)
+    parameters = model_parameters(core, ota, plus, minus, shifted, vdd)
     write_parameters(work / "model_params.txt", parameters, corner)
     return ota, parameters
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import tempco
 from model_bench import read_parameters
 from thd import harmonics
 from wavefile import read_wave
@@ -21,11 +22,14 @@ MODEL = ROOT / "build" / "crusa_model.vvp"
 NO_DITHER = ROOT / "build" / "crusa_model_nodither.vvp"
 WORK = ROOT / "build" / "records"
 REPORT = ROOT / "doc" / "model_records.md"
+XEQ_LOG = ROOT / "build" / "signoff" / "crusa" / "spec" / "xeq" / "tt" / "command.log"
 
-# Power-up in normal mode
+# Power-up in normal mode, against the equilibrium from the transistors
 SETTLE_STOP = 10.0
+NORMAL_RATE_HZ = 250.0
 X_TOLERANCE_MV = 1.0
 OFFSET_TOLERANCE_MV = 0.1
+XEQ_AGREEMENT_MV = 10.0
 
 # Distortion at 1 kHz
 THD_LEVELS_MVRMS = [50, 100, 200, 300, 500]
@@ -44,11 +48,22 @@ def gain(parameters):
     return parameters["c_in"] / (parameters["c_f"] + parameters["c_xb"])
 
 
-def x_final_mv(parameters):
-    """x's common mode against vx once every transfer carries no net charge."""
-    transfer = parameters["c_ccl"] + parameters["c_p"]
+def x_final_mv(parameters, rate_hz=NORMAL_RATE_HZ):
+    """x's common mode against vx once the transfers and the leakage carry no net charge.
+
+    Each transfer pushes C_p (vcm - vx) + q_inj into x and returns (C_Cl + C_p + C_m) times
+    x's distance from vx, while the leakage takes I_leak / f_fb out between transfers."""
+    restoring = parameters["c_ccl"] + parameters["c_p"] + parameters["c_m"]
     injected = (parameters["q_inj_p"] + parameters["q_inj_n"]) / 2
-    return 1e3 * (parameters["c_p"] * (parameters["vcm"] - parameters["vx"]) + injected) / transfer
+    leaked = (parameters["i_leak_p"] + parameters["i_leak_n"]) / 2 / rate_hz
+    push = parameters["c_p"] * (parameters["vcm"] - parameters["vx"]) + injected - leaked
+    return 1e3 * push / restoring
+
+
+def read_xeq(path):
+    """x's equilibrium at 250 Hz and in test mode from an xeq run's log."""
+    text = Path(path).read_text()
+    return {name: tempco.read_figure(text, name) for name in ("x_eq_normal_mv", "x_eq_test_mv")}
 
 
 def settle_time(time, value, final, tolerance):
@@ -79,13 +94,15 @@ def run_model(model, folder, parameters, run):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def settle(parameters):
+def settle(parameters, xeq):
     """Output offset and x's common mode from reset in normal mode."""
     run = {"test": 0, "stop_s": SETTLE_STOP, "steps_per_slot": 2, "record_every": 16}
     time, output, x = run_model(MODEL, WORK / "settle", parameters, run)
     final_x = x_final_mv(parameters)
     final_output = 1e3 * output[-1]
     return {
+        "xeq_normal_mv": xeq["x_eq_normal_mv"],
+        "xeq_difference_mv": 1e3 * x[-1] - xeq["x_eq_normal_mv"],
         "x_final_mv": final_x,
         "x_end_mv": 1e3 * x[-1],
         "x_settle_s": settle_time(time, 1e3 * x, final_x, X_TOLERANCE_MV),
@@ -122,6 +139,18 @@ def offset(parameters, model, frequency, dither):
             "offset_mv": 1e3 * float(np.mean(np.interp(grid, time, output)))}
 
 
+def describe(path):
+    """Where a log came from: its path under the checkout and the commit checked out."""
+    path = Path(path).resolve()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    try:
+        path = path.relative_to(ROOT)
+    except ValueError:
+        pass
+    return f"{path}, in a checkout of commit {commit}"
+
+
 def attempt(job, *arguments):
     try:
         return {"ok": True, **job(*arguments)}
@@ -129,11 +158,11 @@ def attempt(job, *arguments):
         return {"ok": False, "error": str(error)}
 
 
-def collect(parts, parameters):
+def collect(parts, parameters, xeq):
     """Run the asked parts, at most two models at a time."""
     jobs = []
     if "settle" in parts:
-        jobs.append(("settle", settle, (parameters,)))
+        jobs.append(("settle", settle, (parameters, xeq)))
     if "thd" in parts:
         jobs += [("thd", distortion, (parameters, level)) for level in THD_LEVELS_MVRMS]
     if "offset" in parts:
@@ -148,11 +177,11 @@ def collect(parts, parameters):
     return results
 
 
-def number(value, digits=3):
-    return "not reached" if value is None else f"{value:.{digits}g}"
+def number(value, unit, digits=3):
+    return "never" if value is None else f"{value:.{digits}g} {unit}"
 
 
-def write_report(results, parameters):
+def write_report(results, parameters, xeq_source):
     lines = [
         "# Model records",
         "",
@@ -173,20 +202,32 @@ def write_report(results, parameters):
             failed.append(f"power-up: {result['error']}")
             lines += [f"The power-up record failed: {result['error']}.", ""]
             continue
+        agreed = abs(result["xeq_difference_mv"]) <= XEQ_AGREEMENT_MV
+        if not agreed:
+            failed.append(f"power-up: x at {SETTLE_STOP:g} s lies "
+                          f"{result['xeq_difference_mv']:.2f} mV from the xeq bench's equilibrium")
         lines += [
-            f"The record starts at reset and runs {SETTLE_STOP:g} s. x's common mode leaves vx as "
-            "the transfers add the charge of C_C's parasitic share and of the switches, and it "
-            f"settles where a transfer carries no net charge, {result['x_final_mv']:.1f} mV above vx "
-            "by the parameters.",
+            f"The record starts at reset and runs {SETTLE_STOP:g} s at the 250 Hz feedback rate. "
+            "Each transfer pushes the charge of C_C's parasitic share and of the switches into x, "
+            "the leakage takes charge out between transfers, and C_C and the transfer switch's "
+            "middle node return x toward vx, so x's common mode settles where these balance, "
+            f"{result['x_final_mv']:.2f} mV from vx by the parameters.",
+            "",
+            f"The xeq bench finds the same equilibrium on the transistors. Its run at tt "
+            f"({xeq_source}) gave {result['xeq_normal_mv']:.2f} mV at 250 Hz, and the record "
+            f"ends {result['xeq_difference_mv']:.2f} mV from it, "
+            + ("within" if agreed else "outside")
+            + f" the {XEQ_AGREEMENT_MV:g} mV that the model must keep.",
             "",
             "| Quantity | Value |",
             "|---|---|",
             f"| x against vx, settled value from the parameters | {result['x_final_mv']:.2f} mV |",
             f"| x against vx at {SETTLE_STOP:g} s | {result['x_end_mv']:.2f} mV |",
-            f"| x first more than 10 mV from vx | {number(result['x_over_10mv_s'])} s |",
-            f"| x within {X_TOLERANCE_MV:g} mV of its settled value | {number(result['x_settle_s'])} s |",
+            f"| x against vx at 250 Hz from the xeq bench | {result['xeq_normal_mv']:.2f} mV |",
+            f"| x first more than 10 mV from vx | {number(result['x_over_10mv_s'], 's')} |",
+            f"| x within {X_TOLERANCE_MV:g} mV of its settled value | {number(result['x_settle_s'], 's')} |",
             f"| Differential output offset at {SETTLE_STOP:g} s | {result['offset_end_mv']:.3f} mV |",
-            f"| Output offset within {OFFSET_TOLERANCE_MV:g} mV of that | {number(result['offset_settle_s'])} s |",
+            f"| Output offset within {OFFSET_TOLERANCE_MV:g} mV of that | {number(result['offset_settle_s'], 's')} |",
             "",
         ]
 
@@ -227,6 +268,8 @@ def write_report(results, parameters):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parts", nargs="*", help="settle, thd or offset; all three when none is named")
+    parser.add_argument("--xeq", type=Path, default=XEQ_LOG,
+                        help="log of an xeq run at tt, for the power-up record's comparison")
     args = parser.parse_args(argv)
     args.parts = args.parts or ["settle", "thd", "offset"]
     unknown = set(args.parts) - {"settle", "thd", "offset"}
@@ -235,6 +278,7 @@ def main(argv=None):
 
     try:
         parameters = read_parameters(PARAMETERS)
+        xeq = read_xeq(args.xeq) if "settle" in args.parts else None
     except (OSError, ValueError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1
@@ -248,10 +292,12 @@ def main(argv=None):
     store = WORK / "results.json"
     WORK.mkdir(parents=True, exist_ok=True)
     results = json.loads(store.read_text()) if store.exists() else {}
-    results.update(collect(args.parts, parameters))
+    results.update(collect(args.parts, parameters, xeq))
+    if "settle" in args.parts:
+        results["xeq_source"] = describe(args.xeq)
     store.write_text(json.dumps(results, indent=1))
 
-    failed = write_report(results, parameters)
+    failed = write_report(results, parameters, results.get("xeq_source", "not recorded"))
     print(f"model_records: wrote {REPORT}", file=sys.stderr)
     for item in failed:
         print(f"model_records: failed: {item}", file=sys.stderr)

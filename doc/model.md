@@ -4,14 +4,14 @@ model/crusa_model.sv is a real-number SystemVerilog model of Crusa for Icarus (`
 
 ## Equations
 
-Each side has two active nodes, x and the output o, and the SAFR's floating plates sa (C_A), sb (C_B), cc (C_C's top plate) and cl (its lower plate). The model keeps the charge on x and on o and solves their capacitance matrix for the voltages:
+Each side has two active nodes, x and the output o, and the SAFR's floating plates sa (C_A), sb (C_B), cc (C_C's top plate) and cl (its lower plate), and the transfer switch's middle node mid. The model keeps the charge on x and on o and solves their capacitance matrix for the voltages:
 
     q_x = K_x·v_x − C_F·v_o − C_in·v_in − C_xb·v_b − xfer·C_Cl·vx
     q_o = K_o·v_o − C_F·v_x
-    K_x = C_in + C_F + C_x + C_xb + xfer·(C_Cl + C_p)
+    K_x = C_in + C_F + C_x + C_xb + xfer·(C_Cl + C_p + C_m)
     K_o = C_F + C_L + s1·C_A
 
-Here C_Cl is C_C's MIM unit with its wiring to cl, C_p the rest of cc's capacitance (wiring, junctions and the switches' level-dependent charge) and C_xb the wiring from x to its own side's sb. Between phase edges q_x changes only by the side's leakage, dq_x/dt = −I_leak, and at the edges by the charge steps below. The OTA drives the output:
+Here C_Cl is C_C's MIM unit with its wiring to cl, C_p the rest of cc's capacitance (wiring, junctions and the switches' level-dependent charge), C_m the middle node's (its four restoring units, wiring and junctions, and the part of the switches' charge that follows x) and C_xb the wiring from x to its own side's sb. Between phase edges q_x changes only by the side's leakage, dq_x/dt = −I_leak, and at the edges by the charge steps below. The OTA drives the output:
 
     dq_o/dt = −I_sat·tanh(g_m·(v_xp − v_xn)/(2·I_sat)) − g_o·(v_o − vcm) − g_cm·(v_oc − vcm)
 
@@ -25,11 +25,11 @@ At every phase edge the switches that open are taken first, then those that clos
 | s1 closes | C_A·v_a joins q_o |
 | s1b closes | sa and sb share, with cc while chg is closed |
 | chg opens | cc and cl float, cl at vcm |
-| chg closes | cl goes to vcm with cc's charge conserved, then cc shares with sb |
-| xfer closes | cl goes to vx with cc's charge conserved, then cc joins q_x |
-| xfer opens | cc keeps v_x, its charge leaves q_x, and the side's injected charge q_inj joins q_x |
+| chg closes | cl goes to vcm with cc's charge conserved, then cc shares with sb, and mid goes to vx |
+| xfer closes | cl goes to vx with cc's charge conserved, then cc and mid join q_x |
+| xfer opens | cc and mid keep v_x, their charge leaves q_x, and the side's injected charge q_inj joins q_x |
 
-A transfer therefore carries C_Cl·((V_B − vcm) − (V_x − vx)) + C_p·(V_B − V_x) + q_inj, with V_x where the amplifier has brought x by the end of the slot. While hold is high, x is held at vx, the outputs and every plate at vcm.
+A transfer therefore carries C_Cl·((V_B − vcm) − (V_x − vx)) + C_p·(V_B − V_x) − C_m·(V_x − vx) + q_inj, with V_x where the amplifier has brought x by the end of the slot. In the common mode, with V_B at vcm, x settles where this charge balances the leakage between transfers, at (C_p·(vcm − vx) + q_inj − I_leak/f_fb)/(C_Cl + C_p + C_m) from vx. While hold is high, x is held at vx, the outputs and every plate at vcm.
 
 The two sides are differential half-circuits. A capacitor from a node to the other side's copy of it counts twice toward ground, and one to the other side's far plate counts against the capacitor it parallels, because the two sides move in opposite senses. The common-mode loop, not the capacitors, sets the common mode of the outputs.
 
@@ -44,6 +44,7 @@ tools/model_bench.py reads each parameter at the corner of its run and passes th
 | c_a, c_b | C_A and C_B with all their wiring | extraction |
 | c_ccl | C_C's unit and its wiring to cl | extraction |
 | c_p | the rest of C_C's effective value | slope of a transfer's charge against V_B, less c_ccl |
+| c_m | what a transfer returns from x to vx beyond C_C | slope of a transfer's charge against V_x, less that against V_B |
 | q_inj_p, q_inj_n | charge that each side's transfer brings with V_B at vcm and V_x at vx, less C_p's share | transfer transient |
 | g_m | OTA transconductance, per side | .ac at 100 Hz, outputs shorted |
 | g_o | OTA output conductance | .ac at 100 Hz, outputs driven |
@@ -73,7 +74,7 @@ The record has four columns: time, the differential output, x's common mode agai
 
 ## The model bench
 
-The model bench (`signoff sim signoff/crusa.toml model --corner tt`) reads the extraction, simulates the OTA deck and two transfer decks, runs the model in test mode with the step bench's step and fit, and in normal mode with a 20 mV step at 80 ms fitted over 1.2 s, while the transistor step runs beside them. It prints the parameters, fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz and agreement_pct, and it writes the parameters to model_params.txt in its run folder. model/params_tt.txt is that file from a run at tt, which the records read.
+The model bench (`signoff sim signoff/crusa.toml model --corner tt`) reads the extraction, simulates the OTA deck and three transfer decks (the outputs at vcm ± 50 mV with x at vx, and the outputs at vcm with x 30 mV above vx), runs the model in test mode with the step bench's step and fit, and in normal mode with a 20 mV step at 80 ms fitted over 1.2 s, while the transistor step runs beside them. It prints the parameters, fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz and agreement_pct, and it writes the parameters to model_params.txt in its run folder. model/params_tt.txt is that file from a run at tt, which the records read.
 
 The model_alone bench (`signoff sim signoff/crusa.toml model_alone --corner tt`) runs `tools/model_bench.py --model-only`, which simulates the same blocks and runs the model in normal mode but runs no transistor step. It prints fhp_normal_hz for its own row at the same limits as the locked normal-mode row, so the planted C_F fault reruns only the blocks and the model at every corner.
 
@@ -87,7 +88,7 @@ It also fits the production capture on the model. Test-mode runs with the 20 mV 
 
 The error at ss_cold misses its row. Fits of the same ss_cold record over 30 ms and 45 ms gave 14.618 Hz and 14.606 Hz, so the long record's corner has settled and the 12 ms window reads high there. The transistors agree: a 65 ms run of the step deck at ss_cold fitted 14.970 Hz over 12 ms and 14.496 Hz over 60 ms. The reading from a step at 5.2 ms is the highest at every corner, by under 0.1 %.
 
-The model leaves out mismatch other than the two sides' injected charge, the OTA's response to x's common mode, the test buffer, and the part of the switches' injected charge that depends on level in the sampling of C_A and C_B. It also leaves out any charge that a transfer returns from x to vx through the transfer switch's middle node, because the measured slope of a transfer's charge against V_x is larger than the capacitances that move with x can explain.
+The model leaves out mismatch other than the two sides' injected charge, the OTA's response to x's common mode, the test buffer, and the part of the switches' injected charge that depends on level in the sampling of C_A and C_B. C_m is one value for both sides, from the mean of their slopes.
 
 ## Records
 
