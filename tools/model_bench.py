@@ -433,9 +433,11 @@ rxn xnin xcore.xn 1k
 * instead of the 18.5 fF found with these settings.
 .options rshunt=1e15 method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-18
 
+* Largest time step of 50 ns
+* Against 10 ns it moved each side's charge by under 0.05 % and took 40 % less time.
 .control
 save vxp#branch vxn#branch
-tran 10n {start + 4.5 * SLOT:.6g} 0 10n
+tran 10n {start + 4.5 * SLOT:.6g} 0 50n
 meas tran q_p integ vxp#branch from={begin:.6g} to={end:.6g}
 meas tran q_n integ vxn#branch from={begin:.6g} to={end:.6g}
 .endc
