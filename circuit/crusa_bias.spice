@@ -31,18 +31,16 @@ XCs su vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against about 10 fF on
 * centres x in its window at ss, 0 C and 1.62 V with x held on vx. The output branch copies the
 * reference branch, so its pull-up and pull-down currents each grow exponentially with the error.
 XMxs vxa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 nA
-XMxr1 vxr vxr xr1 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ five in series make one 1/182 device, 50 mV above a 1/60 one, so both windows are about 80 mV at ss_cold
-XMxr2 xr1 vxr xr2 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMxr3 xr2 vxr xr3 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMxr4 xr3 vxr xr4 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMxr5 xr4 vxr vssa vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMxr1 vxr vxr xr1 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=17.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ four in series make one 1/127 device, which puts both windows near 65 mV at ss_cold and with fast passives
+XMxr2 xr1 vxr xr2 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=17.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMxr3 xr2 vxr xr3 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=17.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMxr4 xr3 vxr vssa vssa sky130_fd_pr__nfet_01v8 w=0.55 l=17.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMxf vxa vxa vxr vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower replica
 XMxo vdda vxa vx vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up, equal to the replica
-XMxd1 vx vx xd1 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ pull-down, equal to the reference
-XMxd2 xd1 vx xd2 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMxd3 xd2 vx xd3 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMxd4 xd3 vx xd4 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMxd5 xd4 vx vssa vssa sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMxd1 vx vx xd1 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=17.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ pull-down, equal to the reference
+XMxd2 xd1 vx xd2 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=17.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMxd3 xd2 vx xd3 vssa sky130_fd_pr__nfet_01v8 w=0.55 l=17.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMxd4 xd3 vx vssa vssa sky130_fd_pr__nfet_01v8 w=0.55 l=17.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * vcn replica
 * tn copies the OTA's NMOS tail node at a fiftieth of the input's density, and the regular cascode
