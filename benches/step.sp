@@ -11,10 +11,9 @@ vinn inn0 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+1u} {vdd/2-0.01})
 rinp inp0 inp 1k
 rinn inn0 inn 1k
 
-* Gear integration and a 10 us print step, which is also the largest time step
-* KLU is left out, because with it the transient operating point failed with the bias-good
-* flag halfway, alternating between the analog and the logic solutions.
-.options method=gear
+* KLU, Gear integration and a 10 us print step, which is also the largest time step
+* KLU gave the same time points and figures as the default solver, in less factor and solve time.
+.options klu method=gear
 .tran 10u 17.55m
 .control
 * Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
