@@ -25,7 +25,10 @@ rtpn tpn 0 1meg
 vprobe probe 0 0.5
 xprobe probe xamp.vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.options klu
+* KLU and Gear integration
+* With the trapezoidal rule the run at tt took 116 s of CPU, nearly all of it in the first
+* microseconds of the fast ramp at 25 Newton iterations a time point, against 6 s with Gear.
+.options klu method=gear
 .control
 save vprobe#branch v(vdda)
 
