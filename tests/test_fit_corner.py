@@ -1,11 +1,16 @@
 """Tests of the corner fit"""
 
+import sys
+
 import numpy as np
 import pytest
 from scipy import signal
 from scipy.optimize import curve_fit
 
-from scripts import assert_fails, figures, garble, run_script, write_wave
+from scripts import TOOLS, assert_fails, figures, garble, run_script, write_wave
+
+sys.path.insert(0, str(TOOLS))
+from fit_corner import fit as tool_fit, window_means  # noqa: E402
 
 STEP = 5.2e-3
 LENGTH = 12e-3
@@ -38,9 +43,9 @@ def response(time, numerator, denominator, amplitude=0.2, offset=0.01):
     return np.where(time >= STEP, offset + amplitude * shape, offset)
 
 
-def corner_model(f_hp, f_p, f_amp=None):
+def corner_model(f_hp, f_p, f_amp=None, direct=0.0):
     w_hp, w_p = 2 * np.pi * f_hp, 2 * np.pi * f_p
-    numerator, denominator = [1, w_p], [1, w_p, w_hp * w_p]
+    numerator, denominator = [1, w_p], [1, w_p * (1 + direct), w_hp * w_p]
     if f_amp:
         w_amp = 2 * np.pi * f_amp
         numerator = np.polymul(numerator, [w_amp])
@@ -70,6 +75,50 @@ def test_known_corners(tmp_path, f_hp, f_p, guess_order):
     found = fit(path, "--guess-fhp", guess_fhp, "--guess-fp", guess_fp)
     assert found["fhp_hz"] == pytest.approx(f_hp, rel=0.01)
     assert found["fp_hz"] == pytest.approx(f_p, rel=0.01)
+    assert found["direct_pct"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("direct, seed", [(-0.02, 21), (0.02, 22), (-0.04, 23)])
+def test_direct_part(tmp_path, direct, seed):
+    print(f"checking f_hp 15 Hz within 0.5 %, f_p 185 Hz within 1 % and a direct part of "
+          f"{100 * direct:g} % within 0.3 %, with 0.2 mV noise")
+    path = tmp_path / "step.txt"
+    noisy_record(path, seed, *corner_model(15, 185, direct=direct))
+    found = fit(path)
+    assert found["fhp_hz"] == pytest.approx(15, rel=0.005)
+    assert found["fp_hz"] == pytest.approx(185, rel=0.01)
+    assert found["direct_pct"] == pytest.approx(100 * direct, abs=0.3)
+
+
+def test_direct_part_biases_the_tied_zero(tmp_path):
+    print("checking that the zero tied to the second pole misreads f_hp 15 Hz by over 2 % "
+          "with a direct part of -2 %, and the fit does not")
+    path = tmp_path / "step.txt"
+    noisy_record(path, 24, *corner_model(15, 185, direct=-0.02))
+    time, value = np.loadtxt(path, skiprows=1, unpack=True)
+    centres, means = window_means(time, value, STEP + 0.2e-3, STEP + LENGTH, 2000)
+    tied = tool_fit(centres - STEP, means, [(16, 150), (150, 16)], False)
+    print(f"the tied zero reads {np.exp(tied.x[0]) / (2 * np.pi):.4g} Hz")
+    assert abs(np.exp(tied.x[0]) / (2 * np.pi) / 15 - 1) > 0.02
+    assert fit(path)["fhp_hz"] == pytest.approx(15, rel=0.005)
+
+
+def test_window_length_does_not_move_the_corner(tmp_path):
+    print("checking that 12 ms and 40 ms of f_hp 15 Hz, f_p 185 Hz and a -1.5 % direct "
+          "part read within 0.3 % of each other")
+    path = tmp_path / "step.txt"
+    time = record_times(25, stop=STEP + 40e-3, density=2e5)
+    write_wave(path, time, response(time, *corner_model(15, 185, direct=-0.015)))
+    short = fit(path)["fhp_hz"]
+    long = figures(run_script("fit_corner.py", path, "--step", STEP, "--length", 40e-3).stdout)
+    assert long["fhp_hz"] == pytest.approx(short, rel=0.003)
+
+
+def test_zero_far_from_the_second_pole_fails(tmp_path):
+    print("checking that a direct part of -20 % fails")
+    path = tmp_path / "step.txt"
+    noisy_record(path, 26, *corner_model(15, 185, direct=-0.2))
+    assert_fails(run(path))
 
 
 def test_double_pole(tmp_path):

@@ -15,6 +15,10 @@ RATIO_LIMIT = 100.0
 BOUND_MARGIN = 1e-3
 SECOND_POLE_SIGNIFICANCE = 25.0
 
+# The circuit's direct part stays within 2 % (C_xb against C_F, and the amplifier's
+# settling within a slot), so a zero further from the second pole than this is not its loop
+DIRECT_LIMIT = 0.1
+
 
 def fail(message):
     print(f"fit_corner: {message}", file=sys.stderr)
@@ -74,31 +78,85 @@ def impulse(time, w_hp, ratio):
         np.cos(ring * time) + half * time * np.sinc(ring * time / np.pi))
 
 
+def shapes(time, w_a, ratio):
+    """Two impulse responses that span every numerator over D(s) = s^2 + s w_b + w_a w_b.
+
+    ratio = w_a / w_b. The first is the slow pole's decay (the damped cosine of a complex
+    pair) and the second is w_b times the impulse response of 1/D. Also returns q, for which
+    the impulse response of s/D is the first less q / w_b times the second. The forms keep
+    every exponent negative, so a large w_b neither overflows nor cancels, and ratio = 0 is
+    the first-order limit with the first shape alone."""
+    if ratio == 0:
+        return np.exp(-w_a * time)[:, None], None
+    w_b = w_a / ratio
+    half = w_b / 2
+    discriminant = 1 - 4 * ratio
+
+    # Real poles, or the double pole at ratio 1/4
+    if discriminant >= 0:
+        root = np.sqrt(discriminant)
+        slow = 2 * w_a / (1 + root)
+        spread = 2 * half * root * time
+        with np.errstate(invalid="ignore", divide="ignore"):
+            shape = np.where(spread > 0, -np.expm1(-spread) / spread, 1.0)
+        decay = np.exp(-slow * time)
+        return np.column_stack([decay, w_b * time * decay * shape]), half * (1 + root)
+
+    # Complex pair
+    ring = half * np.sqrt(-discriminant)
+    decay = np.exp(-half * time)
+    return np.column_stack([decay * np.cos(ring * time),
+                            w_b * time * decay * np.sinc(ring * time / np.pi)]), half
+
+
 def linear_part(basis, value):
-    matrix = np.column_stack([basis, np.ones_like(basis)])
+    matrix = np.column_stack([basis, np.ones(len(basis))])
     coefficients, *_ = np.linalg.lstsq(matrix, value, rcond=None)
     return coefficients, matrix @ coefficients - value
 
 
-def fit(delay, value, guesses, first_order):
-    """Fit log(w_hp) and w_hp / w_p, with amplitude and offset solved linearly."""
+def corner(delay, value, w_a, ratio):
+    """The loop's figures from a fitted denominator, with numerator and offset solved linearly.
+
+    The step is answered by A times the impulse response of
+    (s + w_p) / (s^2 + s w_p (1 + k) + w_hp w_p), which is the loop
+    (w_hp / s + k) w_p / (s + w_p) closed around the amplifier. Returns w_hp, w_p (None in
+    the first-order limit), k, the step A, the fitted curve and the residual."""
+    basis, q = shapes(delay, w_a, ratio)
+    coefficients, residual = linear_part(basis, value)
+    amplitude = coefficients[0]
+    if q is None:
+        return w_a, None, 0.0, amplitude, value + residual, residual
+    w_b = w_a / ratio
+    with np.errstate(invalid="ignore", divide="ignore"):
+        w_p = q + w_b * coefficients[1] / amplitude
+    return w_a * w_b / w_p, w_p, w_b / w_p - 1, amplitude, value + residual, residual
+
+
+def fit(delay, value, guesses, first_order, free_zero=False):
+    """Fit log(w_a) and w_a / w_b of the denominator s^2 + s w_b + w_a w_b.
+
+    With free_zero the numerator is solved linearly with the offset, otherwise it is
+    s + w_b, and w_a is then w_hp."""
     scale = 1 / (delay[-1] - delay[0])
     low = np.log(0.01 * scale)
     high = np.log(100 / delay[0])
 
     def residual(parameters):
         ratio = 0.0 if first_order else parameters[1]
+        if free_zero:
+            return linear_part(shapes(delay, np.exp(parameters[0]), ratio)[0], value)[1]
         return linear_part(impulse(delay, np.exp(parameters[0]), ratio), value)[1]
 
     # Start from the guesses in both orders and keep the better fit
     results = []
     for f_hp, f_p in guesses:
-        w_hp = np.clip(np.log(2 * np.pi * f_hp), low + 0.1, high - 0.1)
+        w_a = np.clip(np.log(2 * np.pi * f_hp), low + 0.1, high - 0.1)
         if first_order:
-            start, bounds = [w_hp], ([low], [high])
+            start, bounds = [w_a], ([low], [high])
         else:
             ratio = np.clip(f_hp / f_p, 1e-3, RATIO_LIMIT / 2)
-            start, bounds = [w_hp, ratio], ([low, 0.0], [high, RATIO_LIMIT])
+            start, bounds = [w_a, ratio], ([low, 0.0], [high, RATIO_LIMIT])
         result = least_squares(residual, start, bounds=bounds, jac="3-point",
                                x_scale="jac", max_nfev=MAX_EVALUATIONS,
                                xtol=1e-12, ftol=1e-12, gtol=1e-12)
@@ -109,7 +167,7 @@ def fit(delay, value, guesses, first_order):
     best = min(results, key=lambda result: result.cost)
 
     if best.x[0] - low < BOUND_MARGIN or high - best.x[0] < BOUND_MARGIN:
-        raise ValueError(f"the corner landed on its bound at "
+        raise ValueError(f"the slow pole landed on its bound at "
                          f"{np.exp(best.x[0]) / (2 * np.pi):g} Hz")
     if not first_order and RATIO_LIMIT - best.x[1] < BOUND_MARGIN * RATIO_LIMIT:
         raise ValueError(f"the second pole landed on its bound at "
@@ -156,10 +214,10 @@ def main(argv=None):
     if np.ptp(means) == 0:
         fail("the record is flat over the window")
 
-    # Fit the second-order model
+    # Fit the second-order loop with its zero on the second pole
     guesses = [(args.guess_fhp, args.guess_fp), (args.guess_fp, args.guess_fhp)]
     try:
-        second = fit(delay, means, guesses, False)
+        tied = fit(delay, means, guesses, False)
     except ValueError as error:
         fail(str(error))
 
@@ -167,30 +225,45 @@ def main(argv=None):
     try:
         first = fit(delay, means, guesses, True)
     except ValueError:
-        first = second
+        first = tied
 
     # Keep the second pole only where it improves the fit well beyond the noise
-    variance = max(2 * second.cost / (len(means) - 4), (1e-6 * np.ptp(means)) ** 2)
-    improvement = 2 * (first.cost - second.cost) / variance
-    if first is second or improvement > SECOND_POLE_SIGNIFICANCE:
-        w_hp, ratio, best = np.exp(second.x[0]), second.x[1], second
+    # The test uses the tied zero, so that the staircase of slow transfers in normal mode,
+    # which a free zero follows, is not taken for a second pole.
+    variance = max(2 * tied.cost / (len(means) - 4), (1e-6 * np.ptp(means)) ** 2)
+    improvement = 2 * (first.cost - tied.cost) / variance
+    if first is tied or improvement > SECOND_POLE_SIGNIFICANCE:
+        # Refit with the zero free, starting from the tied fit too
+        starts = list(guesses)
+        if tied.x[1] > 0:
+            w_a = np.exp(tied.x[0])
+            starts.insert(0, (w_a / (2 * np.pi), w_a / tied.x[1] / (2 * np.pi)))
+        try:
+            second = fit(delay, means, starts, False, free_zero=True)
+        except ValueError as error:
+            fail(str(error))
+        w_a, ratio = np.exp(second.x[0]), second.x[1]
     else:
         print(f"fit_corner: the second pole lowers the residual by only "
               f"{improvement:.3g} times its variance, so the first-order limit "
               f"is kept and fp_hz is not reported", file=sys.stderr)
-        w_hp, ratio, best = np.exp(first.x[0]), 0.0, first
+        w_a, ratio = np.exp(first.x[0]), 0.0
+    w_hp, w_p, direct, amplitude, _, residual = corner(delay, means, w_a, ratio)
 
-    # Reject a record with no step in it
-    noise = np.sqrt(2 * best.cost / len(means))
-    amplitude = linear_part(impulse(delay, w_hp, ratio), means)[0][0]
+    # Reject a record with no step in it, or one that is not this loop's response
+    noise = np.sqrt(np.mean(residual ** 2))
     if not abs(amplitude) > 10 * noise:
         fail(f"step of {amplitude:.3g} V against a residual of {noise:.3g} V rms")
+    if w_p is not None and not (w_p > 0 and abs(direct) <= DIRECT_LIMIT):
+        fail(f"the numerator's zero at {w_p / (2 * np.pi):.4g} Hz is not near the "
+             f"second pole, a direct part of {100 * direct:.3g} %")
     print(f"fit_corner: step {amplitude:.4g} V, residual {noise:.3g} V rms",
           file=sys.stderr)
 
     print(f"fhp_hz = {w_hp / (2 * np.pi):.5g}")
-    if ratio > 0:
-        print(f"fp_hz = {w_hp / ratio / (2 * np.pi):.5g}")
+    if w_p is not None:
+        print(f"fp_hz = {w_p / (2 * np.pi):.5g}")
+        print(f"direct_pct = {100 * direct:.4g}")
     return 0
 
 

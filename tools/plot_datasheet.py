@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from fit_corner import fit, impulse, linear_part, window_means  # noqa: E402
+from fit_corner import corner, fit, window_means  # noqa: E402
 from wavefile import read_wave  # noqa: E402
 
 STEP_TIME = 5.45e-3
@@ -50,10 +50,8 @@ def plot_step(folder, out, label):
                                   STEP_TIME + STEP_LENGTH, 2000)
     delay = centres - STEP_TIME
     guesses = [(16.0, 150.0), (150.0, 16.0)]
-    best = fit(delay, means, guesses, False)
-    w_hp, ratio = np.exp(best.x[0]), best.x[1]
-    coefficients = linear_part(impulse(delay, w_hp, ratio), means)[0]
-    model = coefficients[0] * impulse(delay, w_hp, ratio) + coefficients[1]
+    best = fit(delay, means, guesses, False, free_zero=True)
+    w_hp, _, _, _, model, _ = corner(delay, means, np.exp(best.x[0]), best.x[1])
 
     figure, axes = plt.subplots(figsize=SIZE)
     shown = (time > STEP_TIME - 1e-3) & (time < STEP_TIME + STEP_LENGTH)
