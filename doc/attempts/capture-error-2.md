@@ -23,6 +23,6 @@ Figures on the model, from the records of the last whole run (commit 714a626) re
 
 The normal-mode corners did not move (0.97357, 0.94462 and 1.0046 Hz).
 
-On the transistors at ss_cold, the step deck run to 65.75 ms fitted 14.299, 14.314, 14.320, 14.319 and 14.317 Hz over 12, 20, 30, 45 and 60 ms (0.13 % from 12 ms to 60 ms), where the tied fit gave 14.827 to 14.443 Hz (2.66 %). The zero sat at 182 to 183 Hz in every window, where the tied fit's second pole moved from 155 Hz to 163 Hz. Refitted, the step runs of the last whole run read 14.952 Hz at tt, 14.299 Hz at ss_cold and 15.537 Hz at ff_hot (15.177, 14.827 and 15.53 Hz tied), and 14.68 to 15.149 Hz over the 16 mismatch samples (14.978 to 15.403 Hz tied). Over those samples the zero stayed within 188.3 to 191.1 Hz, where the tied second pole spread from 169 Hz to 183 Hz. The model's 12 ms reading then lies within 0.67 %, 0.22 % and 0.39 % of the transistors' at tt, ss_cold and ff_hot (1.12 %, 0.66 % and 0.84 % tied). The tempco runs read 14.963 Hz at 0 °C and 14.905 Hz at 70 °C (ratio 1.004).
+On the transistors at ss_cold, the step deck run to 65.75 ms fitted 14.299, 14.314, 14.320, 14.319 and 14.317 Hz over 12, 20, 30, 45 and 60 ms (0.13 % from 12 ms to 60 ms), where the tied fit gave 14.827 to 14.443 Hz (2.66 %). The zero sat at 182 to 183 Hz in every window, where the tied fit's second pole moved from 155 Hz to 163 Hz. At tt the same long run fitted 14.952, 14.960, 14.951 and 14.923 Hz over 12, 20, 30 and 60 ms (0.19 %), where the tied fit gave 15.177 to 15.000 Hz (1.18 %). Refitted, the step runs of the last whole run read 14.952 Hz at tt, 14.299 Hz at ss_cold and 15.537 Hz at ff_hot (15.177, 14.827 and 15.53 Hz tied), and 14.68 to 15.149 Hz over the 16 mismatch samples (14.978 to 15.403 Hz tied). Over those samples the zero stayed within 188.3 to 191.1 Hz, where the tied second pole spread from 169 Hz to 183 Hz. The model's 12 ms reading then lies within 0.67 %, 0.22 % and 0.39 % of the transistors' at tt, ss_cold and ff_hot (1.12 %, 0.66 % and 0.84 % tied). The tempco runs read 14.963 Hz at 0 °C and 14.905 Hz at 70 °C (ratio 1.004).
 
-Runs, on commit e7c9b34 with this change: the model (`vvp -n build/crusa_model.vvp` with each corner's model_params.txt, the step at 5.2 ms, 60.1 ms recorded) refitted over 12, 20, 30, 45 and 60 ms; the same runs with single parameters changed; tools/fit_corner.py on the model_alone and step records of the last whole run; and `signoff sim` of the step deck with `.tran 10u 65.75m` through a scratch configuration in build/ at ss_cold (661 s of CPU), and `signoff sim signoff/crusa.toml step --corner tt --samples 0 -j 1`, which read 14.952 Hz, f_p 189.14 Hz and direct_pct −0.834 (197 s of CPU). The model_alone bench itself was not rerun with this change.
+Runs, on commit e7c9b34 with this change: the model (`vvp -n build/crusa_model.vvp` with each corner's model_params.txt, the step at 5.2 ms, 60.1 ms recorded) refitted over 12, 20, 30, 45 and 60 ms; the same runs with single parameters changed; tools/fit_corner.py on the model_alone and step records of the last whole run; and `signoff sim` of the step deck with `.tran 10u 65.75m` through a scratch configuration in build/ at ss_cold (661 s of CPU) and at tt (697 s), and `signoff sim signoff/crusa.toml step --corner tt --samples 0 -j 1`, which read 14.952 Hz, f_p 189.14 Hz and direct_pct −0.834 (197 s of CPU). The model_alone bench itself was not rerun with this change.
