@@ -54,7 +54,7 @@ meas tran offset_v avg vout from=$&t00 to=$&t0
 let offset_mv = 1000*offset_v
 print offset_mv
 
-* Write the pad voltage for the corner fit
+* Write the pad voltage for the corner fit, and the output for its settled offset
 * Nothing is written unless x sits within 10 mV of vx and ready is high, so the fit
 * then fails and the bench gives no figure.
 let vtp = v(tpp) - v(tpn)
@@ -65,6 +65,7 @@ else
     echo "error: ready is low at the step"
   else
     wrdata step.txt vtp
+    wrdata out.txt vout
   end
 end
 .endc

@@ -245,3 +245,59 @@ def test_too_few_points_fails(tmp_path):
     time = np.linspace(0, STEP + LENGTH, 60)
     write_wave(path, time, response(time, *corner_model(16, 150)))
     assert_fails(run(path))
+
+
+def settling_record(path, seed, level, earlier, f_hp=15.0, f_p=180.0):
+    """A step on a level that is still settling by the loop's slow pole from earlier."""
+    time = record_times(seed)
+    value = response(time, *corner_model(f_hp, f_p), offset=level)
+    w_slow = 2 * np.pi * f_hp * (1 + f_hp / f_p)
+    value += earlier * np.exp(-w_slow * time)
+    value += np.random.default_rng(seed + 100).normal(0, 0.2e-3, len(time))
+    write_wave(path, time, value)
+
+
+@pytest.mark.parametrize("level, earlier", [(0.012, -0.008), (-0.025, 0.015)])
+def test_settled_level(tmp_path, level, earlier):
+    print(f"checking a settled level of {level * 1e3:g} mV read from a record still "
+          f"{earlier * 1e3:g} mV away from it at time zero")
+    pads, outputs = tmp_path / "step.txt", tmp_path / "out.txt"
+    settling_record(pads, 31, 0.004, 0.0)
+    settling_record(outputs, 32, level, earlier)
+    found = fit(pads, "--level-record", outputs)
+    assert found["settled_mv"] == pytest.approx(1e3 * level, abs=0.5)
+
+
+def test_settled_level_is_not_the_level_before_the_step(tmp_path):
+    print("checking that the settled level differs from the mean just before the step")
+    pads, outputs = tmp_path / "step.txt", tmp_path / "out.txt"
+    settling_record(pads, 33, 0.0, 0.0)
+    settling_record(outputs, 34, 0.020, -0.020)
+    found = fit(pads, "--level-record", outputs)
+    before = 20 - 20 * np.exp(-2 * np.pi * 15 * (1 + 15 / 180) * STEP)
+    assert abs(found["settled_mv"] - 20) < 0.5 < abs(found["settled_mv"] - before)
+
+
+def test_missing_level_record_fails(tmp_path):
+    print("checking that a missing level record gives no figure")
+    path = tmp_path / "step.txt"
+    settling_record(path, 35, 0.0, 0.0)
+    assert_fails(run(path, "--level-record", tmp_path / "absent.txt"))
+
+
+def test_garbled_level_record_fails(tmp_path):
+    print("checking that a garbled line in the level record gives no figure")
+    pads, outputs = tmp_path / "step.txt", tmp_path / "out.txt"
+    settling_record(pads, 36, 0.0, 0.0)
+    settling_record(outputs, 37, 0.01, 0.0)
+    garble(outputs, 40, "0.001 nan")
+    assert_fails(run(pads, "--level-record", outputs))
+
+
+def test_short_level_record_fails(tmp_path):
+    print("checking that a level record that ends before the window gives no figure")
+    pads, outputs = tmp_path / "step.txt", tmp_path / "out.txt"
+    settling_record(pads, 38, 0.0, 0.0)
+    time = record_times(39, stop=STEP + LENGTH / 2)
+    write_wave(outputs, time, np.zeros_like(time))
+    assert_fails(run(pads, "--level-record", outputs))

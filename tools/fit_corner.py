@@ -133,6 +133,15 @@ def corner(delay, value, w_a, ratio):
     return w_a * w_b / w_p, w_p, w_b / w_p - 1, amplitude, value + residual, residual
 
 
+def settled_level(delay, value, w_a, ratio):
+    """The level that a record settles to, with any mix of the fitted poles' decays.
+
+    What is left of an earlier transient, such as an offset still settling from reset,
+    decays by the same poles as the step, so only the constant is the settled level."""
+    basis, _ = shapes(delay, w_a, ratio)
+    return linear_part(basis, value)[0][-1]
+
+
 def fit(delay, value, guesses, first_order, free_zero=False):
     """Fit log(w_a) and w_a / w_b of the denominator s^2 + s w_b + w_a w_b.
 
@@ -188,6 +197,8 @@ def main(argv=None):
                         help="equal bins the window is averaged into")
     parser.add_argument("--guess-fhp", type=float, default=16.0, help="start for f_hp (Hz)")
     parser.add_argument("--guess-fp", type=float, default=150.0, help="start for f_p (Hz)")
+    parser.add_argument("--level-record",
+                        help="second record of the same run, for the level it settles to")
     args = parser.parse_args(argv)
     if not 0 <= args.skip < args.length / 2:
         fail("--skip must be at least 0 and under half of --length")
@@ -260,10 +271,23 @@ def main(argv=None):
     print(f"fit_corner: step {amplitude:.4g} V, residual {noise:.3g} V rms",
           file=sys.stderr)
 
+    # Read the second record's settled level under the same poles
+    settled = None
+    if args.level_record:
+        print(f"fit_corner: reading {args.level_record}", file=sys.stderr)
+        try:
+            other_time, other_value = read_wave(args.level_record)
+            _, other_means = window_means(other_time, other_value, start, stop, args.points)
+        except ValueError as error:
+            fail(str(error))
+        settled = settled_level(delay, other_means, w_a, ratio)
+
     print(f"fhp_hz = {w_hp / (2 * np.pi):.5g}")
     if w_p is not None:
         print(f"fp_hz = {w_p / (2 * np.pi):.5g}")
         print(f"direct_pct = {100 * direct:.4g}")
+    if settled is not None:
+        print(f"settled_mv = {1e3 * settled:.5g}")
     return 0
 
 
