@@ -168,7 +168,7 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - H1
      - x's steady state was never simulated on transistors. The part of C_C's switched node that does not follow its lower plate, the transfer switch's channel charge and xfer's coupling into the middle node pushed about 1.2 fC into x at every transfer against about 26 fF that returned it to vx, so x settled 46 mV above vx at tt, 45 mV at ss_cold and 43 mV at ff_hot (the xeq bench on the design before the fix). The transient benches measure within 17 ms of reset and saw 5 mV of it.
      - high
-     - Fixed. The dummy unit under C_C is tied to C_C's lower plate, two shorted NMOS on the middle node, gated by xfrn, give back the switches' charge, and four MIM units from the middle node to vssa return x to vx at every transfer (doc/failures/x-steady-state-push.md, attempts in doc/attempts/x-steady-state-1.md to -4.md). C_C's switched node still carries about 3.2 to 3.6 fF, against the 1.6 fF that the plan aimed at. The model has the leakage term but not the restoring term, so its power-up record is not yet compared with xeq, and that stands on the pending list.
+     - Fixed. The dummy unit under C_C is tied to C_C's lower plate, two shorted NMOS on the middle node, gated by xfrn, give back the switches' charge, and four MIM units from the middle node to vssa return x to vx at every transfer (doc/failures/x-steady-state-push.md, attempts in doc/attempts/x-steady-state-1.md to -4.md). C_C's switched node still carries about 3.2 to 3.6 fF, against the 1.6 fF that the plan aimed at. The model carries each side's leakage and the charge that the middle node returns to vx (C_m, from a transfer deck with x held 30 mV off vx, doc/failures/model-restoring-term.md), and its power-up record at 250 Hz ends within 0.56 mV of xeq's equilibrium (doc/model_records.md).
      - xeq at every corner: x's equilibrium in test mode and at 250 Hz within 20 mV of vx, and the smaller input window there at least 50 mV. In the run on commit 771dfa2 x settled between 4.9 mV below and 0.7 mV above vx in test mode, 7.9 mV below at 250 Hz at ff_hot, with a window of at least 79.6 mV.
    * - H2
      - hold ended 2 ms after the reset synchroniser released, whatever vdda did, so an analog supply enabled after the digital reset, or a dip of vdda, left x far from vx with ready high.
@@ -178,7 +178,7 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - H3
      - With the dither in test mode, the fitted corner depended on when the tester applied its step (14.68 to 16.03 Hz on the model at tt for steps from 5.2 ms to 30 ms).
      - high
-     - Fixed. Test mode keeps its transfer in the first sample period of its feedback period, and normal mode keeps the dither. The spread of the readings is now about 0.1 % on the model. Against a 60 ms record the 12 ms capture reads 2.14 % high at ss_cold on the model, against the 2 % that the row allows, and that row stands on the pending list with one attempt.
+     - Fixed. Test mode keeps its transfer in the first sample period of its feedback period, and normal mode keeps the dither. The capture's fit then still read 2.1 % high at ss_cold against a 60 ms record, because it tied the response's zero to the second pole, while the loop has a small direct part from C_B's wiring to x and the amplifier's settling within a slot. The fit now solves the zero with the amplitude (doc/failures/fit-tied-zero.md, doc/attempts/capture-error-1.md and -2.md). In the run on commit a049c94 the readings spread by at most 0.36 % and read within 0.32 % of the 60 ms record at every corner.
      - model_alone at every corner: the spread of the 12 ms readings for steps from 5.2 ms to 30 ms (at most 1 %) and their error against a 60 ms record (at most 2 %). The logic's testbench checks the fixed slot.
    * - H4
      - The logic's power was measured nowhere (234 nW by OpenROAD's report on the routed logic at tt), so the always-on power is about twice the datasheet's analog figure.
@@ -203,7 +203,7 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - P1
      - vx was set low so that x would ride up on the parasitic. With x held on vx the lower input window was 40 mV at ss_cold and 49 mV at tt.
      - high
-     - Fixed at the corners. vx comes from a reference stack of five 0.55/20 µm NMOS in series instead of three 1/20 µm, which lifts it by about 50 mV, so with x on vx both windows are about 80 mV at ss_cold. At the crossing of slow transistors with fast passives (ss_cold_fastrc) the upper window is 47.6 mV, and that stands on the pending list.
+     - Fixed. vx comes from a reference stack of four 0.55/17.5 µm NMOS in series instead of three 1/20 µm. A first stack of five 0.55/20 µm lifted vx by about 50 mV and left the upper window at 47.6 mV at the crossing of slow transistors with fast passives (ss_cold_fastrc), and the four devices lower vx by about 17 mV from there (doc/failures/crossing-upper-window.md). With x on vx both windows are at least 65 mV at every corner and crossing (`make crossings` on commit cd281b8, doc/crossings.md).
      - xeq's window at every corner, and the windows that every amplifier bench prints.
    * - P2
      - About 57 fA leaks out of each x at ff_hot, which moved x's common mode by about 14 mV at 250 Hz with the restoring strength of the time, and the model had no leakage term.
@@ -223,6 +223,6 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - P5
      - Any capacitance that returns x to vx also multiplies the OTA's offset at the output, and no bench printed the output offset.
      - medium
-     - The step bench prints the differential output offset over the feedback period before the step. At that time the offset has settled only part of the way to its DC value (an estimate of about half from the fast settle's time constants), so the figure is a lower bound.
-     - step over the 16 mismatch samples at tt, within 30 mV.
+     - Fixed. The step bench prints the differential output offset over the feedback period before the step, and the level that its record of the outputs settles to under the fitted poles (settled_mv). In the run on commit a049c94 the offset before the step was −26.1 to 21.7 mV over the 16 samples and the settled offset −10.1 to 21.2 mV, so the offset before the step still carried part of the fast settle's own transient. On the model at tt the settled estimate read 5.52 mV against 5.18 mV from a 300 ms run.
+     - step over the 16 mismatch samples at tt, both within 30 mV.
 

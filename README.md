@@ -12,59 +12,60 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit 771dfa2 with an empty HOME. It took 21 minutes on 8 cores and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 37 of its 39 rows met at every corner of their rows and all four of its planted faults caught. The two rows that it missed, capture_error and vdda_dip_ready, stand in signoff/pending with their best figures and reasons, and so do the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off. The same run on commit 714a626, after failure notes and a comment in tools/model_bench.py changed, exited 0 in 19 minutes with the same verdicts and the same table, to the last digit.
+The last whole run was `.ci/run` on a clean clone of commit a049c94 with an empty HOME. It took 20 minutes on 8 cores and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 39 of its 40 rows met at every corner of their rows and all four of its planted faults caught. The row that it missed, vdda_dip_ready, stands in signoff/pending with its best figure and reason, and so do CI's cost and the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off.
 
 In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
 
 | Row | Limit | Worst | Worst corner | Range over the corners | Source |
 |---|---|---|---|---|---|
 | Midband gain at 1 kHz | 19 to 21 dB | 19.87 dB | ss_cold | 19.87 to 19.93 | extracted core |
-| Upper -3 dB bandwidth | at least 5 kHz | 6.07 kHz | ss_cold | 6.07 to 9.18 kHz | extracted core |
-| Test-mode corner at tt from a 12 ms step | 12.72 to 19.08 Hz | 15.18 Hz | tt | | extracted core |
-| Test-mode corner from a 12 ms step | 12.72 to 19.08 Hz | 14.83 Hz | ss_cold | 14.83 to 15.53 | extracted core |
-| Test-mode corner, 16 mismatch samples at tt | 12.72 to 19.08 Hz | 14.98 Hz | tt, sample 3 | 14.98 to 15.40 | extracted core |
-| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.061 % | tt | 0.058 to 0.061 | extracted core |
+| Upper -3 dB bandwidth | at least 5 kHz | 6.07 kHz | ss_cold | 6.07 to 9.17 kHz | extracted core |
+| Test-mode corner at tt from a 12 ms step | 12.72 to 19.08 Hz | 15.02 Hz | tt | | extracted core |
+| Test-mode corner from a 12 ms step | 12.72 to 19.08 Hz | 14.38 Hz | ss_cold | 14.38 to 15.60 | extracted core |
+| Test-mode corner, 16 mismatch samples at tt | 12.72 to 19.08 Hz | 14.84 Hz | tt, sample 13 | 14.84 to 15.21 | extracted core |
+| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.063 % | tt | 0.060 to 0.063 | extracted core |
 | Input noise, 100 Hz to 10 kHz, estimate | at most 40 µVrms | 18.5 µVrms | tt | | extracted core |
-| Analog power, clocks running, buffer off | at most 250 nW | 227 nW | tt | | extracted core |
+| Analog power, clocks running, buffer off | at most 250 nW | 224 nW | tt | | extracted core |
 | Differential phase margin | at least 60° | 89.3° | ff_hot | 89.3 to 89.3 | extracted core |
-| Common-mode phase margin | at least 45° | 66.9° | ff_hot | 66.9 to 85.2 | extracted core |
-| Test buffer phase margin | at least 45° | 60.5° | ff_hot | 60.5 to 79.1 | schematic buffer, extracted core |
+| Common-mode phase margin | at least 45° | 65.6° | ff_hot | 65.6 to 84.7 | extracted core |
+| Test buffer phase margin | at least 45° | 59.9° | ff_hot | 59.9 to 78.6 | schematic buffer, extracted core |
 | Reference current after start-up | at least 2 nA | 7.67 nA | ss_cold | 7.67 to 12.44 | schematic bias |
 | Reference settling after the ramp | at most 1000 µs | 70 µs | tt | 8 to 70 | schematic bias |
-| Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.945 Hz | ss_cold | 0.945 to 1.005 | model, parameters from the extracted core |
-| The same, model_alone bench (own row) | 0.792 to 1.188 Hz | 0.945 Hz | ss_cold | 0.945 to 1.005 | model, parameters from the extracted core |
-| Model against transistors, test-mode corner | at most 10 % | 1.12 % | tt | 0.66 to 1.12 | model and extracted core |
+| Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.947 Hz | ss_cold | 0.947 to 1.006 | model, parameters from the extracted core |
+| The same, model_alone bench (own row) | 0.792 to 1.188 Hz | 0.947 Hz | ss_cold | 0.947 to 1.006 | model, parameters from the extracted core |
+| Model against transistors, test-mode corner | at most 10 % | 0.99 % | tt | 0.60 to 0.99 | model and extracted core |
 | Logic testbench and reset test failures | 0 | 0 | | | RTL in Icarus |
 | Violations after the stock flow | 0 | 0 | | | sky130hd flow |
 | Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 19.38 ns | | | sky130hd flow |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.114 ns | | | sky130hd flow |
-| Test-mode corner, 70 °C over 0 °C (stretch) | at most 1.1 | 1.007 | tt | | extracted core |
+| Test-mode corner, 70 °C over 0 °C (stretch) | at most 1.1 | 1.005 | tt | | extracted core |
 | Input noise (stretch) | at most 30 µVrms | 18.5 µVrms | tt | | extracted core |
-| CM sense error over ±260 mV (own row) | at most 20 mV | 14.7 mV | ss_cold | 9.3 to 14.7 | schematic OTA cell, sense alone |
-| x against vx at release, 10 µs ramp (own row) | at most 10 mV | 0.65 mV | tt | 0.04 to 0.65 | extracted core |
-| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 0.66 mV | tt | 0.55 to 0.66 | extracted core |
-| x's steady state against vx, test mode (own row) | -20 to 20 mV | -4.9 mV | ff_hot | -4.9 to 0.7 | extracted core |
-| x's steady state against vx, 250 Hz with leakage (own row) | -20 to 20 mV | -7.9 mV | ff_hot | -7.9 to 0.6 | extracted core |
-| Smaller input window at x's steady state (own row) | at least 50 mV | 79.6 mV | ss_cold | 79.6 to 102.6 | extracted core |
-| Output offset before the step, 16 mismatch samples (own row) | -30 to 30 mV | -25.7 mV | tt, sample 5 | -25.7 to 22.4 | extracted core |
-| Spread of the 12 ms captures, steps 5.2 to 30 ms after reset (own row) | at most 1 % | 0.14 % | ss_cold | 0.09 to 0.14 | model |
-| Error of the 12 ms capture against a 60 ms record (own row) | at most 2 % | 2.14 %, missed | ss_cold | 0.49 to 2.14 | model |
-| x against vx as hold falls, vdda 2.2 ms after rst_n (own row) | at most 10 mV | 0.67 mV | tt | 0.04 to 0.67 | extracted core |
+| CM sense error over ±260 mV (own row) | at most 20 mV | 14.8 mV | ss_cold | 8.2 to 14.8 | schematic OTA cell, sense alone |
+| x against vx at release, 10 µs ramp (own row) | at most 10 mV | 0.74 mV | tt | 0.14 to 0.74 | extracted core |
+| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 0.77 mV | tt | 0.64 to 0.77 | extracted core |
+| x's steady state against vx, test mode (own row) | -20 to 20 mV | -4.5 mV | ff_hot | -4.5 to 0.9 | extracted core |
+| x's steady state against vx, 250 Hz with leakage (own row) | -20 to 20 mV | -7.5 mV | ff_hot | -7.5 to 0.8 | extracted core |
+| Smaller input window at x's steady state (own row) | at least 50 mV | 65.3 mV | ss_cold | 65.3 to 84.9 | extracted core |
+| Output offset before the step, 16 mismatch samples (own row) | -30 to 30 mV | -26.1 mV | tt, sample 5 | -26.1 to 21.7 | extracted core |
+| Settled output offset, 16 mismatch samples (own row) | -30 to 30 mV | 21.2 mV | tt, sample 6 | -10.1 to 21.2 | extracted core |
+| Spread of the 12 ms captures, steps 5.2 to 30 ms after reset (own row) | at most 1 % | 0.36 % | ss_cold | 0.24 to 0.36 | model |
+| Error of the 12 ms capture against a 60 ms record (own row) | at most 2 % | 0.32 % | ss_cold | 0.27 to 0.32 | model |
+| x against vx as hold falls, vdda 2.2 ms after rst_n (own row) | at most 10 mV | 0.77 mV | tt | 0.04 to 0.77 | extracted core |
 | vdda up to hold's fall, vdda late (own row) | at least 2 ms | 2.06 ms | ff_hot | 2.06 to 2.13 | extracted core |
 | ready high with vdda under 1.5 V, vdda late (own row) | 0 µs | 0 µs | | | extracted core |
-| x against vx as hold falls, vddd late (own row) | at most 10 mV | 0.60 mV | tt | 0.44 to 0.60 | extracted core |
+| x against vx as hold falls, vddd late (own row) | at most 10 mV | 0.69 mV | tt | 0.51 to 0.69 | extracted core |
 | vdda up to hold's fall, vddd late (own row) | at least 2 ms | 4.46 ms | ss_cold | 4.46 to 4.46 | extracted core |
 | ready high with vdda under 1.5 V, vddd late (own row) | 0 µs | 0 µs | | | extracted core |
-| vdda's current with vddd at 0 V over that in reset (own row) | at most 100 nA | 5.6 nA | tt | 5.0 to 5.6 | extracted core |
-| x against vx as hold falls after a vdda dip (own row) | at most 10 mV | 0.66 mV | tt | 0.57 to 0.66 | extracted core |
+| vdda's current with vddd at 0 V over that in reset (own row) | at most 100 nA | 7.1 nA | tt | 6.3 to 7.1 | extracted core |
+| x against vx as hold falls after a vdda dip (own row) | at most 10 mV | 0.77 mV | tt | 0.69 to 0.77 | extracted core |
 | vdda back up to hold's fall after a dip (own row) | at least 2 ms | 2.08 ms | ff_hot | 2.08 to 2.20 | extracted core |
 | ready high with vdda under 1.5 V in a dip (own row) | 0 µs | 1.30 µs, missed | ss_cold | 0 to 1.30 | extracted core |
 
-The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. The flow rows come from one run of the stock flow, which times its own slow and fast corners. The output offset is taken over the feedback period before the step, about 3 ms after hold falls, when the differential loop has settled only part of the way to its DC value, so the settled offset is larger (signoff/pending). In the same run signoff planted the four faults of signoff/crusa.toml and caught each: a shorted start-up injector in the bias (startup_current fell to 0.0004 nA), a transfer slot picked again at every sample period in the logic (13,959 failures), C_F drawn and netlisted with 44 units (the normal-mode corner on the model_alone bench rose to 1.25 to 1.32 Hz), and a hold that ignores the bias-good flag (hold fell 0.15 ms before vdda was up in late_vdda). signoff/core.toml caught its own, a missing via on C_C's lower plate in the drawing script (lvs).
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. The flow rows come from one run of the stock flow, which times its own slow and fast corners. The output offset before the step is taken over the feedback period before it, about 3 ms after hold falls, when the differential loop has not settled. The settled offset is the level that the step bench's record of the outputs settles to, fitted with any mix of the decays of the corner's two poles (tools/fit_corner.py --level-record), so what is left of the offset's own settling does not count. On the model at tt this estimate read 5.52 mV against 5.18 mV from a 300 ms run. In the same run signoff planted the four faults of signoff/crusa.toml and caught each: a shorted start-up injector in the bias (startup_current fell to 0.0004 nA), a transfer slot picked again at every sample period in the logic (13,959 failures), C_F drawn and netlisted with 44 units (the normal-mode corner on the model_alone bench rose to 1.25 to 1.32 Hz), and a hold that ignores the bias-good flag (hold fell 0.15 ms before vdda was up in late_vdda). signoff/core.toml caught its own, a missing via on C_C's lower plate in the drawing script (lvs).
 
-Test mode's transfer in the first sample period raised the tt corner from 14.74 Hz to 15.57 Hz (`signoff sim` of the step bench on commit 750e8c8), and the restoring units, the balance devices and the re-centred vx then took it to 15.18 Hz.
+Test mode's transfer in the first sample period raised the tt corner from 14.74 Hz to 15.57 Hz (`signoff sim` of the step bench on commit 750e8c8), and the restoring units, the balance devices and the re-centred vx then took it to 15.18 Hz. The fit's free zero, which carries the loop's small direct part (Test-mode procedure in doc/datasheet.md), reads 15.02 Hz from the same kind of record, 0.2 % from a 60 ms fit of a longer run, where the earlier form read 1.2 % high at tt and 2.7 % at ss_cold (doc/attempts/capture-error-2.md).
 
-The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run, on commit 4b5deac. Every row was met at every crossing, but at ss_cold_fastrc (slow transistors with fast passives, 0 °C, 1.62 V) the upper input window with x on vx was 47.6 mV, against the 50 mV that both windows must keep, and that stands in signoff/pending.
+The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run, on commit cd281b8. Every row was met at every crossing, and both input windows with x on vx were at least 65 mV, the least being the upper one at ss_cold_fastrc (slow transistors with fast passives, 0 °C, 1.62 V). The run before it, with vx about 17 mV higher, left that window at 47.6 mV.
 
 ## Layout
 
@@ -193,11 +194,11 @@ model/crusa_model.sv is a real-number SystemVerilog model that contains rtl/crus
 
 | Corner | Normal-mode corner, model | Test-mode corner, model | Test-mode corner, transistors | Agreement |
 |---|---|---|---|---|
-| tt | 0.974 Hz | 15.01 Hz | 15.18 Hz | 1.12 % |
-| ss_cold | 0.945 Hz | 14.73 Hz | 14.83 Hz | 0.66 % |
-| ff_hot | 1.005 Hz | 15.40 Hz | 15.53 Hz | 0.84 % |
+| tt | 0.975 Hz | 14.88 Hz | 15.02 Hz | 0.99 % |
+| ss_cold | 0.947 Hz | 14.30 Hz | 14.38 Hz | 0.60 % |
+| ff_hot | 1.006 Hz | 15.49 Hz | 15.60 Hz | 0.69 % |
 
-The model carries each side's leakage out of x, read from the OTA deck, but not the capacitance that each transfer returns from x to vx (doc/failures/model-restoring-term.md), so it leaves x's common mode to the transistors' xeq bench.
+The model carries each side's leakage out of x, read from the OTA deck, and the charge that the transfer switch's middle node returns from x to vx, from a transfer deck with x held off vx (63.5 fF at tt). With C_C it returns 79.3 fF at tt, against the 77.9 fF that the xeq bench finds on the whole circuit. `make records` runs the model for 10 s at 250 Hz and compares where x's common mode settles with xeq's equilibrium (doc/model_records.md).
 
 `make records` runs the model's records that are too long for the transistors (the power-up settle, THD against level and the offset from coherent tones with and without dither) and writes doc/model_records.md. Its last run predates the restoring path and was not repeated, so its power-up record of x's common mode no longer describes the circuit. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side. It targets the normal-mode row of the model_alone bench, which takes the same figure from the same block simulations and model run but runs no transistor step, and in the last whole run that figure rose to 1.25 to 1.32 Hz over the corners.
 

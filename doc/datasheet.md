@@ -62,36 +62,37 @@ Each transfer also returns x's common mode to vx. The middle node of the transfe
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 771dfa2, which ran `signoff run` on both sign-off configurations. signoff/core.toml ended SIGNOFF PASS, and signoff/crusa.toml ended SIGNOFF OPEN with two rows missed, which the table marks, so the design is not signed off. The same run on commit 714a626 gave the same table. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a049c94, which ran `signoff run` on both sign-off configurations. signoff/core.toml ended SIGNOFF PASS, and signoff/crusa.toml ended SIGNOFF OPEN with one row missed, which the table marks, so the design is not signed off. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
 
 | Parameter | Condition | Limit | Worst | Range over the corners | Source |
 |---|---|---|---|---|---|
 | Midband gain | 1 kHz, differential | 19 to 21 dB | 19.87 dB | 19.87 to 19.93 dB | extracted core |
-| Upper −3 dB bandwidth | | at least 5 kHz | 6.07 kHz | 6.07 to 9.18 kHz | extracted core |
-| Test-mode corner | 12 ms step, fitted | 12.72 to 19.08 Hz | 14.83 Hz | 14.83 to 15.53 Hz (15.18 Hz at tt) | extracted core |
-| Test-mode corner over mismatch | 16 samples at tt | 12.72 to 19.08 Hz | 14.98 Hz | 14.98 to 15.40 Hz | extracted core |
-| Normal-mode corner | step on the model | 0.792 to 1.188 Hz | 0.945 Hz | 0.945 to 1.005 Hz | model |
-| Model against transistors | test-mode corner | at most 10 % | 1.12 % | 0.66 to 1.12 % | model and extracted core |
-| Spread of the 12 ms capture | steps 5.2 ms to 30 ms after reset | at most 1 % | 0.14 % | 0.09 to 0.14 % | model |
-| 12 ms capture against a 60 ms record | | at most 2 % | 2.14 %, missed | 0.49 to 2.14 % | model |
-| THD | 300 mVrms differential output, 1 kHz | at most 1 % | 0.061 % | 0.058 to 0.061 % | extracted core |
+| Upper −3 dB bandwidth | | at least 5 kHz | 6.07 kHz | 6.07 to 9.17 kHz | extracted core |
+| Test-mode corner | 12 ms step, fitted | 12.72 to 19.08 Hz | 14.38 Hz | 14.38 to 15.60 Hz (15.02 Hz at tt) | extracted core |
+| Test-mode corner over mismatch | 16 samples at tt | 12.72 to 19.08 Hz | 14.84 Hz | 14.84 to 15.21 Hz | extracted core |
+| Normal-mode corner | step on the model | 0.792 to 1.188 Hz | 0.947 Hz | 0.947 to 1.006 Hz | model |
+| Model against transistors | test-mode corner | at most 10 % | 0.99 % | 0.60 to 0.99 % | model and extracted core |
+| Spread of the 12 ms capture | steps 5.2 ms to 30 ms after reset | at most 1 % | 0.36 % | 0.24 to 0.36 % | model |
+| 12 ms capture against a 60 ms record | | at most 2 % | 0.32 % | 0.27 to 0.32 % | model |
+| THD | 300 mVrms differential output, 1 kHz | at most 1 % | 0.063 % | 0.060 to 0.063 % | extracted core |
 | Input noise | 100 Hz to 10 kHz, tt, .noise estimate | at most 40 µVrms | 18.5 µVrms | | extracted core |
-| Analog power | tt, clocks running, buffer off | at most 250 nW | 227 nW | | extracted core |
+| Analog power | tt, clocks running, buffer off | at most 250 nW | 224 nW | | extracted core |
 | Differential phase margin | | at least 60° | 89.3° | 89.3 to 89.3° | extracted core |
-| Common-mode phase margin | | at least 45° | 66.9° | 66.9 to 85.2° | extracted core |
-| Test buffer phase margin | 50 pF and 1 MΩ | at least 45° | 60.5° | 60.5 to 79.1° | schematic buffer, extracted core |
+| Common-mode phase margin | | at least 45° | 65.6° | 65.6 to 84.7° | extracted core |
+| Test buffer phase margin | 50 pF and 1 MΩ | at least 45° | 59.9° | 59.9 to 78.6° | schematic buffer, extracted core |
 | Reference current | after 10 µs and 1 ms supply ramps | at least 2 nA | 7.67 nA | 7.67 to 12.44 nA | schematic bias |
 | Reference settling | after the ramp | at most 1000 µs | 70 µs | 8 to 70 µs | schematic bias |
-| x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 0.66 mV | 0.04 to 0.66 mV | extracted core |
-| x's steady state against vx | test mode, and 250 Hz with the leakage | −20 to 20 mV | −7.9 mV | −7.9 to 0.7 mV | extracted core |
-| Smaller input window at x's steady state | | at least 50 mV | 79.6 mV | 79.6 to 102.6 mV | extracted core |
-| Output offset before the step | 16 samples at tt | −30 to 30 mV | −25.7 mV | −25.7 to 22.4 mV | extracted core |
-| x against vx as hold falls | vdda late, vddd late, vdda dip | at most 10 mV | 0.67 mV | 0.04 to 0.67 mV | extracted core |
+| x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 0.77 mV | 0.14 to 0.77 mV | extracted core |
+| x's steady state against vx | test mode, and 250 Hz with the leakage | −20 to 20 mV | −7.5 mV | −7.5 to 0.9 mV | extracted core |
+| Smaller input window at x's steady state | | at least 50 mV | 65.3 mV | 65.3 to 84.9 mV | extracted core |
+| Output offset before the step | 16 samples at tt | −30 to 30 mV | −26.1 mV | −26.1 to 21.7 mV | extracted core |
+| Settled output offset | 16 samples at tt, test mode | −30 to 30 mV | 21.2 mV | −10.1 to 21.2 mV | extracted core |
+| x against vx as hold falls | vdda late, vddd late, vdda dip | at most 10 mV | 0.77 mV | 0.04 to 0.77 mV | extracted core |
 | vdda up to hold's fall | vdda late, vddd late, vdda dip | at least 2 ms | 2.06 ms | 2.06 to 4.46 ms | extracted core |
 | ready high with vdda under 1.5 V | vdda late and vddd late | 0 µs | 0 µs | | extracted core |
 | ready high with vdda under 1.5 V | vdda to 0 V in 10 µs for 200 µs | 0 µs | 1.30 µs, missed | 0 to 1.30 µs | extracted core |
-| vdda's current with vddd at 0 V | over its current in reset | at most 100 nA | 5.6 nA | 5.0 to 5.6 nA | extracted core |
-| Test-mode corner, 70 °C over 0 °C | tt | at most 1.1 (stretch) | 1.007 | | extracted core |
+| vdda's current with vddd at 0 V | over its current in reset | at most 100 nA | 7.1 nA | 6.3 to 7.1 nA | extracted core |
+| Test-mode corner, 70 °C over 0 °C | tt | at most 1.1 (stretch) | 1.005 | | extracted core |
 | Logic testbench and reset test | RTL in Icarus | 0 failures | 0 | | RTL |
 | Stock flow on sky130hd | slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 19.38 ns, hold 0.114 ns | | flow |
 
@@ -105,14 +106,14 @@ A tester measures the high-pass corner in test mode from one step.
 2. Release rst_n. hold falls about 2.05 ms after the later of rst_n's release and the bias-good flag's rise, and ready rises 3 ms after that.
 3. At any time after ready is high, apply a differential input step of 20 mV (10 mV on each input in opposite directions).
 4. Capture tpp − tpn for 12 ms from the step, with at least 100 samples.
-5. Fit the capture with tools/fit_corner.py, which fits the second-order step response y(t) = A·L⁻¹{(s + ω_p)/(s² + s·ω_p + ω_hp·ω_p)} + offset with A, ω_hp, ω_p and the offset free, and reports f_hp = ω_hp/2π:
+5. Fit the capture with tools/fit_corner.py, which fits the loop's step response y(t) = A·L⁻¹{(s + ω_p)/(s² + s·ω_p·(1 + k) + ω_hp·ω_p)} + offset with A, ω_hp, ω_p, k and the offset free, and reports f_hp = ω_hp/2π:
 
         .venv/bin/python tools/fit_corner.py capture.txt --step STEP_TIME --length 12e-3
 
    The capture is a text file of time and voltage columns, and STEP_TIME is the time of the step in the capture's own time base. The fit leaves out the first 0.2 ms after the step.
 6. Accept the part when f_hp lies between 12.72 Hz and 19.08 Hz.
 
-A single-exponential fit is biased by more than the window allows, because the SAFR's pre-filter puts a second pole about ten times above the corner. Test mode keeps its transfer in the first sample period of each feedback period, so the reading does not depend on when the step comes. On the model, captures of steps from 5.2 ms to 30 ms after reset read within 0.15 % of each other at every corner (the model_alone bench). Against the corner of a 60 ms record the 12 ms capture reads up to 2.14 % high at ss_cold (Known limits).
+A single-exponential fit is biased by more than the window allows, because the SAFR's pre-filter puts a second pole about ten times above the corner. The loop is (ω_hp/s + k)·ω_p/(s + ω_p), where k is a small direct part, under 1 % either way: C_B's wiring to x adds to it, and the amplifier's settling within the slot in which C_A samples the output takes from it. The fit prints ω_p/2π as fp_hz and k as direct_pct, and fails when k exceeds 10 %. A fit with k held at zero read 2.1 % high at ss_cold over 12 ms against a 60 ms record (doc/failures/fit-tied-zero.md). Test mode keeps its transfer in the first sample period of each feedback period, so the reading does not depend on when the step comes. On the model, captures of steps from 5.2 ms to 30 ms after reset read within 0.36 % of each other at every corner, and within 0.32 % of the corner of a 60 ms record (the model_alone bench). On the transistors a step deck run to 65.75 ms read 14.299 Hz over 12 ms and 14.317 Hz over 60 ms at ss_cold, and 14.952 Hz and 14.923 Hz at tt (doc/attempts/capture-error-2.md).
 
 ## Real-number model
 
@@ -130,24 +131,24 @@ model/crusa_model.sv is a real-number SystemVerilog model of the whole amplifier
 | stop_s | length of the run | 17.3 ms |
 | record | file of time, differential output, x's common mode against vx and the differential voltage on C_B | model.txt |
 
-Every circuit parameter is a plusarg too, and the defaults are rounded tt values. doc/model.md gives the equations and the full list. The model bench (tools/model_bench.py) reads the parameters at each corner from block simulations of the extracted core: the capacitances from the extraction, the OTA's transconductance, output conductance and loads from an .ac of the core, the common-mode loop from Tian's method, C_C's effective value and each side's injected charge from two transients of one transfer, and each side's leakage out of x from the current in the OTA deck's ties at its operating point. It then runs the model and the transistor step side by side. The model carries no term for the capacitance that each transfer returns from x to vx, so it does not follow x's common mode as the circuit does.
+Every circuit parameter is a plusarg too, and the defaults are rounded tt values. doc/model.md gives the equations and the full list. The model bench (tools/model_bench.py) reads the parameters at each corner from block simulations of the extracted core: the capacitances from the extraction, the OTA's transconductance, output conductance and loads from an .ac of the core, the common-mode loop from Tian's method, C_C's effective value and each side's injected charge from two transients of one transfer, the charge that the transfer switch's middle node returns to vx from a third with x held 30 mV off vx, and each side's leakage out of x from the current in the OTA deck's ties at its operating point. It then runs the model and the transistor step side by side.
 
 In the run of the results table the model bench gave the following.
 
 | Corner | Normal-mode corner, model | Test-mode corner, model | Test-mode corner, transistors | Agreement |
 |---|---|---|---|---|
-| tt | 0.974 Hz | 15.01 Hz | 15.18 Hz | 1.12 % |
-| ss_cold | 0.945 Hz | 14.73 Hz | 14.83 Hz | 0.66 % |
-| ff_hot | 1.005 Hz | 15.40 Hz | 15.53 Hz | 0.84 % |
+| tt | 0.975 Hz | 14.88 Hz | 15.02 Hz | 0.99 % |
+| ss_cold | 0.947 Hz | 14.30 Hz | 14.38 Hz | 0.60 % |
+| ff_hot | 1.006 Hz | 15.49 Hz | 15.60 Hz | 0.69 % |
 
-`make records` runs the records that are too long for transistors on the tt parameters in model/params_tt.txt, and writes doc/model_records.md. Its run on commit 772b969, before the restoring path was added, gave the following. It was not run again, so the power-up record's figure for x's common mode describes that earlier circuit.
+`make records` runs the records that are too long for transistors on the tt parameters in model/params_tt.txt, and writes doc/model_records.md. The parameters come from the model_alone bench at tt in the run of the results table, and the records ran on the same commit, with that run's xeq figures for comparison.
 
 | Record | Result |
 |---|---|
-| Normal-mode power-up | differential output offset within 0.1 mV of its final 2.4 mV after 0.17 s, x's common mode settled 85 mV above vx after 8 s |
-| THD at 1 kHz, 50 to 500 mVrms output | 0.004 % to 0.0065 % (the model's only nonlinearity is the input pair's tanh, so the transistors give more) |
-| Offset from a 250 Hz tone at 300 mVrms | −7.9 mV dithered, 150.6 mV with the transfer fixed |
-| Offset from a 1 kHz tone at 300 mVrms | 3.6 mV dithered, −53.8 mV with the transfer fixed |
+| Normal-mode power-up | x's common mode 1.40 mV above vx after 10 s, against 0.84 mV from the xeq bench on the transistors, and the differential output offset within 0.1 mV of its final 4.3 mV after 0.37 s |
+| THD at 1 kHz, 50 to 500 mVrms output | 0.002 % to 0.007 % (the model's only nonlinearity is the input pair's tanh, so the transistors give more) |
+| Offset from a 250 Hz tone at 300 mVrms | −5.7 mV dithered, 153.5 mV with the transfer fixed |
+| Offset from a 1 kHz tone at 300 mVrms | 6.0 mV dithered, −37.1 mV with the transfer fixed |
 
 The runs with the transfer fixed use a copy of the logic in build/ patched by model/no_dither.patch, so the product has no switch for it.
 
@@ -171,11 +172,10 @@ The spectrum covers the four whole cycles from which the THD figure is taken. Th
 
 - In a fast dip of vdda (to 0 V in 10 µs), ready stays high for up to 1.3 µs while vdda is already below 1.5 V (1.30 µs at ss_cold, 0.35 µs at tt), because the bias-good flag trails vdda by about 1.8 µs. hold rises and the sequence starts over as soon as the flag falls, so x still lands on vx when hold falls again. Treat ready as valid only while vdda is within its range.
 - A fall of vdda slower than about 20 mV/µs reaches the flag only when the reference stops, near 0.7 V.
-- On the model, the 12 ms capture of the test mode reads up to 2.14 % above the corner of a 60 ms record at ss_cold (0.49 % at tt and 0.66 % at ff_hot), because the window is short against the corner's time constant there.
-- The output offset in the results table is taken over the feedback period before the step, about 3 ms after hold falls, when the differential loop has settled only part of the way to its DC value.
-- x's common mode settles within a few millivolts of vx on the transistors (xeq), but the model carries no restoring term, so its power-up record of x's common mode (Real-number model) predates the restoring path and overstates the rise.
+- The output offset before the step is taken about 3 ms after hold falls, when the differential loop has settled only part of the way to its DC value. The settled offset in the results table is the level that the step's record of the outputs settles to under the fitted corner's poles. On the model at tt this estimate read 5.52 mV against 5.18 mV from a 300 ms run without a step (the model with model/params_tt.txt on commit a049c94).
+- The OTA's offset reaches the output multiplied by about (1 + C_m/C_C), about 5, because the restoring units return x to vx at every transfer.
 - The noise figure is an estimate from .noise with the switches held static, because ngspice has no periodic noise analysis. It leaves out the sampled noise of the SAFR.
 - The normal-mode corner is known from the model only. A transistor run would need seconds of circuit time.
 - Mismatch is run for the test-mode corner and the output offset only, at tt, over 16 samples.
 - The model's THD is far below the transistors', because it models only the input pair's nonlinearity. Use the transistor figure.
-- At slow transistors with fast passives, 0 °C and 1.62 V (a crossing of the ranges, doc/crossings.md) the upper input window of the inverter pair is 47.6 mV with x on vx, below the 50 mV that the design keeps elsewhere. Every row was met there.
+- In normal mode a difference ΔI between the two sides' leakage out of x moves the settled output by ΔI/(f_fb·C_C), about 0.25 mV per femtoampere at 250 Hz, because the SAFR is the output's only DC path to x. The kit's mismatch models gave the two sides under 1 aA of difference over 8 samples at ff_hot, where each side leaks about 58 fA, and they do not vary junction leakage.

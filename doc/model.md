@@ -78,15 +78,15 @@ The model bench (`signoff sim signoff/crusa.toml model --corner tt`) reads the e
 
 The model_alone bench (`signoff sim signoff/crusa.toml model_alone --corner tt`) runs `tools/model_bench.py --model-only`, which simulates the same blocks and runs the model in normal mode but runs no transistor step. It prints fhp_normal_hz for its own row at the same limits as the locked normal-mode row, so the planted C_F fault reruns only the blocks and the model at every corner.
 
-It also fits the production capture on the model. Test-mode runs with the 20 mV step at 5.2, 6, 7, 8, 10, 15, 20 and 30 ms after reset are each fitted over the 12 ms after the step, as the tester does, and a run with the step at 5.2 ms is fitted over 60 ms. The bench prints each reading (fhp_at_5200us_hz and so on), the long record's corner (fhp_record_hz), capture_spread_pct (the highest reading over the lowest, less one) and capture_error_pct (the largest error of a reading against the long record's corner). Their rows allow at most 1 % and 2 % at every corner. On commit 0b3b1a8 the bench gave the following.
+It also fits the production capture on the model. Test-mode runs with the 20 mV step at 5.2, 6, 7, 8, 10, 15, 20 and 30 ms after reset are each fitted over the 12 ms after the step, as the tester does, and a run with the step at 5.2 ms is fitted over 60 ms. The bench prints each reading (fhp_at_5200us_hz and so on), the long record's corner (fhp_record_hz), capture_spread_pct (the highest reading over the lowest, less one) and capture_error_pct (the largest error of a reading against the long record's corner). Their rows allow at most 1 % and 2 % at every corner. In the whole run on commit a049c94 the bench gave the following.
 
 | Corner | 12 ms readings | 60 ms record | Spread | Largest error |
 |---|---|---|---|---|
-| tt | 15.475 to 15.491 Hz | 15.407 Hz | 0.10 % | 0.55 % |
-| ss_cold | 14.887 to 14.907 Hz | 14.603 Hz | 0.13 % | 2.08 % |
-| ff_hot | 15.990 to 16.004 Hz | 16.073 Hz | 0.09 % | 0.52 % |
+| tt | 14.876 to 14.921 Hz | 14.920 Hz | 0.30 % | 0.29 % |
+| ss_cold | 14.297 to 14.349 Hz | 14.343 Hz | 0.36 % | 0.32 % |
+| ff_hot | 15.494 to 15.531 Hz | 15.536 Hz | 0.24 % | 0.27 % |
 
-The error at ss_cold misses its row. Fits of the same ss_cold record over 30 ms and 45 ms gave 14.618 Hz and 14.606 Hz, so the long record's corner has settled and the 12 ms window reads high there. The transistors agree: a 65 ms run of the step deck at ss_cold fitted 14.970 Hz over 12 ms and 14.496 Hz over 60 ms. The reading from a step at 5.2 ms is the highest at every corner, by under 0.1 %.
+The reading from a step at 5.2 ms is the lowest at every corner. Before the fit solved the response's zero, the 12 ms window read 2.1 % high at ss_cold against the 60 ms record (doc/failures/fit-tied-zero.md).
 
 The model leaves out mismatch other than the two sides' injected charge, the OTA's response to x's common mode, the test buffer, and the part of the switches' injected charge that depends on level in the sampling of C_A and C_B. C_m is one value for both sides, from the mean of their slopes.
 

@@ -6,16 +6,19 @@ Each record runs the real-number model (model/crusa_model.sv) around the logic o
 
 ## Power-up
 
-The record starts at reset and runs 10 s. x's common mode leaves vx as the transfers add the charge of C_C's parasitic share and of the switches, and it settles where a transfer carries no net charge, 85.2 mV above vx by the parameters.
+The record starts at reset and runs 10 s at the 250 Hz feedback rate. Each transfer pushes the charge of C_C's parasitic share and of the switches into x, the leakage takes charge out between transfers, and C_C and the transfer switch's middle node return x toward vx, so x's common mode settles where these balance, 1.49 mV from vx by the parameters.
+
+The xeq bench finds the same equilibrium on the transistors. Its run at tt (build/signoff/crusa/spec/xeq/tt/command.log, in a checkout of commit a049c94) gave 0.84 mV at 250 Hz, and the record ends 0.56 mV from it, within the 10 mV that the model must keep.
 
 | Quantity | Value |
 |---|---|
-| x against vx, settled value from the parameters | 85.18 mV |
-| x against vx at 10 s | 84.87 mV |
-| x first more than 10 mV from vx | 0.0161 s |
-| x within 1 mV of its settled value | 8.07 s |
-| Differential output offset at 10 s | 2.429 mV |
-| Output offset within 0.1 mV of that | 0.17 s |
+| x against vx, settled value from the parameters | 1.49 mV |
+| x against vx at 10 s | 1.40 mV |
+| x against vx at 250 Hz from the xeq bench | 0.84 mV |
+| x first more than 10 mV from vx | never |
+| x within 1 mV of its settled value | 0.017 s |
+| Differential output offset at 10 s | 4.324 mV |
+| Output offset within 0.1 mV of that | 0.365 s |
 
 ## Distortion at 1 kHz
 
@@ -23,11 +26,11 @@ A 1 kHz tone runs from reset, and harmonics 2 to 9 are read over 20 cycles from 
 
 | Output asked (mVrms) | Output (mVrms) | THD (%) |
 |---|---|---|
-| 50 | 49.7 | 0.00461 |
-| 100 | 99.4 | 0.0044 |
-| 200 | 198.9 | 0.00397 |
-| 300 | 298.3 | 0.00375 |
-| 500 | 497.2 | 0.0065 |
+| 50 | 49.7 | 0.00225 |
+| 100 | 99.4 | 0.00208 |
+| 200 | 198.8 | 0.00196 |
+| 300 | 298.3 | 0.00262 |
+| 500 | 497.1 | 0.00706 |
 
 ## Offset from coherent tones
 
@@ -35,7 +38,7 @@ A tone at 300 mVrms differential output runs from reset, and the differential ou
 
 | Tone (Hz) | Transfer | Offset (mV) |
 |---|---|---|
-| 250 | dithered | -7.940 |
-| 250 | first sample period | 150.626 |
-| 1000 | dithered | 3.605 |
-| 1000 | first sample period | -53.810 |
+| 250 | dithered | -5.736 |
+| 250 | first sample period | 153.458 |
+| 1000 | dithered | 5.953 |
+| 1000 | first sample period | -37.132 |

@@ -11,3 +11,5 @@ Change: the start-up deck takes Gear integration beside KLU. With the trapezoida
 The settling times moved by up to 1.1 µs, within the deck's 2 µs largest step, against a limit of 1000 µs, and the current by 0.003 nA against a limit of 2 nA. Kept. `signoff sim signoff/crusa.toml startup --corner tt -j 1` then gave 9.463 nA and 68.8 µs in 8.6 s of CPU.
 
 Runs: trial copies of the start-up deck from the last whole run's run folders under `/usr/bin/time -v`, before and after side by side at ss_cold and ff_hot, and the `signoff sim` run above.
+
+In the whole run on commit a049c94 the deck took 5 s at tt and 6 s at ss_cold, but 220 s of wall time at ff_hot, and `signoff sim signoff/crusa.toml startup --corner ff_hot -j 1` then took 142 s of CPU. The trial copies at ff_hot had not run the corner's models. So Gear moved the slow run from tt to ff_hot, and the deck as a whole takes about as long as before (ci-cost-8.md).
