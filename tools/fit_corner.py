@@ -52,32 +52,6 @@ def window_means(time, value, start, stop, points):
     return centres, np.diff(edge_area) / np.diff(edges)
 
 
-def impulse(time, w_hp, ratio):
-    """Impulse response of (s + w_p) / (s^2 + s w_p + w_hp w_p), ratio = w_hp / w_p.
-
-    The forms below keep every exponent negative, so a large w_p neither
-    overflows nor cancels, and ratio = 0 is the first-order limit."""
-    if ratio == 0:
-        return np.exp(-w_hp * time)
-    half = w_hp / (2 * ratio)
-    discriminant = 1 - 4 * ratio
-
-    # Sum the real poles, or the double pole at ratio 1/4
-    if discriminant >= 0:
-        root = np.sqrt(discriminant)
-        slow = 2 * w_hp / (1 + root)
-        spread = 2 * half * root * time
-        with np.errstate(invalid="ignore", divide="ignore"):
-            shape = np.where(spread > 0, -np.expm1(-spread) / spread, 1.0)
-        return np.exp(-slow * time) * (
-            0.5 * (1 + np.exp(-spread)) + half * time * shape)
-
-    # Sum the complex pair
-    ring = half * np.sqrt(-discriminant)
-    return np.exp(-half * time) * (
-        np.cos(ring * time) + half * time * np.sinc(ring * time / np.pi))
-
-
 def shapes(time, w_a, ratio):
     """Two impulse responses that span every numerator over D(s) = s^2 + s w_b + w_a w_b.
 
@@ -107,6 +81,14 @@ def shapes(time, w_a, ratio):
     decay = np.exp(-half * time)
     return np.column_stack([decay * np.cos(ring * time),
                             w_b * time * decay * np.sinc(ring * time / np.pi)]), half
+
+
+def impulse(time, w_hp, ratio):
+    """Impulse response of (s + w_p) / (s^2 + s w_p + w_hp w_p), ratio = w_hp / w_p."""
+    basis, q = shapes(time, w_hp, ratio)
+    if q is None:
+        return basis[:, 0]
+    return basis[:, 0] + (1 - q * ratio / w_hp) * basis[:, 1]
 
 
 def linear_part(basis, value):
