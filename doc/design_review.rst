@@ -169,7 +169,7 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
      - x's steady state was never simulated on transistors. The part of C_C's switched node that does not follow its lower plate, the transfer switch's channel charge and xfer's coupling into the middle node pushed about 1.2 fC into x at every transfer against about 26 fF that returned it to vx, so x settled 46 mV above vx at tt, 45 mV at ss_cold and 43 mV at ff_hot (the xeq bench on the design before the fix). The transient benches measure within 17 ms of reset and saw 5 mV of it.
      - high
      - Fixed. The dummy unit under C_C is tied to C_C's lower plate, two shorted NMOS on the middle node, gated by xfrn, give back the switches' charge, and four MIM units from the middle node to vssa return x to vx at every transfer (doc/failures/x-steady-state-push.md, attempts in doc/attempts/x-steady-state-1.md to -4.md). C_C's switched node still carries about 3.2 to 3.6 fF, against the 1.6 fF that the plan aimed at. The model carries each side's leakage and the charge that the middle node returns to vx (C_m, from a transfer deck with x held 30 mV off vx, doc/failures/model-restoring-term.md), and its power-up record at 250 Hz ends within 0.56 mV of xeq's equilibrium (doc/model_records.md).
-     - xeq at every corner: x's equilibrium in test mode and at 250 Hz within 20 mV of vx, and the smaller input window there at least 50 mV. In the run on commit 771dfa2 x settled between 4.9 mV below and 0.7 mV above vx in test mode, 7.9 mV below at 250 Hz at ff_hot, with a window of at least 79.6 mV.
+     - xeq at every corner: x's equilibrium in test mode and at 250 Hz within 20 mV of vx, and the smaller input window there at least 50 mV. In the run on commit a049c94, with vx about 17 mV lower, x settled between 4.5 mV below and 0.9 mV above vx in test mode, 7.5 mV below at 250 Hz at ff_hot, with a window of at least 65.3 mV. The model's power-up record (`make records`) ends 0.56 mV from xeq's equilibrium at tt.
    * - H2
      - hold ended 2 ms after the reset synchroniser released, whatever vdda did, so an analog supply enabled after the digital reset, or a dip of vdda, left x far from vx with ready high.
      - high
@@ -193,7 +193,7 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - H6
      - CI took about 160 CPU-minutes, mostly in step runs of 260 s, against 120 CPU-minutes for a machine of 2 cores.
      - medium
-     - Partly fixed. The step deck runs with Gear integration, a 10 µs print step and ngspice's truncation tolerance restored (184 to 201 s a run in the run on commit 771dfa2), and the C_F fault reruns the model_alone bench, which has no transistor step. The step run is still over its 150 s, and CI came to about 145 CPU-minutes with the new benches (21 minutes on 8 cores), which is on the pending list (ci_cost).
+     - Partly fixed. The step deck runs with KLU, Gear integration, a 10 µs print step and ngspice's truncation tolerance restored, and the C_F fault reruns the model_alone bench, which has no transistor step. The whole of `.ci/run` on a clean clone of commit 4f38e43 took 112.8 CPU-minutes by /usr/bin/time (17 minutes on 8 cores), within its 120. The step run still takes 149 to 171 s of CPU at tt against its 150 s, which stands on the pending list (ci_cost) with eight attempts in doc/attempts/ci-cost-1.md to -8.md.
      - The README's table of each bench's CPU time.
    * - H7
      - mask_next was assigned only when a feedback period ended, so Yosys's own reader took the logic as a latch, and the datasheet said that the test buffer follows test during reset.
