@@ -8,7 +8,7 @@ This page is written by tools/crossings.py from build/crossings/results.json. Do
 
 You run every crossing with `make crossings`. It simulates each bench at each crossing through `signoff sim signoff/crossings.toml BENCH --corner CROSSING --samples 0`, three at a time, and keeps each run's output in build/crossings/CROSSING/BENCH.log. It exits non-zero when a run crashes or a row's figure can't be read. A missed row is a result, so it is reported here and in the output without failing the command.
 
-The figures below come from `make crossings` on commit cd281b8 (cd281b829095a02653d4cbe5d14afbe614fc2144), with no local changes. crusa_core is simulated from the extraction of its drawn layout and the other blocks from their schematics, at transistor level.
+The figures below come from `make crossings` on commit 6bd7a7e (6bd7a7e42e8b78cbec1a8fe4b827e7206a7730ad), with no local changes. crusa_core is simulated from the extraction of its drawn layout and the other blocks from their schematics, at transistor level.
 
 ## Crossings
 
@@ -39,34 +39,34 @@ The step bench is the only other one that runs the test buffer, and it takes abo
 
 | Crossing | Bench | Figures | Rows | Status |
 |---|---|---|---|---|
-| ss_cold_fastrc | early_release_fast | x_error_mv 0.6287 | early_release_fast met | met |
+| ss_cold_fastrc | early_release_fast | x_error_mv 0.6186 | early_release_fast met | met |
 | ss_cold_fastrc | loop | pm_dm_deg 89.28, pm_cm_deg 76.12, pm_buf_deg 70.97 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| ss_cold_fastrc | startup | iref_na 10.3, time_us 79.44 | startup_current met, startup_time met | met |
+| ss_cold_fastrc | startup | iref_na 10.3, time_us 57.16 | startup_current met, startup_time met | met |
 | ss_cold_fastrc | response | gain_db 19.93, bw_hz 8562, win_lo_mv 71.98, win_hi_mv 65.5, swing_lo_mv 398, swing_hi_mv 411.5 | gain met, bandwidth met | met |
 | ss_cold_fastrc | cmsense | cm_error_mv 14.74 | cm_sense_linearity met | met |
-| ff_hot_lowv | early_release_fast | x_error_mv 0.193 | early_release_fast met | met |
+| ff_hot_lowv | early_release_fast | x_error_mv 0.2146 | early_release_fast met | met |
 | ff_hot_lowv | loop | pm_dm_deg 89.27, pm_cm_deg 67.71, pm_buf_deg 61.63 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| ff_hot_lowv | startup | iref_na 11.9, time_us 21.95 | startup_current met, startup_time met | met |
+| ff_hot_lowv | startup | iref_na 11.9, time_us 21.58 | startup_current met, startup_time met | met |
 | ff_hot_lowv | response | gain_db 19.93, bw_hz 8791, win_lo_mv 89.78, win_hi_mv 321.9, swing_lo_mv 269.2, swing_hi_mv 280.4 | gain met, bandwidth met | met |
 | ff_hot_lowv | cmsense | cm_error_mv 7.652 | cm_sense_linearity met | met |
-| tt_vddd_low | early_release_fast | x_error_mv 0.2676 | early_release_fast met | met |
+| tt_vddd_low | early_release_fast | x_error_mv 0.2487 | early_release_fast met | met |
 | tt_vddd_low | loop | pm_dm_deg 89.31, pm_cm_deg 77.94, pm_buf_deg 70.45 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| tt_vddd_low | startup | iref_na 9.652, time_us 73.53 | startup_current met, startup_time met | met |
+| tt_vddd_low | startup | iref_na 9.653, time_us 72.47 | startup_current met, startup_time met | met |
 | tt_vddd_low | response | gain_db 19.91, bw_hz 7486, win_lo_mv 77.27, win_hi_mv 547.1, swing_lo_mv 340.3, swing_hi_mv 353.4 | gain met, bandwidth met | met |
 | tt_vddd_low | cmsense | cm_error_mv 14.03 | cm_sense_linearity met | met |
-| tt_vdda_low | early_release_fast | x_error_mv 1.42 | early_release_fast met | met |
+| tt_vdda_low | early_release_fast | x_error_mv 1.427 | early_release_fast met | met |
 | tt_vdda_low | loop | pm_dm_deg 89.3, pm_cm_deg 79.68, pm_buf_deg 72.57 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| tt_vdda_low | startup | iref_na 9.268, time_us 65.47 | startup_current met, startup_time met | met |
+| tt_vdda_low | startup | iref_na 9.268, time_us 64.98 | startup_current met, startup_time met | met |
 | tt_vdda_low | response | gain_db 19.9, bw_hz 7236, win_lo_mv 76.13, win_hi_mv 192.2, swing_lo_mv 338, swing_hi_mv 352.8 | gain met, bandwidth met | met |
 | tt_vdda_low | cmsense | cm_error_mv 14.06 | cm_sense_linearity met | met |
-| ss_cold_vddd_low | early_release_fast | x_error_mv 0.00835 | early_release_fast met | met |
+| ss_cold_vddd_low | early_release_fast | x_error_mv 0.00845 | early_release_fast met | met |
 | ss_cold_vddd_low | loop | pm_dm_deg 89.35, pm_cm_deg 83.43, pm_buf_deg 77 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| ss_cold_vddd_low | startup | iref_na 8.021, time_us 90.12 | startup_current met, startup_time met | met |
+| ss_cold_vddd_low | startup | iref_na 8.021, time_us 89.12 | startup_current met, startup_time met | met |
 | ss_cold_vddd_low | response | gain_db 19.87, bw_hz 6363, win_lo_mv 68.89, win_hi_mv 449.2, swing_lo_mv 391, swing_hi_mv 402.8 | gain met, bandwidth met | met |
 | ss_cold_vddd_low | cmsense | cm_error_mv 14.75 | cm_sense_linearity met | met |
-| ss_cold_vdda_low | early_release_fast | x_error_mv 1.294 | early_release_fast met | met |
+| ss_cold_vdda_low | early_release_fast | x_error_mv 1.235 | early_release_fast met | met |
 | ss_cold_vdda_low | loop | pm_dm_deg 89.34, pm_cm_deg 84.72, pm_buf_deg 78.64 | dm_phase_margin met, cm_phase_margin met, buffer_phase_margin met | met |
-| ss_cold_vdda_low | startup | iref_na 7.668, time_us 58.56 | startup_current met, startup_time met | met |
+| ss_cold_vdda_low | startup | iref_na 7.668, time_us 58.69 | startup_current met, startup_time met | met |
 | ss_cold_vdda_low | response | gain_db 19.87, bw_hz 6068, win_lo_mv 67.81, win_hi_mv 94.69, swing_lo_mv 388.5, swing_hi_mv 401.8 | gain met, bandwidth met | met |
 | ss_cold_vdda_low | cmsense | cm_error_mv 14.84 | cm_sense_linearity met | met |
 
