@@ -18,7 +18,7 @@ module crusa_model;
     real c_b = 1.50e-12;
     real c_ccl = 12.0e-15;
     real c_p = 4.2e-15;
-    real c_m = 55.0e-15;
+    real c_m = 63.5e-15;
     real q_inj_p = 0.35e-15;
     real q_inj_n = 0.39e-15;
     real i_leak_p = 0.0;

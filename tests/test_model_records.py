@@ -38,7 +38,7 @@ def test_read_xeq(tmp_path):
     print("checking that the xeq figures are read from a log, and a log without them fails")
     log = tmp_path / "command.log"
     log.write_text("xeq: simulating\nx_eq_test_mv = 0.651\nx_eq_normal_mv = -7.88\n")
-    assert model_records.read_xeq(log) == {"x_eq_normal_mv": -7.88, "x_eq_test_mv": 0.651}
+    assert model_records.read_xeq(log) == -7.88
     log.write_text("x_eq_test_mv = 0.651\n")
     with pytest.raises(ValueError):
         model_records.read_xeq(log)

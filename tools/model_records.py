@@ -61,9 +61,8 @@ def x_final_mv(parameters, rate_hz=NORMAL_RATE_HZ):
 
 
 def read_xeq(path):
-    """x's equilibrium at 250 Hz and in test mode from an xeq run's log."""
-    text = Path(path).read_text()
-    return {name: tempco.read_figure(text, name) for name in ("x_eq_normal_mv", "x_eq_test_mv")}
+    """x's equilibrium at 250 Hz from an xeq run's log."""
+    return tempco.read_figure(Path(path).read_text(), "x_eq_normal_mv")
 
 
 def settle_time(time, value, final, tolerance):
@@ -101,8 +100,8 @@ def settle(parameters, xeq):
     final_x = x_final_mv(parameters)
     final_output = 1e3 * output[-1]
     return {
-        "xeq_normal_mv": xeq["x_eq_normal_mv"],
-        "xeq_difference_mv": 1e3 * x[-1] - xeq["x_eq_normal_mv"],
+        "xeq_normal_mv": xeq,
+        "xeq_difference_mv": 1e3 * x[-1] - xeq,
         "x_final_mv": final_x,
         "x_end_mv": 1e3 * x[-1],
         "x_settle_s": settle_time(time, 1e3 * x, final_x, X_TOLERANCE_MV),
