@@ -61,11 +61,11 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | vdda back up to hold's fall after a dip (own row) | at least 2 ms | 2.08 ms | ff_hot | 2.08 to 2.20 | extracted core |
 | ready high with vdda under 1.5 V in a dip (own row) | 0 µs | 1.30 µs, missed | ss_cold | 0 to 1.30 | extracted core |
 
-The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. The flow rows come from one run of the stock flow, which times its own slow and fast corners. The output offset before the step is taken over the feedback period before it, about 3 ms after hold falls, when the differential loop has not settled. The settled offset is the level that the step bench's record of the outputs settles to, fitted with any mix of the decays of the corner's two poles (tools/fit_corner.py --level-record), so what is left of the offset's own settling does not count. On the model at tt this estimate read 5.52 mV against 5.18 mV from a 300 ms run without a step (the model with model/params_tt.txt on commit a049c94). In the same run signoff planted the four faults of signoff/crusa.toml and caught each: a shorted start-up injector in the bias (startup_current fell to 0.0004 nA), a transfer slot picked again at every sample period in the logic (13,959 failures), C_F drawn and netlisted with 44 units (the normal-mode corner on the model_alone bench rose to 1.25 to 1.32 Hz), and a hold that ignores the bias-good flag (hold fell 0.15 ms before vdda was up in late_vdda). signoff/core.toml caught its own, a missing via on C_C's lower plate in the drawing script (lvs).
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. The flow rows come from one run of the stock flow, which times its own slow and fast corners. The output offset before the step is taken over the feedback period before it, about 3 ms after hold falls, when the differential loop has not settled. The settled offset is the level that the step bench's record of the outputs settles to, fitted with any mix of the decays of the corner's two poles (tools/fit_corner.py --level-record), so what is left of the offset's own settling does not count. The datasheet's Known limits give its accuracy on the model. In the same run signoff planted the four faults of signoff/crusa.toml and caught each: a shorted start-up injector in the bias (startup_current fell to 0.0004 nA), a transfer slot picked again at every sample period in the logic (13,959 failures), C_F drawn and netlisted with 44 units (the normal-mode corner on the model_alone bench rose to 1.25 to 1.32 Hz), and a hold that ignores the bias-good flag (hold fell 0.15 ms before vdda was up in late_vdda). signoff/core.toml caught its own, a missing via on C_C's lower plate in the drawing script (lvs).
 
 Test mode's transfer in the first sample period raised the tt corner from 14.74 Hz to 15.57 Hz (`signoff sim` of the step bench on commit 750e8c8), and the restoring units, the balance devices and the re-centred vx then took it to 15.18 Hz. The fit's free zero, which carries the loop's small direct part (Test-mode procedure in doc/datasheet.md), reads 15.02 Hz from the same kind of record, 0.2 % from a 60 ms fit of a longer run, where the earlier form read 1.2 % high at tt and 2.7 % at ss_cold (doc/attempts/capture-error-2.md).
 
-The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run, on commit cd281b8. Every row was met at every crossing, and both input windows with x on vx were at least 65 mV, the least being the upper one at ss_cold_fastrc (slow transistors with fast passives, 0 °C, 1.62 V). The run before it, with vx about 17 mV higher, left that window at 47.6 mV.
+The crossings of the ranges (slow transistors with fast passives, fast and hot at 1.62 V, and the two supplies split both ways) are run outside CI by `make crossings`, on the extracted core. doc/crossings.md gives the figures of its last run, on commit 6bd7a7e. Every row was met at every crossing, and both input windows with x on vx were at least 65 mV, the least being the upper one at ss_cold_fastrc (slow transistors with fast passives, 0 °C, 1.62 V). The run before it, with vx about 17 mV higher, left that window at 47.6 mV.
 
 ## Layout
 
@@ -97,24 +97,26 @@ Each bench is a plain ngspice deck under benches/, or a command that writes and 
 |---|---|---|---|---|---|
 | response | gain_db, bw_hz | .ac of the amplifier with the switches static | 1 to 2 s | 3 | 0.1 |
 | noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 2 s | 1 | 0.0 |
-| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 7 to 8 s | 3 | 0.4 |
+| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 7 to 8 s | 3 | 0.3 |
 | cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1 to 2 s | 3 | 0.1 |
-| step | fhp_hz, fp_hz, direct_pct, offset_mv, settled_mv | Whole circuit in test mode, a 20 mV differential step at 5.45 ms, the test pads' 12 ms fitted by tools/fit_corner.py, the differential output offset over the feedback period before the step, and the level that the outputs' record settles to under the fitted poles | 151 to 202 s | 19 | 55.9 |
-| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 260 s | 1 | 8.7 |
-| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 111 to 124 s | 3 | 5.9 |
-| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 57 s | 1 | 1.0 |
-| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 4 to 191 s | 3 | 3.4 |
-| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, three transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 196 to 241 s | 3 | 14.3 |
-| model_alone | fhp_normal_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 73 to 81 s | 3 | 5.0 |
-| xeq | x_eq_test_mv, x_eq_normal_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 65 to 74 s | 3 | 3.7 |
-| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 18 to 154 s | 3 each | 4.3 |
-| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V 2.2 ms after rst_n rises | 28 to 31 s | 3 | 1.5 |
-| late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 18 to 24 s | 3 | 1.1 |
-| vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 53 to 59 s | 3 | 2.8 |
+| step | fhp_hz, fp_hz, direct_pct, offset_mv, settled_mv | Whole circuit in test mode, a 20 mV differential step at 5.45 ms, the test pads' 12 ms fitted by tools/fit_corner.py, the differential output offset over the feedback period before the step, and the level that the outputs' record settles to under the fitted poles | 151 to 202 s | 19 | 50.6 |
+| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 260 s | 1 | 7.8 |
+| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 111 to 124 s | 3 | 5.3 |
+| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 57 s | 1 | 0.9 |
+| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 4 to 191 s | 3 | 3.0 |
+| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, three transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 196 to 241 s | 3 | 13.0 |
+| model_alone | fhp_normal_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 73 to 81 s | 3 | 4.5 |
+| xeq | x_eq_test_mv, x_eq_normal_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 65 to 74 s | 3 | 3.4 |
+| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 18 to 154 s | 3 each | 3.9 |
+| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V 2.2 ms after rst_n rises | 28 to 31 s | 3 | 1.3 |
+| late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 18 to 24 s | 3 | 0.9 |
+| vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 53 to 59 s | 3 | 2.5 |
 | logic | failures | The logic's testbench and reset test in Icarus | 3 s | 1 | 0.0 |
-| flow | violations, setup_slack_ns, hold_slack_ns | The stock flow and its timing at both corners, on two threads | 163 s | 1 | 5.4 |
+| flow | violations, setup_slack_ns, hold_slack_ns | The stock flow and its timing at both corners, on two threads | 163 s | 1 | 4.9 |
+| planted faults | | start-up, model_alone and late_vdda at three corners each and the logic bench, side by side | 152 s of wall time together | 10 | 8.9 |
+| rest of CI | | installing, building, the tests and signoff/core.toml, not timed and estimated at 1.5 CPU-minutes | | | 1.4 |
 
-The table sums to about 114 CPU-minutes, and the planted faults of signoff/crusa.toml took 152 s of wall time side by side (the start-up, model_alone and late_vdda benches at three corners each), so this estimate from wall times comes to about 124 CPU-minutes with signoff/core.toml, the build and the tests. Measured, the whole of `.ci/run` in that run took 6,680 s of user time and 87 s of system time (`/usr/bin/time` around it), 112.8 CPU-minutes, within its limit of 120. The wall times overstate each run's CPU while 8 runs share 8 cores. The step run is still over its own 150 s: on its own at tt it took 149 to 171 s of CPU, and its 16 mismatch samples took 152 s a run on two threads (doc/attempts/ci-cost-4.md), which stands in signoff/pending. At ff_hot the slow early-release run took 154 s and the start-up run 191 s, because the first microseconds of a ramp take nanosecond time steps there.
+The whole of `.ci/run` in that run took 6,680 s of user time and 87 s of system time (`/usr/bin/time` around it), 112.8 CPU-minutes, within its limit of 120, and the last column shares that total out. Each bench's share starts from its wall times with the factors above, about 125 CPU-minutes in all, and is scaled by 0.90 so that the column sums to the measured total. The faults' share counts each of their runs at the bench's own time. The wall times overstate each run's CPU while 8 runs share 8 cores. The step run is still over its own 150 s: on its own at tt it took 149 to 171 s of CPU, and its 16 mismatch samples took 152 s a run on two threads (doc/attempts/ci-cost-4.md), which stands in signoff/pending. At ff_hot the slow early-release run took 154 s and the start-up run 191 s, because the first microseconds of a ramp take nanosecond time steps there.
 
 The step deck runs with KLU, Gear integration, a 10 µs print step and `set xtrtol=7`, which restores the truncation tolerance that ngspice lowers from 7 to 1 whenever XSPICE devices are present. Against the trapezoidal rule and a 1 µs print step this moved the fitted corner by 0.02 % at tt, 0.11 % at ss_cold and 0.13 % at ff_hot, and KLU moved no figure of the 16 mismatch samples (doc/attempts/ci-cost-4.md). About two thirds of its time points fall within 10 ns after a clock edge, so the print step and the saved vectors no longer matter. The power deck uses xtrtol and a 10 µs print step, the fast early-release deck KLU, Gear, xtrtol and a 5 µs print step, the slow one KLU and xtrtol with the trapezoidal rule, the start-up deck KLU and Gear, and the supply decks KLU, Gear, xtrtol and a 5 µs print step, which took late_vdda at ff_hot from over 20 minutes to about 2. The start-up deck is slow at one corner whatever the integration: with the trapezoidal rule at tt, with Gear at ff_hot (doc/attempts/ci-cost-8.md). The thd deck keeps the default solver, because every other setting moved its THD from 0.073 % to about 0.088 %. The model bench's transistor step is the step deck itself, and the C_F fault reruns the model_alone bench, so no fault reruns a transistor step. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 
