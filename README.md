@@ -12,7 +12,7 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit 4f38e43 with an empty HOME. It took 17 minutes on 8 cores and 112.8 CPU-minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 39 of its 40 rows met at every corner of their rows and all four of its planted faults caught. The row that it missed, vdda_dip_ready, stands in signoff/pending with its best figure and reason, and so do CI's cost and the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off. The run before it, on commit a049c94, gave the same verdicts and the same table to the last digit.
+The last whole run was `.ci/run` on a clean clone of commit 0a29493 with an empty HOME. It took 16 minutes on 8 cores and 106.5 CPU-minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 39 of its 40 rows met at every corner of their rows and all four of its planted faults caught. The row that it missed, vdda_dip_ready, stands in signoff/pending with its best figure and reason, and so do CI's cost and the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off. The runs on commits a049c94 and 4f38e43 gave the same verdicts and the same table to the last digit.
 
 In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
 
@@ -96,27 +96,27 @@ Each bench is a plain ngspice deck under benches/, or a command that writes and 
 | Bench | Figures | Method | Time of one run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|---|
 | response | gain_db, bw_hz | .ac of the amplifier with the switches static | 1 to 2 s | 3 | 0.1 |
-| noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 2 s | 1 | 0.0 |
-| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 7 to 8 s | 3 | 0.3 |
-| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1 to 2 s | 3 | 0.1 |
-| step | fhp_hz, fp_hz, direct_pct, offset_mv, settled_mv | Whole circuit in test mode, a 20 mV differential step at 5.45 ms, the test pads' 12 ms fitted by tools/fit_corner.py, the differential output offset over the feedback period before the step, and the level that the outputs' record settles to under the fitted poles | 151 to 202 s | 19 | 50.6 |
-| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 260 s | 1 | 7.8 |
-| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 111 to 124 s | 3 | 5.3 |
-| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 57 s | 1 | 0.9 |
-| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 4 to 191 s | 3 | 3.0 |
-| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, three transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 196 to 241 s | 3 | 13.0 |
-| model_alone | fhp_normal_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 73 to 81 s | 3 | 4.5 |
-| xeq | x_eq_test_mv, x_eq_normal_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 65 to 74 s | 3 | 3.4 |
-| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 18 to 154 s | 3 each | 3.9 |
-| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V 2.2 ms after rst_n rises | 28 to 31 s | 3 | 1.3 |
-| late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 18 to 24 s | 3 | 0.9 |
-| vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 53 to 59 s | 3 | 2.5 |
+| noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 1 s | 1 | 0.0 |
+| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 6 to 8 s | 3 | 0.3 |
+| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 0 to 2 s | 3 | 0.1 |
+| step | fhp_hz, fp_hz, direct_pct, offset_mv, settled_mv | Whole circuit in test mode, a 20 mV differential step at 5.45 ms, the test pads' 12 ms fitted by tools/fit_corner.py, the differential output offset over the feedback period before the step, and the level that the outputs' record settles to under the fitted poles | 138 to 186 s | 19 | 45.4 |
+| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 244 s | 1 | 7.4 |
+| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 109 to 112 s | 3 | 5.0 |
+| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 54 s | 1 | 0.8 |
+| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 5 to 179 s | 3 | 2.8 |
+| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, three transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 200 to 228 s | 3 | 12.4 |
+| model_alone | fhp_normal_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 77 to 79 s | 3 | 4.6 |
+| xeq | x_eq_test_mv, x_eq_normal_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 63 to 74 s | 3 | 3.3 |
+| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 16 to 163 s | 3 each | 3.9 |
+| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V 2.2 ms after rst_n rises | 33 to 36 s | 3 | 1.6 |
+| late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 24 to 26 s | 3 | 1.1 |
+| vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 55 to 58 s | 3 | 2.6 |
 | logic | failures | The logic's testbench and reset test in Icarus | 3 s | 1 | 0.0 |
-| flow | violations, setup_slack_ns, hold_slack_ns | The stock flow and its timing at both corners, on two threads | 163 s | 1 | 4.9 |
-| planted faults | | start-up, model_alone and late_vdda at three corners each and the logic bench, side by side | 152 s of wall time together | 10 | 8.9 |
+| flow | violations, setup_slack_ns, hold_slack_ns | The stock flow and its timing at both corners, on two threads | 156 s | 1 | 4.7 |
+| planted faults | | start-up, model_alone and late_vdda at three corners each and the logic bench, side by side | 148 s of wall time together | 10 | 9.0 |
 | rest of CI | | installing, building, the tests and signoff/core.toml, not timed and estimated at 1.5 CPU-minutes | | | 1.4 |
 
-The whole of `.ci/run` in that run took 6,680 s of user time and 87 s of system time (`/usr/bin/time` around it), 112.8 CPU-minutes, within its limit of 120, and the last column shares that total out. Each bench's share starts from its wall times with the factors above, about 125 CPU-minutes in all, and is scaled by 0.90 so that the column sums to the measured total. The faults' share counts each of their runs at the bench's own time. The wall times overstate each run's CPU while 8 runs share 8 cores. The step run is still over its own 150 s: on its own at tt it took 149 to 171 s of CPU, and its 16 mismatch samples took 152 s a run on two threads (doc/attempts/ci-cost-4.md), which stands in signoff/pending. At ff_hot the slow early-release run took 154 s and the start-up run 191 s, because the first microseconds of a ramp take nanosecond time steps there.
+The whole of `.ci/run` in that run took 6,311 s of user time and 82 s of system time (`/usr/bin/time` around it), 106.5 CPU-minutes, within its limit of 120, and the last column shares that total out. Each bench's share starts from its wall times with the factors above, about 118 CPU-minutes in all, and is scaled by 0.90 so that the column sums to the measured total. The faults' share counts each of their runs at the bench's own time. The wall times overstate each run's CPU while 8 runs share 8 cores. The step run is still over its own 150 s: on its own at tt it took 149 to 171 s of CPU, and its 16 mismatch samples took 152 s a run on two threads (doc/attempts/ci-cost-4.md), which stands in signoff/pending. At ff_hot the slow early-release run took 163 s and the start-up run 179 s, because the first microseconds of a ramp take nanosecond time steps there.
 
 The step deck runs with KLU, Gear integration, a 10 µs print step and `set xtrtol=7`, which restores the truncation tolerance that ngspice lowers from 7 to 1 whenever XSPICE devices are present. Against the trapezoidal rule and a 1 µs print step this moved the fitted corner by 0.02 % at tt, 0.11 % at ss_cold and 0.13 % at ff_hot, and KLU moved no figure of the 16 mismatch samples (doc/attempts/ci-cost-4.md). About two thirds of its time points fall within 10 ns after a clock edge, so the print step and the saved vectors no longer matter. The power deck uses xtrtol and a 10 µs print step, the fast early-release deck KLU, Gear, xtrtol and a 5 µs print step, the slow one KLU and xtrtol with the trapezoidal rule, the start-up deck KLU and Gear, and the supply decks KLU, Gear, xtrtol and a 5 µs print step, which took late_vdda at ff_hot from over 20 minutes to about 2. The start-up deck is slow at one corner whatever the integration: with the trapezoidal rule at tt, with Gear at ff_hot (doc/attempts/ci-cost-8.md). The thd deck keeps the default solver, because every other setting moved its THD from 0.073 % to about 0.088 %. The model bench's transistor step is the step deck itself, and the C_F fault reruns the model_alone bench, so no fault reruns a transistor step. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 

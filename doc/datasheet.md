@@ -62,7 +62,7 @@ Each transfer also returns x's common mode to vx. The middle node of the transfe
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a049c94, which ran `signoff run` on both sign-off configurations. The run on commit 4f38e43, after a change to the fit's code that moved no figure, gave the same table. signoff/core.toml ended SIGNOFF PASS, and signoff/crusa.toml ended SIGNOFF OPEN with one row missed, which the table marks, so the design is not signed off. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a049c94, which ran `signoff run` on both sign-off configurations. The runs on commits 4f38e43 and 0a29493, after changes to scripts that moved no figure, gave the same table. signoff/core.toml ended SIGNOFF PASS, and signoff/crusa.toml ended SIGNOFF OPEN with one row missed, which the table marks, so the design is not signed off. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
 
 | Parameter | Condition | Limit | Worst | Range over the corners | Source |
 |---|---|---|---|---|---|
