@@ -2,10 +2,10 @@
 
 .include crusa_ctrl.spice
 
-.subckt crusa inp inn outp outn tpp tpn clk rst_n test ready vdda vssa vddd vssd
+.subckt crusa inp inn outp outn tpp tpn clk rst_n test corner1 corner0 ready vdda vssa vddd vssd
 
 * Logic and phase drivers
-xctrl clk rst_n test bias_good s1 s1b chg xfer hold bufen ready vddd vssd crusa_ctrl
+xctrl clk rst_n test corner1 corner0 bias_good s1 s1b chg xfer hold bufen ready vddd vssd crusa_ctrl
 
 * Amplifier core
 xcore inp inn outp outn outp outn s1 s1b chg xfer hold vcm vx vbp vbn vcp vcn vdda vssa vddd vssd crusa_core

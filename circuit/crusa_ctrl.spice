@@ -1,9 +1,10 @@
 * Crusa phase logic
 
-.subckt crusa_ctrl clk rst_n test bias_good s1 s1b chg xfer hold bufen ready vddd vssd
+.subckt crusa_ctrl clk rst_n test corner1 corner0 bias_good s1 s1b chg xfer hold bufen ready vddd vssd
 
 * Sense the inputs at half the logic supply
-ain [%vd(clk vssd) %vd(rst_n vssd) %vd(test vssd) %vd(bias_good vssd)] [clk_d rst_n_d test_d bias_good_d]
+ain [%vd(clk vssd) %vd(rst_n vssd) %vd(test vssd) %vd(corner1 vssd) %vd(corner0 vssd) %vd(bias_good vssd)]
++ [clk_d rst_n_d test_d corner1_d corner0_d bias_good_d]
 + crusa_ctrl_in
 .model crusa_ctrl_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
 
@@ -11,7 +12,7 @@ ain [%vd(clk vssd) %vd(rst_n vssd) %vd(test vssd) %vd(bias_good vssd)] [clk_d rs
 * signoff replaces $ROOT with the project's root in every file that a deck includes, and links
 * the .vvp into its run folder, because ngspice lowers the case of sim_args. ngspice itself
 * expands $ROOT only in .include lines, so a hand-made deck is run through signoff's run folder.
-actrl [clk_d rst_n_d test_d bias_good_d] [s1_d s1b_d chg_d xfer_d hold_d bufen_d ready_d] crusa_ctrl_rtl
+actrl [clk_d rst_n_d test_d corner1_d corner0_d bias_good_d] [s1_d s1b_d chg_d xfer_d hold_d bufen_d ready_d] crusa_ctrl_rtl
 .model crusa_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/crusa_ctrl.vvp"] delay=300p
 
 * Drive the flop levels onto the supplies

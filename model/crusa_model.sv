@@ -53,6 +53,7 @@ module crusa_model;
         .clk(clk),
         .rst_n(rst_n),
         .test(test_pin),
+        .corner(2'b00),
         .bias_good(1'b1),
         .s1(s1),
         .s1b(s1b),

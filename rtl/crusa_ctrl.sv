@@ -4,6 +4,7 @@ module crusa_ctrl (
     input  logic clk,
     input  logic rst_n,
     input  logic test,
+    input  logic [1:0] corner,
     input  logic bias_good,
     output logic s1,
     output logic s1b,
@@ -20,20 +21,35 @@ module crusa_ctrl (
     // SAFR moves it afterwards, with a time constant of 114 ms to 1.8 s.
     localparam int SETTLE_PERIODS = 32;
     localparam int STEP_TRANSFERS = 16;
-    localparam logic [2:0] NORMAL_RATE = 3'd6;
-    localparam logic [2:0] TEST_RATE = 3'd2;
+    localparam logic [3:0] TEST_RATE = 4'd2;
     localparam logic [15:0] LFSR_SEED = 16'hace1;
+
+    // Normal-mode feedback period, in sample periods as a power of two, for each corner setting
+    // 00 is the specification's 250 Hz (0.99 Hz); 01 gives 500 Hz, 10 gives 1 kHz and 11 gives
+    // 62.5 Hz, the lowest rate at which x's steady state holds with the leakage at 70 C.
+    function automatic logic [3:0] normal_rate(input logic [1:0] code);
+        case (code)
+            2'b00: normal_rate = 4'd6;
+            2'b01: normal_rate = 4'd5;
+            2'b10: normal_rate = 4'd4;
+            default: normal_rate = 4'd8;
+        endcase
+    endfunction
 
     logic       release_n;
     logic [1:0] reset_sync;
     logic [1:0] test_sync;
+    logic [1:0] corner_meta;
+    logic [1:0] corner_sync;
+    logic [1:0] setting;
+    logic [1:0] setting_mode;
     logic       reset_q;
     logic       phase;
     logic [4:0] settle;
     logic       test_mode;
-    logic [2:0] rate;
-    logic [5:0] count;
-    logic [5:0] slot;
+    logic [3:0] rate;
+    logic [7:0] count;
+    logic [7:0] slot;
     logic [4:0] transfers;
     logic [15:0] lfsr;
     logic       carry;
@@ -62,6 +78,21 @@ module crusa_ctrl (
 
     assign bufen = test_sync[1];
 
+    // Synchronise the corner setting
+    // Its two bits may settle on different clock edges, so a code is taken only once two
+    // edges in a row have read it. A code between the old and the new one never acts.
+    always_ff @(posedge clk or negedge reset_q)
+        if (!reset_q) begin
+            corner_meta <= 2'b00;
+            corner_sync <= 2'b00;
+            setting <= 2'b00;
+        end else begin
+            corner_meta <= corner;
+            corner_sync <= corner_meta;
+            if (corner_sync == corner_meta)
+                setting <= corner_sync;
+        end
+
     // Next state at the rising edge
     // A feedback period is 2**rate sample periods. In normal mode its transfer comes in the
     // sample period that the LFSR picked at its start, so f_fb stays exact while the phase at
@@ -71,47 +102,52 @@ module crusa_ctrl (
     logic       boundary;
     logic       hold_next;
     logic       mode_next;
-    logic [2:0] final_rate;
+    logic [1:0] setting_next;
+    logic [3:0] final_rate;
     logic [4:0] transfers_done;
     logic       period_end;
-    logic [2:0] rate_next;
-    logic [5:0] count_next;
-    logic [5:0] slot_next;
+    logic [3:0] rate_next;
+    logic [7:0] count_next;
+    logic [7:0] slot_next;
     logic [4:0] transfers_next;
     logic       carry_next;
     logic       ready_next;
-    logic [5:0] last;
-    logic [5:0] mask_next;
+    logic [7:0] last;
+    logic [7:0] mask_next;
     logic       feedback;
-    logic [5:0] pick;
+    logic [7:0] pick;
+    logic       picked;
 
-    // Step the LFSR (x^16 + x^14 + x^13 + x^11 + 1) once a sample period
+    // Step the LFSR (x^16 + x^14 + x^13 + x^11 + 1) once a feedback period, as it picks a slot
     assign feedback = lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10];
-    assign pick = lfsr[5:0];
+    assign pick = lfsr[7:0];
 
     always_comb begin
         boundary = phase;
         hold_next = hold && !(boundary && settle == 5'(SETTLE_PERIODS - 1));
         mode_next = boundary ? bufen : test_mode;
-        final_rate = mode_next ? TEST_RATE : NORMAL_RATE;
+        setting_next = boundary ? setting : setting_mode;
+        final_rate = mode_next ? TEST_RATE : normal_rate(setting_next);
         transfers_done = transfers + 5'(carry);
 
-        // A change of test ends the feedback period at this boundary, so the new rate
-        // starts with a whole period and no pulse is cut
-        last = 6'((7'd1 << rate) - 7'd1);
-        period_end = hold || mode_next != test_mode || count == last;
+        // A change of test, or of the setting in normal mode, ends the feedback period at this
+        // boundary, so the new rate starts with a whole period and no pulse is cut. In test
+        // mode the setting acts on nothing.
+        last = 8'((9'd1 << rate) - 9'd1);
+        period_end = hold || mode_next != test_mode || (!mode_next && setting_next != setting_mode)
+                     || count == last;
 
         rate_next = rate;
-        mask_next = 6'((7'd1 << rate) - 7'd1);
+        mask_next = 8'((9'd1 << rate) - 9'd1);
         count_next = count;
         slot_next = slot;
         transfers_next = transfers;
         carry_next = carry;
 
         if (boundary && hold_next) begin
-            rate_next = 3'd0;
-            count_next = 6'd0;
-            slot_next = 6'd0;
+            rate_next = 4'd0;
+            count_next = 8'd0;
+            slot_next = 8'd0;
             transfers_next = 5'd0;
             carry_next = 1'b0;
         end else if (boundary) begin
@@ -119,22 +155,27 @@ module crusa_ctrl (
             if (period_end) begin
                 // Step the fast settle down after 16 transfers at each rate
                 if (!ready && transfers_done == 5'(STEP_TRANSFERS) && rate < final_rate) begin
-                    rate_next = rate + 3'd1;
+                    rate_next = rate + 4'd1;
                     transfers_next = 5'd0;
                 end
                 if (ready || rate_next >= final_rate) begin
                     rate_next = final_rate;
                     transfers_next = 5'd0;
                 end
-                count_next = 6'd0;
-                mask_next = 6'((7'd1 << rate_next) - 7'd1);
-                slot_next = mode_next ? 6'd0 : pick & mask_next;
+                count_next = 8'd0;
+                mask_next = 8'((9'd1 << rate_next) - 9'd1);
+                slot_next = mode_next ? 8'd0 : pick & mask_next;
             end else
-                count_next = count + 6'd1;
+                count_next = count + 8'd1;
             carry_next = count_next == slot_next;
         end
 
         ready_next = ready || (boundary && !hold_next && rate_next == final_rate);
+
+        // After ready the count of transfers rests at zero, and the LFSR steps as a slot is picked
+        if (ready_next)
+            transfers_next = 5'd0;
+        picked = boundary && !hold_next && period_end;
     end
 
     // Sample-period state
@@ -144,9 +185,10 @@ module crusa_ctrl (
             settle <= 5'd0;
             hold <= 1'b1;
             test_mode <= 1'b0;
-            rate <= 3'd0;
-            count <= 6'd0;
-            slot <= 6'd0;
+            setting_mode <= 2'b00;
+            rate <= 4'd0;
+            count <= 8'd0;
+            slot <= 8'd0;
             transfers <= 5'd0;
             lfsr <= LFSR_SEED;
             carry <= 1'b0;
@@ -157,11 +199,12 @@ module crusa_ctrl (
                 settle <= settle + 5'd1;
             hold <= hold_next;
             test_mode <= mode_next;
+            setting_mode <= setting_next;
             rate <= rate_next;
             count <= count_next;
             slot <= slot_next;
             transfers <= transfers_next;
-            if (boundary)
+            if (picked)
                 lfsr <= {lfsr[14:0], feedback};
             carry <= carry_next;
             ready <= ready_next;

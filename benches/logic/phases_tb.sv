@@ -35,6 +35,7 @@ module phases_tb;
         .clk(clk),
         .rst_n(rst_n),
         .test(test),
+        .corner(2'b00),
         .bias_good(bias_good),
         .s1(s1),
         .s1b(s1b),
