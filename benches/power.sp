@@ -17,7 +17,7 @@ rinn inn0 inn 1k
 * Restore the truncation tolerance that ngspice lowers to 1 for XSPICE devices
 * This halved the time points at tt and left the power within 0.01 nW.
 set xtrtol=7
-save vdda#branch v(vdda) v(outp) v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
+save vdda#branch vmeter#branch v(vdda) v(vddd) v(outp) v(xdut.hold) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.vx)
 + v(xdut.xcore.xota_tailp) v(xdut.xcore.xota_tailn) v(xdut.xcore.xota_dpp) v(xdut.xcore.xota_dnp)
 run
 
@@ -27,6 +27,12 @@ let t1 = thold + 1m
 let t2 = thold + 5m
 meas tran iavg avg vdda#branch from=$&t1 to=$&t2
 meas tran vavg avg v(vdda) from=$&t1 to=$&t2
+
+* Average the part's vddd current at the 8 kHz and the 4 kHz rates of the fast settle
+let t3 = thold + 3m
+meas tran iddd_8k avg vmeter#branch from=$&t1 to=$&t3
+meas tran iddd_4k avg vmeter#branch from=$&t3 to=$&t2
+meas tran vddd1 avg v(vddd) from=$&t1 to=$&t2
 meas tran xp1 find v(xdut.xcore.xp) at=$&t1
 meas tran xn1 find v(xdut.xcore.xn) at=$&t1
 meas tran vx1 find v(xdut.vx) at=$&t1
@@ -46,11 +52,17 @@ let swing_hi_mv = 1000*(dpp1 - 0.1 - outp1)
 print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
 * Report power only with x at its operating point
+* The logic runs in Icarus and draws nothing, so vddd's share is the phase buffers' and
+* the switch drivers' alone. The deck ends long before the 250 Hz rate, so their power there
+* is taken on the line through the two rates, since chg and xfer toggle once a transfer.
 let p_analog_nw = -1e9*iavg*vavg
+let p_drivers_8k_nw = 1e9*iddd_8k*vddd1
+let p_drivers_4k_nw = 1e9*iddd_4k*vddd1
+let p_drivers_nw = p_drivers_4k_nw - (p_drivers_8k_nw - p_drivers_4k_nw)*(4000 - 250)/4000
 if abs(x_vs_vx_mv) > 10
   echo "error: x is off vx by more than 10 mV at the window"
 else
-  print p_analog_nw
+  print p_analog_nw p_drivers_8k_nw p_drivers_4k_nw p_drivers_nw
 end
 .endc
 .end

@@ -106,6 +106,9 @@ def test_steady_state_with_leakage():
     assert figures["x_eq_normal_mv"] == pytest.approx(10.0 - 1e3 * current / (250 * restoring),
                                                       abs=0.01)
     assert figures["x_eq_normal_mv"] == pytest.approx(10.0 - 9.96, abs=0.005)
+    assert figures["x_eq_1khz_mv"] == pytest.approx(10.0 - 9.96 / 4, abs=0.005)
+    assert figures["x_eq_500hz_mv"] == pytest.approx(10.0 - 9.96 / 2, abs=0.005)
+    assert figures["x_eq_62hz_mv"] == pytest.approx(10.0 - 9.96 * 4, abs=0.02)
 
 
 def test_steady_state_needs_capacitance():

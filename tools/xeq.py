@@ -18,7 +18,8 @@ LEAK_DECK = ROOT / "benches" / "xeq_leak.sp"
 # 12 to 16 come at 16 kHz and 17 to 23 at 8 kHz.
 WINDOW_ONE = 7
 WINDOW_TWO = 12
-RATES_HZ = {"test": 4000.0, "normal": 250.0}
+# Normal mode runs at 250 Hz in the 00 corner setting, and at 500 Hz, 1 kHz or 62.5 Hz in the others
+RATES_HZ = {"test": 4000.0, "normal": 250.0, "500hz": 500.0, "1khz": 1000.0, "62hz": 62.5}
 
 TRANSIENT_FIGURES = ["ea_uv", "eb_uv", "ec_uv", "ed_uv", "span_a_us", "span_b_us",
                      "win_lo_a_mv", "win_hi_a_mv", "win_lo_c_mv", "win_hi_c_mv"]

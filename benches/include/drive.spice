@@ -27,7 +27,10 @@ xbtest testin 0 0 vddd vddd test sky130_fd_sc_hd__buf_2
 * Amplifier with next-stage and tester loads
 * corner1 and corner0 are tied low, so every row is measured at the 00 setting, the
 * specification's 250 Hz feedback rate
-xdut inp inn outp outn tpp tpn clk rst_n test 0 0 ready vdda 0 vddd 0 crusa
+xdut inp inn outp outn tpp tpn clk rst_n test 0 0 ready vdda 0 vddd_ip 0 crusa
+
+* Meter the part's own vddd current apart from the deck's buffers
+vmeter vddd vddd_ip 0
 cop outp 0 1p
 con outn 0 1p
 ctpp tpp 0 50p
