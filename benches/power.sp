@@ -52,9 +52,10 @@ let swing_hi_mv = 1000*(dpp1 - 0.1 - outp1)
 print win_lo_mv win_hi_mv swing_lo_mv swing_hi_mv
 
 * Report power only with x at its operating point
-* The logic runs in Icarus and draws nothing, so vddd's share is the phase buffers' and
-* the switch drivers' alone. The deck ends long before the 250 Hz rate, so their power there
-* is taken on the line through the two rates, since chg and xfer toggle once a transfer.
+* The logic runs in Icarus and draws nothing, so the part's vddd power is that of the phase
+* buffers and the bias-good flag's last stages. The switches' gate drivers sit on vdda and
+* count in p_analog_nw. The deck ends long before the 250 Hz rate, so vddd's power there is
+* taken on the line through the two rates, since chg and xfer toggle once a transfer.
 let p_analog_nw = -1e9*iavg*vavg
 let p_drivers_8k_nw = 1e9*iddd_8k*vddd1
 let p_drivers_4k_nw = 1e9*iddd_4k*vddd1
