@@ -10,20 +10,38 @@ module phases_tb;
     localparam longint MS = 1000000;
     localparam longint HOLD_TIME = 2 * MS;
     localparam longint READY_TEST = 3 * MS;
-    localparam longint READY_NORMAL = 63 * MS;
     localparam int HOLD_PERIODS = 32;
     localparam int STEP_TRANSFERS = 16;
     localparam int TEST_RATE = 2;
-    localparam int NORMAL_RATE = 6;
     localparam longint CHECK_AT = 15000;
     localparam int FINAL_PERIODS = 40;
     localparam int DITHER_PERIODS = 32;
     localparam int MAX_TRANSFERS = 8192;
     localparam int SHOWN = 40;
 
+    // The reference steps a copy of the logic's LFSR, so it predicts each transfer's sample
+    // period instead of reading it from chg
+    localparam logic [15:0] LFSR_SEED = 16'hace1;
+
+    // Normal-mode rate of each corner setting
+    function automatic int normal_rate(input logic [1:0] code);
+        case (code)
+            2'b00: return 6;
+            2'b01: return 5;
+            2'b10: return 4;
+            default: return 8;
+        endcase
+    endfunction
+
+    // Time from hold falling to ready at a final rate
+    function automatic longint ready_time(input int rate);
+        return STEP_TRANSFERS * ((longint'(1) << rate) - 1) * SAMPLE;
+    endfunction
+
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic test = 1'b0;
+    logic [1:0] corner = 2'b00;
     logic bias_good = 1'b1;
     logic s1, s1b, chg, xfer, hold, bufen, ready;
 
@@ -35,7 +53,7 @@ module phases_tb;
         .clk(clk),
         .rst_n(rst_n),
         .test(test),
-        .corner(2'b00),
+        .corner(corner),
         .bias_good(bias_good),
         .s1(s1),
         .s1b(s1b),
@@ -68,6 +86,11 @@ module phases_tb;
     bit armed = 0;
     logic [1:0] ref_release = 2'b00;
     logic [1:0] ref_sync = 2'b00;
+    logic [1:0] ref_corner_meta;
+    logic [1:0] ref_corner_sync;
+    logic [1:0] ref_setting;
+    logic [1:0] ref_setting_mode;
+    logic [15:0] ref_lfsr;
     int ref_edges;
     int ref_slot;
     bit ref_hold;
@@ -75,6 +98,7 @@ module phases_tb;
     bit ref_mode;
     int ref_rate;
     int ref_position;
+    int ref_pick;
     int ref_period_transfers;
     int ref_rate_transfers;
     bit ref_transfer;
@@ -87,8 +111,17 @@ module phases_tb;
     int cuts_before_ready = 0;
     int cuts_after_ready = 0;
     int ready_by_change = 0;
+    int ready_by_setting = 0;
     int mid_resets = 0;
     int flag_drops = 0;
+    int setting_cuts [2][4][4];
+    int to_test [4];
+    int from_test [4];
+    int joint_cuts = 0;
+    int test_mode_changes = 0;
+    int lone_codes = 0;
+    int releases [4];
+    int corner_in_reset = 0;
 
     // Transfers seen in a run
     longint transfer_at [MAX_TRANSFERS];
@@ -103,6 +136,11 @@ module phases_tb;
     task automatic reference_clear();
         ref_release = 2'b00;
         ref_sync = 2'b00;
+        ref_corner_meta = 2'b00;
+        ref_corner_sync = 2'b00;
+        ref_setting = 2'b00;
+        ref_setting_mode = 2'b00;
+        ref_lfsr = LFSR_SEED;
         ref_edges = 0;
         ref_slot = 0;
         ref_hold = 1;
@@ -110,16 +148,27 @@ module phases_tb;
         ref_mode = 0;
         ref_rate = 0;
         ref_position = 0;
+        ref_pick = 0;
         ref_period_transfers = 0;
         ref_rate_transfers = 0;
         ref_transfer = 0;
         ref_observed = 0;
     endtask
 
+    // Start a feedback period, picking its transfer's sample period from the LFSR
+    task automatic start_period();
+        ref_position = 0;
+        ref_period_transfers = 0;
+        ref_pick = ref_mode ? 0 : ref_lfsr[7:0] & ((1 << ref_rate) - 1);
+        ref_lfsr = {ref_lfsr[14:0], ref_lfsr[15] ^ ref_lfsr[13] ^ ref_lfsr[12] ^ ref_lfsr[10]};
+    endtask
+
     // Close the sample period that ends at this boundary
-    task automatic close_sample_period(input bit mode_next);
+    task automatic close_sample_period(input bit mode_next, input logic [1:0] setting_next);
         int length;
         int final_rate;
+        bit mode_cut;
+        bit setting_cut;
         bit cut;
         bit complete;
 
@@ -133,11 +182,27 @@ module phases_tb;
                 fail($sformatf("two transfers in one feedback period of %0d sample periods", 1 << ref_rate));
         end
 
+        // A change of the setting ends the period in normal mode alone
+        mode_cut = mode_next != ref_mode;
+        setting_cut = !mode_next && setting_next != ref_setting_mode;
+        if (mode_next && ref_mode && setting_next != ref_setting_mode)
+            test_mode_changes++;
+        if (mode_cut && mode_next)
+            to_test[ref_setting_mode]++;
+        if (mode_cut && !mode_next)
+            from_test[setting_next]++;
+        if (mode_cut && setting_next != ref_setting_mode)
+            joint_cuts++;
+        if (setting_cut && !mode_cut)
+            setting_cuts[ref_ready][ref_setting_mode][setting_next]++;
+        ref_setting_mode = setting_next;
+
         length = 1 << ref_rate;
-        cut = mode_next != ref_mode;
+        cut = mode_cut || setting_cut;
         complete = ref_position == length - 1;
         if (!complete && !cut) begin
             ref_position++;
+            ref_transfer = ref_position == ref_pick;
             return;
         end
 
@@ -154,7 +219,7 @@ module phases_tb;
         end
 
         // Step the rate down after 16 transfers, or jump to a lower final rate
-        final_rate = mode_next ? TEST_RATE : NORMAL_RATE;
+        final_rate = mode_next ? TEST_RATE : normal_rate(setting_next);
         if (ref_ready)
             ref_rate = final_rate;
         else begin
@@ -163,30 +228,44 @@ module phases_tb;
                 ref_rate_transfers = 0;
             end
             if (ref_rate >= final_rate) begin
-                if (cut)
+                if (mode_cut)
                     ready_by_change++;
+                else if (setting_cut)
+                    ready_by_setting++;
                 ref_rate = final_rate;
                 ref_ready = 1;
                 ref_rate_transfers = 0;
             end
         end
         ref_mode = mode_next;
-        ref_position = 0;
-        ref_period_transfers = 0;
+        start_period();
+        ref_transfer = ref_pick == 0;
     endtask
 
     // Advance the reference at a rising clock edge
+    // The setting takes a code once two edges in a row have read it, so a code that one
+    // edge alone reads, such as one between two bits that change on either side of an
+    // edge, never acts.
     task automatic reference_rise();
         bit released;
         bit bufen_before;
+        logic [1:0] setting_before;
 
         released = ref_release[1];
         bufen_before = ref_sync[1];
+        setting_before = ref_setting;
         ref_release = {ref_release[0], 1'b1};
         if (!released)
             return;
 
         ref_sync = {ref_sync[0], test};
+        if (ref_corner_sync == ref_corner_meta)
+            ref_setting = ref_corner_sync;
+        if (ref_edges >= 2 && ref_corner_meta != ref_corner_sync && ref_corner_meta != corner)
+            lone_codes++;
+        ref_corner_sync = ref_corner_meta;
+        ref_corner_meta = corner;
+
         ref_edges++;
         if (ref_edges % 2 == 1) begin
             ref_slot = 2;
@@ -195,13 +274,16 @@ module phases_tb;
 
         ref_slot = 0;
         if (ref_hold) begin
+            ref_transfer = 0;
             if (ref_edges == 2 * HOLD_PERIODS) begin
                 ref_hold = 0;
                 ref_mode = bufen_before;
+                ref_setting_mode = setting_before;
+                start_period();
+                ref_transfer = 1;
             end
         end else
-            close_sample_period(bufen_before);
-        ref_transfer = 0;
+            close_sample_period(bufen_before, setting_before);
         ref_observed = 0;
     endtask
 
@@ -209,6 +291,10 @@ module phases_tb;
         armed = 1;
         reference_clear();
     end
+
+    always @(posedge release_n)
+        if (!$isunknown(corner))
+            releases[corner]++;
 
     always @(posedge clk)
         if (armed && release_n)
@@ -225,8 +311,6 @@ module phases_tb;
     endtask
 
     task automatic check_slot();
-        bit transfer;
-
         if (!ref_release[1] || ref_hold) begin
             expect_level("s1", s1, 1'b1);
             expect_level("s1b", s1b, 1'b1);
@@ -238,19 +322,12 @@ module phases_tb;
             return;
         end
 
-        // Slot 0 tells whether this sample period carries the transfer
-        if (ref_slot == 0 && !ref_observed) begin
-            if ($isunknown(chg))
-                fail("chg is unknown in slot 0");
-            ref_transfer = chg === 1'b0;
+        if (ref_slot == 0)
             ref_observed = 1;
-        end
-        transfer = ref_transfer;
-
         expect_level("s1", s1, ref_slot == 0);
         expect_level("s1b", s1b, ref_slot == 2);
-        expect_level("chg", chg, !transfer || ref_slot == 3);
-        expect_level("xfer", xfer, transfer && ref_slot == 1);
+        expect_level("chg", chg, !ref_transfer || ref_slot == 3);
+        expect_level("xfer", xfer, ref_transfer && ref_slot == 1);
         expect_level("hold", hold, 1'b0);
         expect_level("ready", ready, ref_ready);
         expect_level("bufen", bufen, ref_sync[1]);
@@ -388,6 +465,18 @@ module phases_tb;
         restart_counts();
     endtask
 
+    // Change the setting during a reset
+    task automatic reset_with_change(input longint width);
+        off_edge();
+        rst_n = 1'b0;
+        wait_for(below(width));
+        corner = other_code(corner);
+        corner_in_reset++;
+        wait_for(below(width));
+        rst_n = 1'b1;
+        restart_counts();
+    endtask
+
     // Drop the bias-good flag, as a dip of vdda does
     task automatic flag_drop(input longint width);
         off_edge();
@@ -396,6 +485,44 @@ module phases_tb;
         wait_for(width);
         bias_good = 1'b1;
         restart_counts();
+    endtask
+
+    // Pick a code other than the one given
+    function automatic logic [1:0] other_code(input logic [1:0] code);
+        return code ^ 2'(1 + below(3));
+    endfunction
+
+    // Change both bits of the setting one after the other, with one rising edge between
+    // them or none. The code between is then read by one edge at most.
+    task automatic split_change(input bit straddle);
+        bit first;
+
+        first = below(2);
+        @(posedge clk);
+        if (straddle) begin
+            #(HALF + 1000 + below(13000));
+            corner[first] = !corner[first];
+            @(posedge clk);
+            #(1000 + below(13000));
+        end else begin
+            #(1000 + below(6000));
+            corner[first] = !corner[first];
+            #(1000 + below(6000));
+        end
+        corner[!first] = !corner[!first];
+    endtask
+
+    // Change the setting for one rising edge alone, which must act on nothing
+    task automatic corner_glitch();
+        logic [1:0] code;
+
+        code = corner;
+        @(posedge clk);
+        #(HALF + 1000 + below(13000));
+        corner = other_code(code);
+        @(posedge clk);
+        #(1000 + below(13000));
+        corner = code;
     endtask
 
     task automatic start_run(input string name);
@@ -420,7 +547,7 @@ module phases_tb;
     endfunction
 
     // Run one mode from reset and check the step-down times and the dither
-    task automatic run_fixed(input string name, input bit mode, input int seed_value);
+    task automatic run_fixed(input string name, input bit mode, input logic [1:0] code, input int seed_value);
         int final_rate;
         longint started_at;
         longint start;
@@ -429,15 +556,16 @@ module phases_tb;
         int count;
         int offset;
         int distinct;
-        bit seen [64];
+        bit seen [256];
 
         seed = seed_value;
         started_at = $time;
         start_run(name);
-        final_rate = mode ? TEST_RATE : NORMAL_RATE;
-        ready_after = mode ? READY_TEST : READY_NORMAL;
+        final_rate = mode ? TEST_RATE : normal_rate(code);
+        ready_after = ready_time(final_rate);
 
         test = mode;
+        corner = code;
         reset_pulse(5 * PERIOD + below(10 * PERIOD));
         #(HOLD_TIME + 2 * PERIOD + ready_after + FINAL_PERIODS * (SAMPLE << final_rate));
 
@@ -543,7 +671,43 @@ module phases_tb;
         end_run(started_at);
     endtask
 
-    // Change test at random times, with test pulses and resets between
+    // Walk the setting through every change between two codes, before ready or after it
+    // Before ready, the walk must end while the rate is below every setting's rate, 15 ms
+    // after hold falls, so a change never reaches the final rate.
+    localparam int WALK_CODES = 13;
+    logic [1:0] walk [WALK_CODES] = '{2'b00, 2'b01, 2'b00, 2'b10, 2'b00, 2'b11, 2'b01,
+                                      2'b10, 2'b01, 2'b11, 2'b10, 2'b11, 2'b00};
+
+    task automatic run_walk(input string name, input bit after_ready, input int seed_value);
+        longint started_at;
+
+        seed = seed_value;
+        started_at = $time;
+        start_run(name);
+        test = 1'b0;
+        corner = walk[0];
+        reset_pulse(5 * PERIOD + below(10 * PERIOD));
+        #(HOLD_TIME + 2 * PERIOD);
+        if (after_ready)
+            #(ready_time(normal_rate(walk[0])) + 3 * SAMPLE);
+
+        for (int i = 1; i < WALK_CODES; i++) begin
+            if (after_ready)
+                wait_for((SAMPLE << normal_rate(corner)) + below(SAMPLE << normal_rate(corner)));
+            else
+                wait_for(12 * SAMPLE + below(4 * SAMPLE));
+            if ((walk[i] ^ corner) == 2'b11)
+                split_change(below(2));
+            else
+                corner = walk[i];
+        end
+        wait_for(16 * SAMPLE);
+        if (ready !== after_ready)
+            fail($sformatf("ready is %b at the end of the walk", ready));
+        end_run(started_at);
+    endtask
+
+    // Change test and the setting at random times, with resets and losses of the flag between
     task automatic run_random(input int seed_value, input longint length);
         int choice;
         longint started_at;
@@ -552,8 +716,9 @@ module phases_tb;
 
         seed = seed_value;
         started_at = $time;
-        start_run($sformatf("random changes of test, seed %0d", seed_value));
+        start_run($sformatf("random changes of test and the setting, seed %0d", seed_value));
         test = below(2);
+        corner = below(4);
         reset_pulse(2 * PERIOD + below(20 * PERIOD));
 
         stop = $time + length;
@@ -568,51 +733,108 @@ module phases_tb;
             wait_for(gap);
 
             choice = below(100);
-            if (choice < 70)
+            if (choice < 30)
                 test = !test;
-            else if (choice < 80) begin
+            else if (choice < 36) begin
                 test = !test;
                 wait_for(below(2 * PERIOD));
                 test = !test;
-            end else if (choice < 90) begin
+            end else if (choice < 52)
+                corner = other_code(corner);
+            else if (choice < 60)
+                split_change(1'b1);
+            else if (choice < 64)
+                split_change(1'b0);
+            else if (choice < 70) begin
+                test = !test;
+                corner = other_code(corner);
+            end else if (choice < 74) begin
+                corner = other_code(corner);
+                wait_for(below(4 * PERIOD));
+                test = !test;
+            end else if (choice < 80)
+                corner_glitch();
+            else if (choice < 85) begin
                 mid_resets++;
                 reset_pulse(below(10 * PERIOD));
+            end else if (choice < 90) begin
+                mid_resets++;
+                reset_with_change(10 * PERIOD);
             end else
                 flag_drop(below(10 * PERIOD));
         end
         end_run(started_at);
     endtask
 
+    // Fail when a kind of change was seen fewer times than its least
+    task automatic expect_seen(input string kind, input int count, input int least);
+        if (count < least)
+            fail($sformatf("%0d %s, expected at least %0d", count, kind, least));
+    endtask
+
     // Runs
-    localparam int SEEDS = 6;
-    int seeds [SEEDS] = '{11, 2024, 377, 5150, 90210, 31337};
+    localparam int SEEDS = 8;
+    int seeds [SEEDS] = '{11, 2024, 377, 5150, 90210, 31337, 4096, 27182};
 
     initial begin
         #(3 * PERIOD + 7000);
-        run_fixed("normal mode from reset", 1'b0, 7);
-        run_fixed("test mode from reset", 1'b1, 8);
+        run_fixed("normal mode from reset, setting 00", 1'b0, 2'b00, 7);
+        run_fixed("normal mode from reset, setting 01", 1'b0, 2'b01, 13);
+        run_fixed("normal mode from reset, setting 10", 1'b0, 2'b10, 14);
+        run_fixed("normal mode from reset, setting 11", 1'b0, 2'b11, 15);
+        run_fixed("test mode from reset, setting 00", 1'b1, 2'b00, 8);
+        run_fixed("test mode from reset, setting 11", 1'b1, 2'b11, 16);
+        run_walk("every change of the setting before ready", 1'b0, 17);
+        run_walk("every change of the setting after ready", 1'b1, 18);
         run_flag("bias lost after ready", FLAG_AFTER_READY, 9);
         run_flag("bias good late after the reset", FLAG_LATE, 10);
         run_flag("bias good low at the reset's release", FLAG_LOW_AT_RELEASE, 12);
         foreach (seeds[i])
-            run_random(seeds[i], 150 * MS);
+            run_random(seeds[i], 250 * MS);
 
-        // Fail a run that exercised too little
+        // Report what the runs exercised
         $display("logic phases: %0d sample periods, %0d complete and %0d cut feedback periods",
                  sample_periods, complete_periods, cut_periods);
-        $display("logic phases: %0d cuts before ready, %0d after, %0d changes that set ready, %0d resets and %0d bias losses in a run",
-                 cuts_before_ready, cuts_after_ready, ready_by_change, mid_resets, flag_drops);
+        $display("logic phases: %0d cuts before ready, %0d after, %0d changes of test and %0d of the setting that set ready",
+                 cuts_before_ready, cuts_after_ready, ready_by_change, ready_by_setting);
+        $display("logic phases: %0d resets and %0d bias losses in a run, %0d changes of the setting in reset",
+                 mid_resets, flag_drops, corner_in_reset);
+        $display("logic phases: %0d changes of test and the setting at one boundary, %0d of the setting in test mode, %0d codes read by one edge alone",
+                 joint_cuts, test_mode_changes, lone_codes);
+        for (int from = 0; from < 4; from++) begin
+            $display("logic phases: setting %02b, %0d releases, %0d changes to test mode and %0d from it",
+                     2'(from), releases[from], to_test[from], from_test[from]);
+            for (int to = 0; to < 4; to++)
+                if (to != from)
+                    $display("logic phases: setting %02b to %02b in normal mode, %0d before ready and %0d after",
+                             2'(from), 2'(to), setting_cuts[0][from][to], setting_cuts[1][from][to]);
+        end
+
+        // Fail a run that exercised too little
         run_name = "coverage";
-        if (complete_periods < 2000)
-            fail($sformatf("only %0d complete feedback periods were checked", complete_periods));
-        if (cuts_before_ready < 10 || cuts_after_ready < 10)
-            fail("too few changes of test before or after ready");
-        if (ready_by_change < 2)
-            fail("too few changes of test that set ready");
-        if (mid_resets < 2)
-            fail("too few resets during a run");
-        if (flag_drops < 3)
-            fail("too few losses of the bias during a run");
+        expect_seen("complete feedback periods", complete_periods, 2000);
+        expect_seen("cut feedback periods before ready", cuts_before_ready, 10);
+        expect_seen("cut feedback periods after ready", cuts_after_ready, 10);
+        expect_seen("changes of test that set ready", ready_by_change, 2);
+        expect_seen("changes of the setting that set ready", ready_by_setting, 2);
+        expect_seen("resets during a run", mid_resets, 2);
+        expect_seen("losses of the bias during a run", flag_drops, 3);
+        expect_seen("changes of the setting in reset", corner_in_reset, 3);
+        expect_seen("changes of test and the setting at one boundary", joint_cuts, 5);
+        expect_seen("changes of the setting in test mode", test_mode_changes, 5);
+        expect_seen("codes read by one edge alone", lone_codes, 10);
+        for (int from = 0; from < 4; from++) begin
+            expect_seen($sformatf("releases in setting %02b", 2'(from)), releases[from], 2);
+            expect_seen($sformatf("changes to test mode from setting %02b", 2'(from)), to_test[from], 2);
+            expect_seen($sformatf("changes from test mode to setting %02b", 2'(from)), from_test[from], 2);
+            for (int to = 0; to < 4; to++)
+                if (to != from) begin
+                    expect_seen($sformatf("changes from setting %02b to %02b before ready", 2'(from), 2'(to)),
+                                setting_cuts[0][from][to], 1);
+                    expect_seen($sformatf("changes from setting %02b to %02b after ready", 2'(from), 2'(to)),
+                                setting_cuts[1][from][to], 1);
+                end
+        end
 
         $display("logic phases: finished with %0d failures", failures);
         $finish;
