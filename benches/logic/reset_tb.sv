@@ -57,12 +57,14 @@ module reset_tb;
 
     localparam longint HALF = 15625;
     localparam longint PERIOD = 2 * HALF;
+    localparam longint SAMPLE = 2 * PERIOD;
     localparam longint MS = 1000000;
 
     // Power-up with rst_n high and the clock running
     logic clk_run = 1'b0;
     logic rst_run = 1'b1;
     logic test_run = 1'bx;
+    logic [1:0] corner_run = 2'bxx;
     logic good_run = 1'bx;
     logic armed_run = 1'b0;
     logic [6:0] out_run;
@@ -71,6 +73,7 @@ module reset_tb;
     logic clk_stopped = 1'b0;
     logic rst_stopped;
     logic test_stopped = 1'bz;
+    logic [1:0] corner_stopped = 2'bzz;
     logic good_stopped = 1'bz;
     logic armed_stopped = 1'b0;
     logic [6:0] out_stopped;
@@ -80,7 +83,7 @@ module reset_tb;
         .clk(clk_run),
         .rst_n(rst_run),
         .test(test_run),
-        .corner(2'b00),
+        .corner(corner_run),
         .bias_good(good_run),
         .s1(out_run[6]),
         .s1b(out_run[5]),
@@ -95,7 +98,7 @@ module reset_tb;
         .clk(clk_stopped),
         .rst_n(rst_stopped),
         .test(test_stopped),
-        .corner(2'b00),
+        .corner(corner_stopped),
         .bias_good(good_stopped),
         .s1(out_stopped[6]),
         .s1b(out_stopped[5]),
@@ -139,6 +142,19 @@ module reset_tb;
         end
     endtask
 
+    // Find the time from the release to ready in normal mode, without the synchroniser's delay
+    function automatic longint ready_after(input logic [1:0] code);
+        int rate;
+
+        case (code)
+            2'b00: rate = 6;
+            2'b01: rate = 5;
+            2'b10: rate = 4;
+            default: rate = 8;
+        endcase
+        return 2 * MS + 16 * ((longint'(1) << rate) - 1) * SAMPLE;
+    endfunction
+
     task automatic report(input string name);
         $display("logic reset: %s, %0d and %0d samples, %0d and %0d unknown, %0d and %0d off the reset levels",
                  name, watch_run.samples, watch_stopped.samples, watch_run.unknown, watch_stopped.unknown,
@@ -153,6 +169,7 @@ module reset_tb;
         clock_started = 1;
         #(3 * PERIOD + 4000);
         test_stopped = 1'b0;
+        corner_stopped = 2'b10;
         good_stopped = 1'b1;
         rst_stopped = 1'b1;
         #(2 * MS + 20 * PERIOD);
@@ -165,6 +182,7 @@ module reset_tb;
         rst_run = 1'b0;
         #(7 * PERIOD);
         test_run = 1'b1;
+        corner_run = 2'b01;
         good_run = 1'b0;
         rst_run = 1'b1;
         #(3 * PERIOD);
@@ -181,8 +199,10 @@ module reset_tb;
         #(5000);
         rst_run = 1'b0;
         test_run = 1'bx;
+        corner_run = 2'bxx;
         #(3 * PERIOD);
         test_run = 1'b1;
+        corner_run = 2'b11;
         #(4 * PERIOD);
         rst_run = 1'b1;
         transfers_run = 0;
@@ -219,6 +239,37 @@ module reset_tb;
         expect_activity("ready after the bias returned", ready_run, 1);
         expect_activity("transfers after the bias returned", transfers_run, 16);
         report("loss of the bias done");
+
+        // Reset in each setting in normal mode, with test and the setting unknown in reset
+        // The reset synchroniser and the boundary add one to two clock periods to ready_after,
+        // so ready is checked low half a period after it and high two periods later.
+        for (int code = 0; code < 4; code++) begin
+            @(negedge clk_run);
+            #(5000);
+            rst_run = 1'b0;
+            test_run = 1'bx;
+            corner_run = 2'bxx;
+            #(3 * PERIOD);
+            test_run = 1'b0;
+            corner_run = 2'(code);
+            #(4 * PERIOD);
+            rst_run = 1'b1;
+            transfers_run = 0;
+            ready_run = 0;
+            #(ready_after(2'(code)) + PERIOD / 2);
+            if (ready_run != 0) begin
+                failures++;
+                $display("  FAIL at %0d ns: ready rose early in setting %02b", $time, 2'(code));
+            end
+            #(2 * PERIOD);
+            if (ready_run != 1 || out_run[0] !== 1'b1) begin
+                failures++;
+                $display("  FAIL at %0d ns: ready rose %0d times in setting %02b, expected once", $time, ready_run,
+                         2'(code));
+            end
+            expect_activity($sformatf("transfers after a reset in setting %02b", 2'(code)), transfers_run, 16);
+            report($sformatf("reset in setting %02b done", 2'(code)));
+        end
 
         failures += watch_run.unknown + watch_run.wrong + watch_stopped.unknown + watch_stopped.wrong;
         if (watch_run.samples == 0 || watch_stopped.samples == 0) begin
