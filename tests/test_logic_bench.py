@@ -43,3 +43,19 @@ def test_garbled_output_fails(tmp_path):
     result = run(tmp_path, PATH=f"{tools}:{os.environ['PATH']}")
     assert result.returncode != 0
     assert count_lines(result.stdout) == []
+
+
+def test_counts_are_summed(tmp_path):
+    print("running with a simulator that prints 3 failures for phases and 40 for reset")
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "vvp"
+    fake.write_text("#!/bin/sh\n"
+                    "case \"$2\" in\n"
+                    "  *phases.vvp) echo 'logic phases: finished with 3 failures' ;;\n"
+                    "  *reset.vvp) echo 'logic reset: finished with 40 failures' ;;\n"
+                    "esac\n")
+    fake.chmod(0o755)
+    result = run(tmp_path, PATH=f"{tools}:{os.environ['PATH']}")
+    assert result.returncode == 0
+    assert count_lines(result.stdout) == ["failures = 43"]
