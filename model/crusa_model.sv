@@ -33,6 +33,7 @@ module crusa_model;
 
     // Stimulus, run length and record
     int test = 1;
+    int corner = 0;
     real step_s = 5.2e-3;
     real step_v = 0.0;
     real tone_hz = 1.0e3;
@@ -47,13 +48,14 @@ module crusa_model;
     logic clk;
     logic rst_n;
     logic test_pin;
+    logic [1:0] corner_pins;
     logic s1, s1b, chg, xfer, hold, bufen, ready;
 
     crusa_ctrl ctrl (
         .clk(clk),
         .rst_n(rst_n),
         .test(test_pin),
-        .corner(2'b00),
+        .corner(corner_pins),
         .bias_good(1'b1),
         .s1(s1),
         .s1b(s1b),
@@ -276,6 +278,7 @@ module crusa_model;
         void'($value$plusargs("vx=%f", vx));
         void'($value$plusargs("vin=%f", vin));
         void'($value$plusargs("test=%d", test));
+        void'($value$plusargs("corner=%d", corner));
         void'($value$plusargs("step_s=%f", step_s));
         void'($value$plusargs("step_v=%f", step_v));
         void'($value$plusargs("tone_hz=%f", tone_hz));
@@ -299,6 +302,10 @@ module crusa_model;
             $display("crusa_model: error: bad run length or record spacing");
             $fatal(1);
         end
+        if (corner < 0 || corner > 3) begin
+            $display("crusa_model: error: corner setting %0d is not 0 to 3", corner);
+            $fatal(1);
+        end
         h_ns = SLOT_NS / steps_per_slot;
         h_s = h_ns * 1e-9;
         slots = $rtoi(stop_s / (SLOT_NS * 1e-9)) + 1;
@@ -309,11 +316,12 @@ module crusa_model;
             $display("crusa_model: error: cannot write %s", record_file);
             $fatal(1);
         end
-        $display("crusa_model: %s mode, %0d slots of %0d steps, record in %s",
-                 test ? "test" : "normal", slots, steps_per_slot, record_file);
+        $display("crusa_model: %s mode, corner setting %0d, %0d slots of %0d steps, record in %s",
+                 test ? "test" : "normal", corner, slots, steps_per_slot, record_file);
 
         clk = 1'b1;
         test_pin = test != 0;
+        corner_pins = corner[1:0];
         hold_state(0.0);
         step = 0;
         for (int slot = 0; slot < slots; slot++) begin
