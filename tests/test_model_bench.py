@@ -1,5 +1,6 @@
 """Tests of the model bench's own arithmetic"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -271,3 +272,45 @@ def test_leakage_is_carried_per_side():
     found = model_bench.model_parameters(core, ota, plus, minus, shifted, 1.8)
     assert found["i_leak_p"] == pytest.approx(3e-15)
     assert found["i_leak_n"] == pytest.approx(-2e-15)
+
+
+def ready_s(rate):
+    """The model's ready time for a final rate of 2**rate sample periods."""
+    return 40e-6 + 2e-3 + 16 * (2 ** rate - 1) * 62.5e-6
+
+
+@pytest.mark.parametrize("name, code, rate, nominal", [
+    ("500hz", 1, 5, 1.98), ("1khz", 2, 4, 3.96), ("62hz", 3, 8, 0.2475)])
+def test_setting_runs_step_after_ready(name, code, rate, nominal):
+    print(f"checking that the {name} setting's step comes well after its ready and is recorded")
+    setting = model_bench.SETTINGS[name]
+    assert setting[:2] == (code, nominal)
+    run, fit_args = model_bench.setting_run(*setting)
+    period = 2 ** rate * 62.5e-6
+    assert run["test"] == 0 and run["corner"] == code
+    assert run["step_s"] >= ready_s(rate) + 3 * period
+    assert run["record_from_s"] < run["step_s"]
+    length = float(fit_args[fit_args.index("--length") + 1])
+    assert length >= 4 / (2 * math.pi * nominal)
+    assert run["stop_s"] > run["step_s"] + length
+    spacing = run["record_every"] * 15.625e-6 / run["steps_per_slot"]
+    assert spacing <= 0.2e-3
+
+
+def test_setting_run_known_answer():
+    print("checking the run and fit of a setting from its code, corner, step and record")
+    run, fit_args = model_bench.setting_run(3, 0.25, 0.3, 3.0, 1, 8)
+    assert run == {"test": 0, "corner": 3, "step_s": 0.3, "step_v": 0.02,
+                   "stop_s": pytest.approx(3.301), "steps_per_slot": 1, "record_every": 8,
+                   "record_from_s": pytest.approx(0.295)}
+    assert fit_args == ["--step", "0.3", "--length", "3", "--guess-fhp", "0.25",
+                        "--guess-fp", "150"]
+
+
+@pytest.mark.parametrize("setting", [
+    (4, 1.98, 0.05, 0.6, 1, 2), (-1, 1.98, 0.05, 0.6, 1, 2), (1, 0.0, 0.05, 0.6, 1, 2),
+    (1, 1.98, 0.6, 0.05, 1, 2), (1, 1.98, 0.0, 0.6, 1, 2)])
+def test_setting_run_fails(setting):
+    print(f"checking that the setting {setting} gives no run")
+    with pytest.raises(ValueError):
+        model_bench.setting_run(*setting)

@@ -42,6 +42,16 @@ NORMAL_RUN = {"test": 0, "step_s": 0.08, "step_v": 0.02, "stop_s": 1.28,
               "steps_per_slot": 4, "record_every": 8, "record_from_s": 0.075}
 NORMAL_FIT = ["--step", "0.08", "--length", "1.2", "--guess-fhp", "1", "--guess-fp", "150"]
 
+# The other corner settings: code, nominal corner, step time, record length, steps per slot and
+# record spacing. Each step comes well after that setting's ready (33 ms, 17 ms and 257 ms after
+# the model's reset). One step a slot moved no fit by over 0.02 % against four, but the faster
+# settings need a sample every 31 us, because their fits find the second pole near 200 Hz.
+SETTINGS = {
+    "500hz": (1, 1.98, 0.05, 0.6, 1, 2),
+    "1khz": (2, 3.96, 0.03, 0.3, 1, 2),
+    "62hz": (3, 0.2475, 0.32, 3.2, 1, 8),
+}
+
 
 def fail(message):
     print(f"model_bench: {message}", file=sys.stderr)
@@ -78,6 +88,21 @@ def capture_run(step_s, length_s):
     run = {"test": 1, "step_s": step_s, "step_v": 0.02, "stop_s": step_s + length_s + 1e-4,
            "steps_per_slot": 8, "record_every": 1, "record_from_s": step_s - 1e-4}
     return run, ["--step", f"{step_s:.6g}", "--length", f"{length_s:.6g}"]
+
+
+def setting_run(code, nominal_hz, step_s, length_s, steps_per_slot, record_every):
+    """A normal-mode run and its fit at one corner setting."""
+    if code not in (0, 1, 2, 3):
+        raise ValueError(f"corner setting {code} is not 0 to 3")
+    if not 0 < step_s < length_s or not nominal_hz > 0:
+        raise ValueError(f"a step at {step_s} s with a {length_s} s record and a corner of "
+                         f"{nominal_hz} Hz")
+    run = {"test": 0, "corner": code, "step_s": step_s, "step_v": 0.02,
+           "stop_s": step_s + length_s + 1e-3, "steps_per_slot": steps_per_slot,
+           "record_every": record_every, "record_from_s": step_s - 5e-3}
+    fit_args = ["--step", f"{step_s:.6g}", "--length", f"{length_s:.6g}",
+                "--guess-fhp", f"{nominal_hz:.6g}", "--guess-fp", "150"]
+    return run, fit_args
 
 
 def side_nets(side):
@@ -506,9 +531,12 @@ def run_model(folder, parameters, run, fit_args):
     if not 0 < figures["ready_s"] < run["step_s"]:
         raise RuntimeError(f"ready is low at the step in {folder}")
 
+    # Keep the fit on one thread, because OpenBLAS otherwise starts one for each core and
+    # doubles the fit's CPU time without shortening it.
     fit = subprocess.run([sys.executable, str(ROOT / "tools" / "fit_corner.py"),
                           str(folder / "record.txt"), *fit_args],
-                         capture_output=True, text=True)
+                         capture_output=True, text=True,
+                         env={**os.environ, "OPENBLAS_NUM_THREADS": "1"})
     (folder / "fit.log").write_text(fit.stdout + fit.stderr)
     if fit.returncode != 0:
         raise RuntimeError(f"the fit failed in {folder}: {fit.stderr.strip()}")
@@ -625,6 +653,13 @@ def main(argv=None):
 
             # Run the model
             print("model_bench: running the model", file=sys.stderr)
+            # Start the longest record first, so the two workers end together
+            setting_jobs = {}
+            if args.model_only:
+                for name, setting in sorted(SETTINGS.items(), key=lambda item: -item[1][3]):
+                    run, fit_args = setting_run(*setting)
+                    setting_jobs[name] = pool.submit(run_model, work / f"model_normal_{name}",
+                                                     parameters, run, fit_args)
             normal_job = pool.submit(run_model, work / "model_normal", parameters, NORMAL_RUN,
                                      NORMAL_FIT)
             if args.model_only:
@@ -635,6 +670,7 @@ def main(argv=None):
                 fhp_test, test_figures = pool.submit(run_model, work / "model_test", parameters,
                                                      TEST_RUN, TEST_FIT).result()
             fhp_normal, normal_figures = normal_job.result()
+            fhp_settings = {name: job.result()[0] for name, job in setting_jobs.items()}
 
             if transistor is not None:
                 print("model_bench: waiting for the transistor step", file=sys.stderr)
@@ -658,6 +694,8 @@ def main(argv=None):
     print(f"fhp_normal_hz = {fhp_normal:.5g}")
 
     if args.model_only:
+        for name in SETTINGS:
+            print(f"fhp_normal_{name}_hz = {fhp_settings[name]:.5g}")
         for step_s, reading in zip(CAPTURE_STEPS_S, readings):
             print(f"fhp_at_{step_s * 1e6:.0f}us_hz = {reading:.5g}")
         print(f"fhp_record_hz = {fhp_record:.5g}")
