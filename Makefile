@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 
 RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
-.PHONY: all gds plot plots venv test logic signoff crossings flow records records-settle records-thd records-offset clean
+.PHONY: all gds plot plots venv test logic signoff crossings flow records records-settle records-lowest records-thd records-offset clean
 
 all: build/crusa_ctrl.vvp build/crusa_model.vvp build/gds/crusa_core.gds
 
@@ -64,15 +64,16 @@ flow: venv
 	bash tools/flow.sh
 
 # Run the model records that are too long for the transistors, outside CI
-# The power-up record is compared with the xeq bench's run at tt, by default that of the last
-# signoff run in this checkout.
+# The power-up records are compared with the xeq bench's runs at tt and at ff_hot, by default
+# those of the last signoff run in this checkout.
 XEQ ?= build/signoff/crusa/spec/xeq/tt/command.log
+XEQ_HOT ?= build/signoff/crusa/spec/xeq/ff_hot/command.log
 
 records: build/crusa_model.vvp build/crusa_model_nodither.vvp venv
-	$(PYTHON) tools/model_records.py --xeq $(XEQ)
+	$(PYTHON) tools/model_records.py --xeq $(XEQ) --xeq-hot $(XEQ_HOT)
 
-records-settle records-thd: build/crusa_model.vvp venv
-	$(PYTHON) tools/model_records.py --xeq $(XEQ) $(@:records-%=%)
+records-settle records-lowest records-thd: build/crusa_model.vvp venv
+	$(PYTHON) tools/model_records.py --xeq $(XEQ) --xeq-hot $(XEQ_HOT) $(@:records-%=%)
 
 records-offset: build/crusa_model.vvp build/crusa_model_nodither.vvp venv
 	$(PYTHON) tools/model_records.py offset

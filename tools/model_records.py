@@ -4,6 +4,7 @@
 import argparse
 import json
 import math
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,11 +19,13 @@ from wavefile import read_wave
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = ROOT / "model" / "params_tt.txt"
+PARAMETERS_HOT = ROOT / "model" / "params_ff_hot.txt"
 MODEL = ROOT / "build" / "crusa_model.vvp"
 NO_DITHER = ROOT / "build" / "crusa_model_nodither.vvp"
 WORK = ROOT / "build" / "records"
 REPORT = ROOT / "doc" / "model_records.md"
 XEQ_LOG = ROOT / "build" / "signoff" / "crusa" / "spec" / "xeq" / "tt" / "command.log"
+XEQ_HOT_LOG = ROOT / "build" / "signoff" / "crusa" / "spec" / "xeq" / "ff_hot" / "command.log"
 
 # Power-up in normal mode, against the equilibrium from the transistors
 SETTLE_STOP = 10.0
@@ -30,6 +33,12 @@ NORMAL_RATE_HZ = 250.0
 X_TOLERANCE_MV = 1.0
 OFFSET_TOLERANCE_MV = 0.1
 XEQ_AGREEMENT_MV = 10.0
+
+# Power-up at the lowest corner setting, with the leakage at 70 C
+LOWEST_SETTING = 3
+LOWEST_RATE_HZ = 62.5
+LOWEST_STOP = 10.0
+LOWEST_FIGURE = "x_eq_62hz_mv"
 
 # Distortion at 1 kHz
 THD_LEVELS_MVRMS = [50, 100, 200, 300, 500]
@@ -65,6 +74,22 @@ def read_xeq(path):
     return tempco.read_figure(Path(path).read_text(), "x_eq_normal_mv")
 
 
+def read_xeq_lowest(path):
+    """x's equilibrium at 62.5 Hz from an xeq run's log, and how it was found.
+
+    A log without the rate's own figure gives it from the free equilibrium less the leakage's
+    share, I_leak / (f_fb C_restore), which is how xeq finds each rate's figure."""
+    text = Path(path).read_text()
+    if re.search(rf"^{LOWEST_FIGURE}\s*=", text, re.MULTILINE):
+        return tempco.read_figure(text, LOWEST_FIGURE), "printed"
+    free = tempco.read_figure(text, "x_eq_free_mv")
+    leak = tempco.read_figure(text, "leak_fa")
+    restoring = tempco.read_figure(text, "c_restore_ff")
+    if not restoring > 0:
+        raise ValueError(f"{path}: c_restore_ff = {restoring:g} is not positive")
+    return free - 1e3 * leak / (LOWEST_RATE_HZ * restoring), "computed"
+
+
 def settle_time(time, value, final, tolerance):
     """First time after which value stays within tolerance of final."""
     outside = np.nonzero(np.abs(value - final) > tolerance)[0]
@@ -93,14 +118,18 @@ def run_model(model, folder, parameters, run):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def settle(parameters, xeq):
+def settle(parameters, xeq, name="settle", setting=0, rate_hz=NORMAL_RATE_HZ,
+           stop_s=SETTLE_STOP):
     """Output offset and x's common mode from reset in normal mode."""
-    run = {"test": 0, "stop_s": SETTLE_STOP, "steps_per_slot": 2, "record_every": 16}
-    time, output, x = run_model(MODEL, WORK / "settle", parameters, run)
-    final_x = x_final_mv(parameters)
+    run = {"test": 0, "corner": setting, "stop_s": stop_s, "steps_per_slot": 2,
+           "record_every": 16}
+    time, output, x = run_model(MODEL, WORK / name, parameters, run)
+    if time[-1] < stop_s - 1e-3:
+        raise ValueError(f"{name}: the record ends at {time[-1]:.3f} s, before {stop_s:g} s")
+    final_x = x_final_mv(parameters, rate_hz)
     final_output = 1e3 * output[-1]
     return {
-        "xeq_normal_mv": xeq,
+        "xeq_mv": xeq,
         "xeq_difference_mv": 1e3 * x[-1] - xeq,
         "x_final_mv": final_x,
         "x_end_mv": 1e3 * x[-1],
@@ -139,9 +168,9 @@ def offset(parameters, model, frequency, dither):
 
 
 def describe(path):
-    """Where a log came from: its path under the checkout and the commit checked out."""
+    """Where a log came from: its path under the checkout and the commit checked out there."""
     path = Path(path).resolve()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=path.parent,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     try:
         path = path.relative_to(ROOT)
@@ -157,9 +186,21 @@ def attempt(job, *arguments):
         return {"ok": False, "error": str(error)}
 
 
-def collect(parts, parameters, xeq):
+def lowest(parameters, xeq):
+    """The power-up record at the lowest corner setting."""
+    result = settle(parameters, xeq, "lowest", LOWEST_SETTING, LOWEST_RATE_HZ, LOWEST_STOP)
+    print(f"x_end_62hz_mv = {result['x_end_mv']:.4g}")
+    print(f"x_final_62hz_mv = {result['x_final_mv']:.4g}")
+    print(f"{LOWEST_FIGURE} = {xeq:.4g}")
+    print(f"xeq_difference_62hz_mv = {result['xeq_difference_mv']:.4g}")
+    return result
+
+
+def collect(parts, parameters, xeq, parameters_hot=None, xeq_hot=None):
     """Run the asked parts, at most two models at a time."""
     jobs = []
+    if "lowest" in parts:
+        jobs.append(("lowest", lowest, (parameters_hot, xeq_hot)))
     if "settle" in parts:
         jobs.append(("settle", settle, (parameters, xeq)))
     if "thd" in parts:
@@ -180,12 +221,14 @@ def number(value, unit, digits=3):
     return "never" if value is None else f"{value:.{digits}g} {unit}"
 
 
-def write_report(results, parameters, xeq_source):
+def write_report(results, parameters, xeq_source, xeq_hot_source="not recorded",
+                 xeq_hot_how="printed"):
     lines = [
         "# Model records",
         "",
         "Generated by tools/model_records.py (`make records`) from the model's parameters at tt in "
-        "model/params_tt.txt, which tools/model_bench.py wrote. Do not edit it by hand.",
+        "model/params_tt.txt and, for the lowest corner setting, at ff_hot in "
+        "model/params_ff_hot.txt. tools/model_bench.py wrote both. Do not edit it by hand.",
         "",
         "Each record runs the real-number model (model/crusa_model.sv) around the logic of "
         "rtl/crusa_ctrl.sv in normal mode, for longer than a transistor run can last. The model "
@@ -213,7 +256,7 @@ def write_report(results, parameters, xeq_source):
             f"{result['x_final_mv']:.2f} mV from vx by the parameters.",
             "",
             f"The xeq bench finds the same equilibrium on the transistors. Its run at tt "
-            f"({xeq_source}) gave {result['xeq_normal_mv']:.2f} mV at 250 Hz, and the record "
+            f"({xeq_source}) gave {result['xeq_mv']:.2f} mV at 250 Hz, and the record "
             f"ends {result['xeq_difference_mv']:.2f} mV from it, "
             + ("within" if agreed else "outside")
             + f" the {XEQ_AGREEMENT_MV:g} mV that the model must keep.",
@@ -222,10 +265,49 @@ def write_report(results, parameters, xeq_source):
             "|---|---|",
             f"| x against vx, settled value from the parameters | {result['x_final_mv']:.2f} mV |",
             f"| x against vx at {SETTLE_STOP:g} s | {result['x_end_mv']:.2f} mV |",
-            f"| x against vx at 250 Hz from the xeq bench | {result['xeq_normal_mv']:.2f} mV |",
+            f"| x against vx at 250 Hz from the xeq bench | {result['xeq_mv']:.2f} mV |",
             f"| x first more than 10 mV from vx | {number(result['x_over_10mv_s'], 's')} |",
             f"| x within {X_TOLERANCE_MV:g} mV of its settled value | {number(result['x_settle_s'], 's')} |",
             f"| Differential output offset at {SETTLE_STOP:g} s | {result['offset_end_mv']:.3f} mV |",
+            f"| Output offset within {OFFSET_TOLERANCE_MV:g} mV of that | {number(result['offset_settle_s'], 's')} |",
+            "",
+        ]
+
+    lines += ["## Power-up at the lowest corner setting", ""]
+    for result in results.get("lowest", []):
+        if not result["ok"]:
+            failed.append(f"lowest setting: {result['error']}")
+            lines += [f"The power-up record at the lowest setting failed: {result['error']}.", ""]
+            continue
+        agreed = abs(result["xeq_difference_mv"]) <= XEQ_AGREEMENT_MV
+        if not agreed:
+            failed.append(f"lowest setting: x at {LOWEST_STOP:g} s lies "
+                          f"{result['xeq_difference_mv']:.2f} mV from the xeq bench's equilibrium")
+        found = ("printed it" if xeq_hot_how == "printed" else
+                 "gave the free equilibrium, the leakage and the restoring capacitance, and "
+                 f"the equilibrium at {LOWEST_RATE_HZ:g} Hz is the free one less "
+                 "I_leak/(f_fb·C_restore)")
+        lines += [
+            f"The record starts at reset with corner setting 11, so f_fb settles at "
+            f"{LOWEST_RATE_HZ:g} Hz, and runs {LOWEST_STOP:g} s with the parameters at ff_hot, "
+            "where the leakage out of x is largest (70 °C). Between transfers the leakage has "
+            f"four times as long as at 250 Hz, so x settles "
+            f"{result['x_final_mv']:.2f} mV from vx by the parameters.",
+            "",
+            f"The xeq bench's run at ff_hot ({xeq_hot_source}) {found}, "
+            f"{result['xeq_mv']:.2f} mV. The record ends "
+            f"{result['xeq_difference_mv']:.2f} mV from it, "
+            + ("within" if agreed else "outside")
+            + f" the {XEQ_AGREEMENT_MV:g} mV that the model must keep.",
+            "",
+            "| Quantity | Value |",
+            "|---|---|",
+            f"| x against vx, settled value from the parameters | {result['x_final_mv']:.2f} mV |",
+            f"| x against vx at {LOWEST_STOP:g} s | {result['x_end_mv']:.2f} mV |",
+            f"| x against vx at {LOWEST_RATE_HZ:g} Hz from the xeq bench | {result['xeq_mv']:.2f} mV |",
+            f"| x first more than 10 mV from vx | {number(result['x_over_10mv_s'], 's')} |",
+            f"| x within {X_TOLERANCE_MV:g} mV of its settled value | {number(result['x_settle_s'], 's')} |",
+            f"| Differential output offset at {LOWEST_STOP:g} s | {result['offset_end_mv']:.3f} mV |",
             f"| Output offset within {OFFSET_TOLERANCE_MV:g} mV of that | {number(result['offset_settle_s'], 's')} |",
             "",
         ]
@@ -266,18 +348,28 @@ def write_report(results, parameters, xeq_source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("parts", nargs="*", help="settle, thd or offset; all three when none is named")
+    parser.add_argument("parts", nargs="*",
+                        help="settle, lowest, thd or offset; all four when none is named")
     parser.add_argument("--xeq", type=Path, default=XEQ_LOG,
                         help="log of an xeq run at tt, for the power-up record's comparison")
+    parser.add_argument("--xeq-hot", type=Path, default=XEQ_HOT_LOG,
+                        help="log of an xeq run at ff_hot, for the lowest setting's comparison")
     args = parser.parse_args(argv)
-    args.parts = args.parts or ["settle", "thd", "offset"]
-    unknown = set(args.parts) - {"settle", "thd", "offset"}
+    args.parts = args.parts or ["settle", "lowest", "thd", "offset"]
+    unknown = set(args.parts) - {"settle", "lowest", "thd", "offset"}
     if unknown:
         parser.error(f"no record named {', '.join(sorted(unknown))}")
 
+    # Read the parameters and the transistors' equilibria
+    parameters_hot = xeq = xeq_hot = None
+    xeq_hot_how = "printed"
     try:
         parameters = read_parameters(PARAMETERS)
-        xeq = read_xeq(args.xeq) if "settle" in args.parts else None
+        if "settle" in args.parts:
+            xeq = read_xeq(args.xeq)
+        if "lowest" in args.parts:
+            parameters_hot = read_parameters(PARAMETERS_HOT)
+            xeq_hot, xeq_hot_how = read_xeq_lowest(args.xeq_hot)
     except (OSError, ValueError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1
@@ -291,12 +383,17 @@ def main(argv=None):
     store = WORK / "results.json"
     WORK.mkdir(parents=True, exist_ok=True)
     results = json.loads(store.read_text()) if store.exists() else {}
-    results.update(collect(args.parts, parameters, xeq))
+    results.update(collect(args.parts, parameters, xeq, parameters_hot, xeq_hot))
     if "settle" in args.parts:
         results["xeq_source"] = describe(args.xeq)
+    if "lowest" in args.parts:
+        results["xeq_hot_source"] = describe(args.xeq_hot)
+        results["xeq_hot_how"] = xeq_hot_how
     store.write_text(json.dumps(results, indent=1))
 
-    failed = write_report(results, parameters, results.get("xeq_source", "not recorded"))
+    failed = write_report(results, parameters, results.get("xeq_source", "not recorded"),
+                          results.get("xeq_hot_source", "not recorded"),
+                          results.get("xeq_hot_how", "printed"))
     print(f"model_records: wrote {REPORT}", file=sys.stderr)
     for item in failed:
         print(f"model_records: failed: {item}", file=sys.stderr)
