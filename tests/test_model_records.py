@@ -131,12 +131,14 @@ def test_lowest_record(monkeypatch, capsys):
     result = model_records.lowest(HOT, -16.0)
     assert asked["corner"] == 3 and asked["test"] == 0 and asked["stop_s"] >= 8
     assert result["x_final_mv"] == pytest.approx(-17.0)
-    assert result["x_end_mv"] == pytest.approx(-17.0 * (1 - np.exp(-10 / 1.5)))
+    end = np.linspace(0.0, 10.0, 2001)[-201:]
+    assert result["x_end_mv"] == pytest.approx(float(np.mean(-17.0 * (1 - np.exp(-end / 1.5)))))
+    assert result["offset_end_mv"] == pytest.approx(float(np.mean(4 * (1 - np.exp(-end / 0.6)))))
     assert result["xeq_difference_mv"] == pytest.approx(result["x_end_mv"] + 16.0)
-    assert result["xeq_difference_mv"] == pytest.approx(-1.0, abs=0.03)
+    assert result["xeq_difference_mv"] == pytest.approx(-0.97, abs=0.01)
     assert result["x_over_10mv_s"] == pytest.approx(-1.5 * np.log(1 - 10 / 17.0), abs=0.01)
     printed = capsys.readouterr().out
-    assert "x_end_62hz_mv = -16.98\n" in printed and "x_eq_62hz_mv = -16\n" in printed
+    assert "x_end_62hz_mv = -16.97\n" in printed and "x_eq_62hz_mv = -16\n" in printed
 
 
 def test_lowest_record_cut_short_fails(monkeypatch):
@@ -156,3 +158,18 @@ def test_lowest_needs_its_parameters(tmp_path, monkeypatch, capsys):
     assert model_records.main(["lowest", "--xeq-hot", str(log)]) == 1
     assert not (tmp_path / "records").exists()
     assert "params_ff_hot.txt" in capsys.readouterr().err
+
+
+def test_period_means():
+    print("checking that a ripple at the feedback rate averages out over each period")
+    time = np.arange(0, 1.0, 1e-4)
+    ripple = np.where((time % 0.016) < 0.002, -0.14, 0.02)
+    ends, means = model_records.period_means(time, 8.0 + ripple, 0.016)
+    assert len(ends) == 62 and ends[0] == pytest.approx(0.016)
+    assert means == pytest.approx(np.full(62, 8.0), abs=2e-3)
+
+
+def test_period_means_too_short_fails():
+    print("checking that a record shorter than a period fails")
+    with pytest.raises(ValueError):
+        model_records.period_means(np.linspace(0, 0.01, 11), np.zeros(11), 0.016)

@@ -44,8 +44,9 @@ NORMAL_FIT = ["--step", "0.08", "--length", "1.2", "--guess-fhp", "1", "--guess-
 
 # The other corner settings: code, nominal corner, step time, record length, steps per slot and
 # record spacing. Each step comes well after that setting's ready (33 ms, 17 ms and 257 ms after
-# the model's reset). One step a slot moved no fit by over 0.02 % against four, but the faster
-# settings need a sample every 31 us, because their fits find the second pole near 200 Hz.
+# the model's reset). One step a slot moved no fit by over 0.02 % against four, but a record
+# coarser than 31 us at the faster settings misled the fit's test for the second pole near
+# 200 Hz and moved their corners by up to 8 %.
 SETTINGS = {
     "500hz": (1, 1.98, 0.05, 0.6, 1, 2),
     "1khz": (2, 3.96, 0.03, 0.3, 1, 2),

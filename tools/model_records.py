@@ -32,6 +32,7 @@ SETTLE_STOP = 10.0
 NORMAL_RATE_HZ = 250.0
 X_TOLERANCE_MV = 1.0
 OFFSET_TOLERANCE_MV = 0.1
+END_WINDOW_S = 1.0
 XEQ_AGREEMENT_MV = 10.0
 
 # Power-up at the lowest corner setting, with the leakage at 70 C
@@ -100,6 +101,20 @@ def settle_time(time, value, final, tolerance):
     return float(time[outside[-1] + 1])
 
 
+def period_means(time, value, period):
+    """Mean of value over each whole period from the record's start, at the period's end."""
+    count = int((time[-1] - time[0]) / period)
+    if count < 1:
+        raise ValueError(f"the record is shorter than one period of {period:g} s")
+    index = np.floor((time - time[0]) / period).astype(int)
+    keep = index < count
+    sums = np.bincount(index[keep], weights=value[keep], minlength=count)
+    samples = np.bincount(index[keep], minlength=count)
+    if np.any(samples == 0):
+        raise ValueError(f"a period of {period:g} s holds no sample")
+    return time[0] + period * np.arange(1, count + 1), sums / samples
+
+
 def run_model(model, folder, parameters, run):
     """Run the model once and read its record."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -126,17 +141,23 @@ def settle(parameters, xeq, name="settle", setting=0, rate_hz=NORMAL_RATE_HZ,
     time, output, x = run_model(MODEL, WORK / name, parameters, run)
     if time[-1] < stop_s - 1e-3:
         raise ValueError(f"{name}: the record ends at {time[-1]:.3f} s, before {stop_s:g} s")
+
+    # Average the end over many transfers, because each one steps x and the output
+    # At 62.5 Hz the steps are 0.14 mV on the output, more than the offset's tolerance.
+    end = time >= time[-1] - END_WINDOW_S
+    x_end = 1e3 * float(np.mean(x[end]))
     final_x = x_final_mv(parameters, rate_hz)
-    final_output = 1e3 * output[-1]
+    final_output = 1e3 * float(np.mean(output[end]))
     return {
         "xeq_mv": xeq,
-        "xeq_difference_mv": 1e3 * x[-1] - xeq,
+        "xeq_difference_mv": x_end - xeq,
         "x_final_mv": final_x,
-        "x_end_mv": 1e3 * x[-1],
+        "x_end_mv": x_end,
         "x_settle_s": settle_time(time, 1e3 * x, final_x, X_TOLERANCE_MV),
         "x_over_10mv_s": float(time[np.argmax(np.abs(1e3 * x) > 10)]) if np.any(np.abs(1e3 * x) > 10) else None,
         "offset_end_mv": final_output,
-        "offset_settle_s": settle_time(time, 1e3 * output, final_output, OFFSET_TOLERANCE_MV),
+        "offset_settle_s": settle_time(*period_means(time, 1e3 * output, 1 / rate_hz),
+                                       final_output, OFFSET_TOLERANCE_MV),
     }
 
 
@@ -177,6 +198,16 @@ def describe(path):
     except ValueError:
         pass
     return f"{path}, in a checkout of commit {commit}"
+
+
+def checkout():
+    """The commit of this checkout, marked where the tree differs from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              f":!{REPORT.relative_to(ROOT)}"],
+                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return f"{commit} with uncommitted changes" if changed else commit
 
 
 def attempt(job, *arguments):
@@ -236,6 +267,10 @@ def write_report(results, parameters, xeq_source, xeq_hot_source="not recorded",
         "own injected charge, which the extraction gives them.",
         "",
     ]
+    commits = results.get("commits", {})
+    if commits:
+        runs = ", ".join(f"{part} on {commit}" for part, commit in sorted(commits.items()))
+        lines += [f"The parts were last run from these commits: {runs}.", ""]
     failed = []
 
     lines += ["## Power-up", ""]
@@ -257,19 +292,19 @@ def write_report(results, parameters, xeq_source, xeq_hot_source="not recorded",
             "",
             f"The xeq bench finds the same equilibrium on the transistors. Its run at tt "
             f"({xeq_source}) gave {result['xeq_mv']:.2f} mV at 250 Hz, and the record "
-            f"ends {result['xeq_difference_mv']:.2f} mV from it, "
+            f"ends {result['xeq_difference_mv']:.2f} mV from it over its last {END_WINDOW_S:g} s, "
             + ("within" if agreed else "outside")
             + f" the {XEQ_AGREEMENT_MV:g} mV that the model must keep.",
             "",
             "| Quantity | Value |",
             "|---|---|",
             f"| x against vx, settled value from the parameters | {result['x_final_mv']:.2f} mV |",
-            f"| x against vx at {SETTLE_STOP:g} s | {result['x_end_mv']:.2f} mV |",
+            f"| x against vx over the last {END_WINDOW_S:g} s | {result['x_end_mv']:.2f} mV |",
             f"| x against vx at 250 Hz from the xeq bench | {result['xeq_mv']:.2f} mV |",
             f"| x first more than 10 mV from vx | {number(result['x_over_10mv_s'], 's')} |",
             f"| x within {X_TOLERANCE_MV:g} mV of its settled value | {number(result['x_settle_s'], 's')} |",
-            f"| Differential output offset at {SETTLE_STOP:g} s | {result['offset_end_mv']:.3f} mV |",
-            f"| Output offset within {OFFSET_TOLERANCE_MV:g} mV of that | {number(result['offset_settle_s'], 's')} |",
+            f"| Differential output offset over the last {END_WINDOW_S:g} s | {result['offset_end_mv']:.3f} mV |",
+            f"| Output offset, averaged over each feedback period, within {OFFSET_TOLERANCE_MV:g} mV of that | {number(result['offset_settle_s'], 's')} |",
             "",
         ]
 
@@ -291,24 +326,24 @@ def write_report(results, parameters, xeq_source, xeq_hot_source="not recorded",
             f"The record starts at reset with corner setting 11, so f_fb settles at "
             f"{LOWEST_RATE_HZ:g} Hz, and runs {LOWEST_STOP:g} s with the parameters at ff_hot, "
             "where the leakage out of x is largest (70 °C). Between transfers the leakage has "
-            f"four times as long as at 250 Hz, so x settles "
-            f"{result['x_final_mv']:.2f} mV from vx by the parameters.",
+            f"four times as long as at 250 Hz, so by the parameters x settles at "
+            f"{result['x_final_mv']:.2f} mV against vx.",
             "",
             f"The xeq bench's run at ff_hot ({xeq_hot_source}) {found}, "
             f"{result['xeq_mv']:.2f} mV. The record ends "
-            f"{result['xeq_difference_mv']:.2f} mV from it, "
+            f"{result['xeq_difference_mv']:.2f} mV from it over its last {END_WINDOW_S:g} s, "
             + ("within" if agreed else "outside")
             + f" the {XEQ_AGREEMENT_MV:g} mV that the model must keep.",
             "",
             "| Quantity | Value |",
             "|---|---|",
             f"| x against vx, settled value from the parameters | {result['x_final_mv']:.2f} mV |",
-            f"| x against vx at {LOWEST_STOP:g} s | {result['x_end_mv']:.2f} mV |",
+            f"| x against vx over the last {END_WINDOW_S:g} s | {result['x_end_mv']:.2f} mV |",
             f"| x against vx at {LOWEST_RATE_HZ:g} Hz from the xeq bench | {result['xeq_mv']:.2f} mV |",
             f"| x first more than 10 mV from vx | {number(result['x_over_10mv_s'], 's')} |",
             f"| x within {X_TOLERANCE_MV:g} mV of its settled value | {number(result['x_settle_s'], 's')} |",
-            f"| Differential output offset at {LOWEST_STOP:g} s | {result['offset_end_mv']:.3f} mV |",
-            f"| Output offset within {OFFSET_TOLERANCE_MV:g} mV of that | {number(result['offset_settle_s'], 's')} |",
+            f"| Differential output offset over the last {END_WINDOW_S:g} s | {result['offset_end_mv']:.3f} mV |",
+            f"| Output offset, averaged over each feedback period, within {OFFSET_TOLERANCE_MV:g} mV of that | {number(result['offset_settle_s'], 's')} |",
             "",
         ]
 
@@ -384,6 +419,7 @@ def main(argv=None):
     WORK.mkdir(parents=True, exist_ok=True)
     results = json.loads(store.read_text()) if store.exists() else {}
     results.update(collect(args.parts, parameters, xeq, parameters_hot, xeq_hot))
+    results.setdefault("commits", {}).update({part: checkout() for part in args.parts})
     if "settle" in args.parts:
         results["xeq_source"] = describe(args.xeq)
     if "lowest" in args.parts:
