@@ -268,7 +268,9 @@ def write_report(results, parameters, xeq_source, xeq_hot_source="not recorded",
         "",
     ]
     commits = results.get("commits", {})
-    if commits:
+    if len(set(commits.values())) == 1:
+        lines += [f"Every part was last run from commit {next(iter(commits.values()))}.", ""]
+    elif commits:
         runs = ", ".join(f"{part} on {commit}" for part, commit in sorted(commits.items()))
         lines += [f"The parts were last run from these commits: {runs}.", ""]
     failed = []
