@@ -27,3 +27,13 @@ export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CRUSA_ROOT)/flow/post_cts.tcl
 export CRUSA_SDC = $(CRUSA_ROOT)/flow/constraint.sdc
+
+# Clock tree
+# Trees are built on the gated clocks alone. clk reaches its few flops and the clock gates
+# straight from its port, because at 32 kHz every buffer on it draws about 1 nW at tt and
+# the skew it leaves is a matter for hold repair. Delay buffers that would balance the
+# gated trees against clk are left out for the same reason.
+export CTS_ARGS = -clk_nets {sync_clk sample_clk event_clk} -sink_clustering_enable \
+    -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+    -sink_clustering_size 50 -sink_clustering_max_diameter 300 \
+    -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2

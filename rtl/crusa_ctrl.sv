@@ -55,13 +55,16 @@ module crusa_ctrl (
     logic       carry;
     logic [3:0] rise_q;
     logic [3:0] fall_q;
+    logic       sync_clk;
+    logic       sample_clk;
+    logic       event_clk;
 
     // Release reset on a clock edge
     // A fall of the bias-good flag resets the logic at once, as rst_n does, so hold rises
     // and ready falls while vdda is out. The same two flops synchronise its return.
     assign release_n = rst_n && bias_good;
 
-    always_ff @(posedge clk or negedge release_n)
+    always_ff @(posedge sync_clk or negedge release_n)
         if (!release_n)
             reset_sync <= 2'b00;
         else
@@ -72,9 +75,15 @@ module crusa_ctrl (
     // Synchronise test
     always_ff @(posedge clk or negedge reset_q)
         if (!reset_q)
-            test_sync <= 2'b00;
+            test_sync[0] <= 1'b0;
         else
-            test_sync <= {test_sync[0], test};
+            test_sync[0] <= test;
+
+    always_ff @(posedge sync_clk or negedge reset_q)
+        if (!reset_q)
+            test_sync[1] <= 1'b0;
+        else
+            test_sync[1] <= test_sync[0];
 
     assign bufen = test_sync[1];
 
@@ -82,19 +91,25 @@ module crusa_ctrl (
     // Its two bits may settle on different clock edges, so a code is taken only once two
     // edges in a row have read it. A code between the old and the new one never acts.
     always_ff @(posedge clk or negedge reset_q)
-        if (!reset_q) begin
+        if (!reset_q)
             corner_meta <= 2'b00;
+        else
+            corner_meta <= corner;
+
+    always_ff @(posedge sync_clk or negedge reset_q)
+        if (!reset_q) begin
             corner_sync <= 2'b00;
             setting <= 2'b00;
         end else begin
-            corner_meta <= corner;
             corner_sync <= corner_meta;
             if (corner_sync == corner_meta)
                 setting <= corner_sync;
         end
 
-    // Next state at the rising edge
-    // A feedback period is 2**rate sample periods. In normal mode its transfer comes in the
+    // Next state at the sample-period boundary
+    // Every register below phase changes only at a boundary, so its next state is worked out
+    // for the boundary alone and its clock is gated in between. The logic then toggles once a
+    // sample period rather than at every edge. A feedback period is 2**rate sample periods. In normal mode its transfer comes in the
     // sample period that the LFSR picked at its start, so f_fb stays exact while the phase at
     // which C_C samples a tone moves from one period to the next. In test mode the transfer
     // stays in the first sample period, because the dither's pattern within the tester's
@@ -122,11 +137,12 @@ module crusa_ctrl (
     assign feedback = lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10];
     assign pick = lfsr[7:0];
 
+    assign boundary = phase;
+
     always_comb begin
-        boundary = phase;
-        hold_next = hold && !(boundary && settle == 5'(SETTLE_PERIODS - 1));
-        mode_next = boundary ? bufen : test_mode;
-        setting_next = boundary ? setting : setting_mode;
+        hold_next = hold && settle != 5'(SETTLE_PERIODS - 1);
+        mode_next = bufen;
+        setting_next = setting;
         final_rate = mode_next ? TEST_RATE : normal_rate(setting_next);
         transfers_done = transfers + 5'(carry);
 
@@ -144,13 +160,13 @@ module crusa_ctrl (
         transfers_next = transfers;
         carry_next = carry;
 
-        if (boundary && hold_next) begin
+        if (hold_next) begin
             rate_next = 4'd0;
             count_next = 8'd0;
             slot_next = 8'd0;
             transfers_next = 5'd0;
             carry_next = 1'b0;
-        end else if (boundary) begin
+        end else begin
             transfers_next = transfers_done;
             if (period_end) begin
                 // Step the fast settle down after 16 transfers at each rate
@@ -170,42 +186,73 @@ module crusa_ctrl (
             carry_next = count_next == slot_next;
         end
 
-        ready_next = ready || (boundary && !hold_next && rate_next == final_rate);
+        ready_next = ready || (!hold_next && rate_next == final_rate);
 
         // After ready the count of transfers rests at zero, and the LFSR steps as a slot is picked
         if (ready_next)
             transfers_next = 5'd0;
-        picked = boundary && !hold_next && period_end;
+        picked = !hold_next && period_end;
     end
+
+    // Gate the clocks of the slow registers
+    // Only the first stages of the synchronisers, phase and the phase flops see every clock
+    // edge. Each other register is clocked only when its next state differs from its state,
+    // which leaves every output exactly as it is with the clock ungated.
+    logic       sync_enable;
+    logic       sample_enable;
+    logic       event_enable;
+    logic [4:0] settle_next;
+    logic [15:0] lfsr_next;
+
+    assign settle_next = hold ? settle + 5'd1 : settle;
+    assign lfsr_next = picked ? {lfsr[14:0], feedback} : lfsr;
+
+    assign sync_enable = !reset_q || test_sync[0] != test_sync[1] || corner_meta != corner_sync
+                         || (corner_sync == corner_meta && setting != corner_sync);
+    assign sample_enable = boundary;
+    assign event_enable = boundary && {settle_next, hold_next, mode_next, setting_next, rate_next,
+                                       slot_next, transfers_next, lfsr_next, carry_next, ready_next}
+                                   != {settle, hold, test_mode, setting_mode, rate,
+                                       slot, transfers, lfsr, carry, ready};
+
+    crusa_clock_gate sync_gate (.clk(clk), .enable(sync_enable), .gated(sync_clk));
+    crusa_clock_gate sample_gate (.clk(clk), .enable(sample_enable), .gated(sample_clk));
+    crusa_clock_gate event_gate (.clk(clk), .enable(event_enable), .gated(event_clk));
 
     // Sample-period state
     always_ff @(posedge clk or negedge reset_q)
-        if (!reset_q) begin
+        if (!reset_q)
             phase <= 1'b0;
+        else
+            phase <= !phase;
+
+    always_ff @(posedge sample_clk or negedge reset_q)
+        if (!reset_q)
+            count <= 8'd0;
+        else
+            count <= count_next;
+
+    always_ff @(posedge event_clk or negedge reset_q)
+        if (!reset_q) begin
             settle <= 5'd0;
             hold <= 1'b1;
             test_mode <= 1'b0;
             setting_mode <= 2'b00;
             rate <= 4'd0;
-            count <= 8'd0;
             slot <= 8'd0;
             transfers <= 5'd0;
             lfsr <= LFSR_SEED;
             carry <= 1'b0;
             ready <= 1'b0;
         end else begin
-            phase <= !phase;
-            if (boundary && hold)
-                settle <= settle + 5'd1;
+            settle <= settle_next;
             hold <= hold_next;
             test_mode <= mode_next;
             setting_mode <= setting_next;
             rate <= rate_next;
-            count <= count_next;
             slot <= slot_next;
             transfers <= transfers_next;
-            if (picked)
-                lfsr <= {lfsr[14:0], feedback};
+            lfsr <= lfsr_next;
             carry <= carry_next;
             ready <= ready_next;
         end
@@ -215,7 +262,10 @@ module crusa_ctrl (
     logic [3:0] fall_level;
 
     always_comb begin
-        rise_level = {hold_next || boundary, hold_next || !boundary, hold_next || !carry_next, 1'b0};
+        if (boundary)
+            rise_level = {1'b1, hold_next, hold_next || !carry_next, 1'b0};
+        else
+            rise_level = {hold, 1'b1, hold || !carry, 1'b0};
         fall_level = {hold, hold, hold || !carry || phase, !hold && carry && !phase};
     end
 
@@ -234,5 +284,28 @@ module crusa_ctrl (
             fall_q <= fall_level ^ rise_q;
 
     assign {s1, s1b, chg, xfer} = rise_q ^ fall_q;
+
+endmodule
+
+// Crusa clock gate
+// The flow maps the gate onto the kit's latch-based cell. Simulation uses the same latch
+// and AND, so a gated register sees its edge in the same time step as clk.
+module crusa_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+    logic enable_q;
+
+    always @(clk or enable)
+        if (!clk)
+            enable_q <= enable;
+
+    assign gated = clk && enable_q;
+`endif
 
 endmodule

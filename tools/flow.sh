@@ -21,11 +21,13 @@ orfs() {
 }
 
 # Check the tools and kit
-for tool in make yosys openroad klayout; do
+for tool in make yosys openroad klayout iverilog vvp; do
     command -v "$tool" >/dev/null || fail "$tool is not installed"
 done
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || fail "FLOW_HOME does not hold the flow's Makefile"
 [[ -d ${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/lib ]] || fail "no sky130_fd_sc_hd Liberty under PDK_ROOT"
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+[[ -f $cells/primitives.v && -f $cells/sky130_fd_sc_hd.v ]] || fail "no sky130_fd_sc_hd cell Verilog under PDK_ROOT"
 [[ -x $python ]] || fail "no Python at $python (run make venv)"
 
 # Start from an empty work folder
@@ -62,7 +64,36 @@ for corner in slow fast; do
     fi
 done
 
+# Simulate the routed netlist in normal mode after ready
+say "gate-level simulation of the routed netlist"
+mkdir -p "$work/power"
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 "-DPOWER_VCD=\"$work/power/window.vcd\"" \
+        -o "$work/power/power_tb.vvp" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" \
+        "$results/6_final.v" "$root/benches/logic/power_tb.sv" >"$work/power/compile.log" 2>&1; then
+    tail -n 20 "$work/power/compile.log" >&2
+    fail "the routed netlist does not compile with the cell models (build/flow/power/compile.log)"
+fi
+if ! vvp -n "$work/power/power_tb.vvp" >"$work/power/simulation.log" 2>&1; then
+    tail -n 20 "$work/power/simulation.log" >&2
+    fail "the gate-level simulation failed (build/flow/power/simulation.log)"
+fi
+grep '^power_tb:' "$work/power/simulation.log" | sed 's/^power_tb: /flow: /' >&2
+[[ -s $work/power/window.vcd ]] || fail "the gate-level simulation wrote no VCD"
+
+# Take the power at tt with the window's activity
+typical=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+[[ -f $typical ]] || fail "no tt Liberty at $typical"
+say "power at tt ($(basename "$typical"))"
+if ! FLOW_LIBERTY=$typical FLOW_ODB=$results/6_final.odb FLOW_SPEF=$results/6_final.spef \
+        FLOW_SDC=$root/flow/constraint.sdc FLOW_SCOPE=power_tb/dut FLOW_VCD=$work/power/window.vcd \
+        FLOW_REPORT=$work/power/power_tt.rpt \
+        openroad -no_init -exit -threads 2 "$root/flow/power.tcl" >"$work/power/power_tt.log" 2>&1; then
+    tail -n 20 "$work/power/power_tt.log" >&2
+    fail "the power report failed (build/flow/power/power_tt.log)"
+fi
+
 # Count violations and print the figures
 say "figures"
 "$python" "$root/tools/flow_figures.py" --drc "$reports/5_route_drc.rpt" --route-log "$logs/5_2_route.log" \
     "$work/sta_slow.txt" "$work/sta_fast.txt"
+"$python" "$root/tools/logic_power.py" "$work/power/power_tt.rpt"
