@@ -34,25 +34,11 @@ module power_tb;
     always #HALF clk = !clk;
 
     longint start;
-    longint fixed_start;
 
     initial begin
         // Reset in the first clock period
         #(HALF / 2) rst_n = 1'b0;
         #(2 * HALF) rst_n = 1'b1;
-
-        // Start a fixed window where +start_ns gives one, as the transistor-level run does
-        if ($value$plusargs("start_ns=%d", fixed_start)) begin
-            #(fixed_start - $time);
-            start = $time;
-            $dumpfile(`POWER_VCD);
-            $dumpvars(0, dut);
-            #(MS);
-            $dumpoff;
-            $display("power_tb: fixed window from %0.3f ms to %0.3f ms, hold %b, ready %b",
-                     start / 1.0e6, $realtime / MS, hold, ready);
-            $finish;
-        end
 
         // Wait for ready, then start the window on a falling edge
         fork
