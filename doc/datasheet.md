@@ -22,6 +22,7 @@ A test mode raises the feedback rate sixteen times, which moves the corner from 
 | clk | in | 32.000 kHz clock |
 | rst_n | in | Reset, active low |
 | test | in | Test mode, active high, synchronised inside |
+| corner[1:0] | in | Normal-mode corner setting, synchronised inside, held at one code for at least two clock periods |
 | ready | out | High once the feedback rate has reached its final value |
 | vdda, vssa | supply | Analog supply |
 | vddd, vssd | supply | Logic supply, for the phase logic and the switch drivers |
@@ -49,10 +50,15 @@ The bias block gives the logic a bias-good flag, which is low while its referenc
 
 When hold falls, the feedback rate f_fb starts at 16 kHz and halves after every 16 transfers until it reaches its final rate. ready then rises and stays high until the next reset.
 
-| Mode | test | f_fb | High-pass corner | ready after hold falls |
-|---|---|---|---|---|
-| Normal | low | 250 Hz | 0.99 Hz nominal | 63 ms |
-| Test | high | 4 kHz | 15.9 Hz nominal | 3 ms |
+| Mode | test | corner[1:0] | f_fb | High-pass corner | ready after hold falls |
+|---|---|---|---|---|---|
+| Normal | low | 00 | 250 Hz | 0.99 Hz nominal | 63 ms |
+| Normal | low | 01 | 500 Hz | 1.98 Hz nominal | 31 ms |
+| Normal | low | 10 | 1 kHz | 3.96 Hz nominal | 15 ms |
+| Normal | low | 11 | 62.5 Hz | 0.25 Hz nominal | 255 ms |
+| Test | high | any | 4 kHz | 15.9 Hz nominal | 3 ms |
+
+The corner setting scales the normal-mode corner with f_fb, so the part offers four corners from 0.25 Hz to 3.96 Hz, and 00 is the specification's. Test mode runs at 4 kHz whatever the setting, so a tester's reading relates to each setting by the ratio of the rates. corner passes a two-flop synchroniser, and a code is taken once two clock edges in a row have read it, so a change of both bits that settle on different edges never acts as the code between. A change of the setting in normal mode takes effect at the next sample-period boundary and starts a whole feedback period at the new rate, without cutting a pulse. Before ready the fast settle steps up to the new setting's rate, and after ready the rate moves to it at once. The lowest rate is 62.5 Hz, because leakage out of x moves x's common mode by I_leak/(f_fb·C_R), with C_R the capacitance that returns x to vx at each transfer, and at 62.5 Hz and 70 °C the xeq bench puts x 17.0 mV below vx at ff_hot, of which 12.7 mV is the leakage's, against the 20 mV that x's steady state may stray. A rate of 31.25 Hz would double the leakage's share.
 
 The corner follows f_hp = f_fb·C_C/(2π·C_F)/(1 + (f_fb/f_s)·C_C/C_A), where f_s = 16 kHz is the sampling rate of the SAFR's pre-filter, C_C is the transfer capacitor with its parasitics, C_F the feedback capacitor and C_A the sampling capacitor. The divisor is about 1.036 in test mode and 1.002 in normal mode with the drawn core's effective C_C, so the normal-mode corner is the test-mode corner divided by 16 and multiplied by about 1.034. The model gives both corners from block simulations of the extracted core at each corner (Real-number model).
 
