@@ -136,6 +136,7 @@ rtl/crusa_ctrl.sv makes the sampling phases, the transfer pulse and the hold seq
 | rst_n | in | Asynchronous reset, active low, released through a two-flop synchroniser |
 | bias_good | in | Bias-good flag from crusa_bias, on vddd, which resets the logic like rst_n while it is low |
 | test | in | Test mode, synchronised by two flops |
+| corner[1:0] | in | Normal-mode feedback rate, synchronised by two flops and taken once two edges agree |
 | s1, s1b | out | Sampling switches of the SAFR |
 | chg, xfer | out | Charge and transfer switches of C_C |
 | hold | out | High in reset and for 2 ms after the later of rst_n and bias_good rises |
@@ -144,9 +145,20 @@ rtl/crusa_ctrl.sv makes the sampling phases, the transfer pulse and the hold seq
 
 A sample period is two clock periods, or four slots of 15.6 µs. s1 is high in slot 0 and s1b in slot 2. In a sample period that carries a transfer, chg falls at the start of slot 0, xfer is high in slot 1 and chg rises at the start of slot 3, so the two switches on each capacitor are both open for at least one slot between uses. While rst_n or bias_good is low, hold, s1, s1b and chg are high and xfer is low. The two are joined in front of the reset synchroniser, so either asserts the reset at once and the later of the two releases it through the same two flops. hold stays high for 32 sample periods (2 ms) after the synchroniser releases and falls at a sample-period boundary. crusa_bias keeps bias_good low while its reference is not running, with vdda at 0 V too, and pulls it low when vdda falls faster than a 5 µs copy of its own level, so an analog supply that comes up after rst_n, or a dip of vdda in operation, puts the part back in hold and starts the sequence over.
 
-After hold falls, the feedback period starts at one sample period (f_fb = 16 kHz) and doubles after every 16 transfers. It stops at 4 sample periods (4 kHz) in test mode and at 64 (250 Hz) in normal mode, and ready then rises and stays high until reset, 3 ms after hold falls in test mode and 63 ms in normal mode. Every feedback period holds exactly one transfer. In normal mode it comes in a sample period that a 16-bit LFSR picks, so f_fb stays exact while the transfer is dithered. In test mode it comes in the first sample period of its feedback period, because the dither's pattern within a 12 ms capture moved the fitted corner with the time of the step.
+After hold falls, the feedback period starts at one sample period (f_fb = 16 kHz) and doubles after every 16 transfers. It stops at 4 sample periods (4 kHz) in test mode and, in normal mode, at the corner setting's period, and ready then rises and stays high until reset.
 
-A change of test takes effect at the next sample-period boundary. The feedback period in progress ends there and one at the new rate begins, so no pulse is cut. Before ready, a change to test mode at or beyond its final rate goes straight to that rate and raises ready, and any other change lets the step-down carry on toward the new final rate. After ready, the rate follows test.
+| corner[1:0] | Normal-mode feedback period | f_fb | ready after hold falls |
+|---|---|---|---|
+| 00 | 64 sample periods | 250 Hz | 63 ms |
+| 01 | 32 sample periods | 500 Hz | 31 ms |
+| 10 | 16 sample periods | 1 kHz | 15 ms |
+| 11 | 256 sample periods | 62.5 Hz | 255 ms |
+
+Test mode keeps 4 kHz and 3 ms whatever the setting. Every feedback period holds exactly one transfer. In normal mode it comes in a sample period that a 16-bit LFSR picks, so f_fb stays exact while the transfer is dithered. In test mode it comes in the first sample period of its feedback period, because the dither's pattern within a 12 ms capture moved the fitted corner with the time of the step.
+
+A change of test, or of the setting in normal mode, takes effect at the next sample-period boundary. The feedback period in progress ends there and one at the new rate begins, so no pulse is cut. Before ready, a change to a final rate at or below the rate already reached goes straight to it and raises ready, and any other change lets the step-down carry on toward the new final rate. After ready, the rate follows test and the setting at once. In test mode the setting acts on nothing. corner's two bits may settle on different clock edges, so the synchronised code is taken only once two edges in a row have read it.
+
+The registers that change at most once a sample period take their clocks from the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1), which Icarus runs as a latch and an AND written in the same file. Only the first synchroniser stages, the phase flop and the eight phase flops see every edge of clk. doc/logic_power.md gives the gating, and benches/logic/equivalence.sh compares the outputs with those of the ungated logic of commit b3cf213 at every clock edge under random inputs (520,799 comparisons, none different).
 
 ### Testbench
 
@@ -156,27 +168,27 @@ Run the logic's testbench and reset test:
 
 This is the command of the `logic` bench in signoff/crusa.toml. It compiles and runs the two Icarus testbenches in benches/logic/, prints their progress and then the sum of their failures as `failures = N`. It exits non-zero when a testbench does not compile, stops with an error or does not print its count.
 
-phases_tb.sv has a reference model of its own, which follows the reset synchroniser, the sample periods and the slots from clk, rst_n and bias_good, and steps the feedback rate from the transfers that it sees. It checks the following:
+phases_tb.sv has a reference model of its own, which follows the reset synchroniser, the sample periods and the slots from clk, rst_n and bias_good. It follows the test and corner synchronisers, takes a code once two rising edges in a row have read it, and steps a copy of the logic's LFSR, so it predicts the sample period of every transfer. It checks the following:
 
 - Every output, late in every slot, against the reference.
 - s1 and s1b are never high together outside hold, chg and xfer never, and xfer is never high while hold is.
 - Each switch closes at least one slot after the other switch on its capacitor opened.
 - Every complete feedback period holds exactly one transfer, and a period that a change of test ends holds at most one.
 - hold falls between 2 ms plus one and plus two clock periods after the later of rst_n and bias_good rises.
-- From reset in each mode, each rate holds 16 transfers, ready rises 3 ms or 63 ms after hold falls, and each of the next 40 final periods holds one transfer.
-- Over 32 final periods the transfers land in at least 8 of the 64 sample periods in normal mode, and in the first of the 4 alone in test mode.
+- From reset in each mode, each rate holds 16 transfers, ready rises 3 ms after hold falls in test mode and 16·(2^rate − 1) sample periods after it in normal mode (63, 31, 15 and 255 ms for 00, 01, 10 and 11), and each of the next 40 final periods holds one transfer.
+- Over 32 final periods the transfers land in at least 8 of the sample periods of a feedback period in normal mode, and in the first of the 4 alone in test mode.
 - Outputs change only at a clock edge or as rst_n falls, and at most once in a time step.
 
-It runs each mode from reset, then three runs of the flag (lost after ready, rising late after the reset, and low as the reset releases), then six runs of 150 ms under fixed seeds that change test at random times, with short test pulses, resets and losses of the flag in between. It also fails when these runs made fewer than 10 changes of test before ready or after it, fewer than 2 changes that raised ready, or fewer than 2 resets.
+It runs normal mode from reset at each setting and test mode at 00 and 11. It then walks the setting through all 12 changes between codes, once before ready and once after, makes three runs of the flag (lost after ready, rising late after the reset, and low as the reset releases), and makes eight runs of 250 ms under fixed seeds. These change test and the setting at random, alone or together, one bit at a time across an edge, for a single edge, and in reset, with resets and losses of the flag between. It fails when any change between two settings was missed before or after ready, or when other kinds of change fall below their least counts.
 
-reset_tb.sv fails on any unknown or floating output from the time rst_n first falls, and on any output off its reset level while rst_n is low. One copy of the logic is reset from its unknown power-up state with the clock running and bias_good unknown, then reset again during a transfer with test unknown, again by a pulse shorter than a clock period, and again by a loss of the flag. A second copy is held in reset from power-up with the clock stopped and test floating.
+reset_tb.sv fails on any unknown or floating output from the time rst_n first falls, and on any output off its reset level while rst_n is low. One copy of the logic is reset from its unknown power-up state with the clock running and bias_good unknown, then reset again during a transfer with test unknown, again by a pulse shorter than a clock period, and again by a loss of the flag. A second copy is held in reset from power-up with the clock stopped and test floating. corner starts unknown in both copies, and the running copy is reset in each setting in normal mode, with ready timed from the release.
 
 | Testbench | Simulated time | Checked | Failures |
 |---|---|---|---|
-| phases_tb | 1.22 s | 17,760 sample periods, 3,072 complete and 94 cut feedback periods, 18 losses of the flag | 0 |
-| reset_tb | 22.9 ms | 87,418 samples of the outputs over both copies | 0 |
+| phases_tb | 3.61 s | 54,407 sample periods, 6,763 complete and 190 cut feedback periods, 41 cuts before ready and 149 after, 66 codes read by one edge alone, 46 losses of the flag | 0 |
+| reset_tb | 396 ms | 1,627,690 samples of the outputs over both copies | 0 |
 
-Both take about 2 s of CPU together. The figures are those of `make logic` on commit 1fc99ad. The planted fault tests/faults/transfer_slot_repicked.patch picks the transfer's sample period at every boundary instead of once in each feedback period, and the testbench then counts 13,959 failures.
+Both take about 8 s of CPU together. The figures are those of `make logic` on commit 28ebe1a. The planted fault tests/faults/transfer_slot_repicked.patch steps the LFSR and picks the transfer's sample period at every boundary instead of once in each feedback period, and tests/faults/corner_rate_swapped.patch swaps the rates of the settings 01 and 10.
 
 ### Flow
 

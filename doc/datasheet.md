@@ -1,8 +1,8 @@
 # Crusa datasheet
 
-Crusa is an always-on acoustic front end for SKY130. It takes a differential microphone signal through input capacitors and gives it 20 dB of gain in a fully differential, capacitively coupled amplifier with 1 pF on each output. The DC feedback of each side is a sample-and-average feedback resistor (SAFR), a small capacitor that moves charge from a filtered copy of the output to the amplifier's input node once per feedback period. The high-pass corner is therefore set by the 32 kHz clock and a capacitor ratio, not by a pseudo-resistor, and it holds over process and temperature. The amplifier draws about 227 nW from its analog supply at 1.8 V and 27 °C. The logic's own power on vddd is not measured yet.
+Crusa is an always-on acoustic front end for SKY130. It takes a differential microphone signal through input capacitors and gives it 20 dB of gain in a fully differential, capacitively coupled amplifier with 1 pF on each output. The DC feedback of each side is a sample-and-average feedback resistor (SAFR), a small capacitor that moves charge from a filtered copy of the output to the amplifier's input node once per feedback period. The high-pass corner is therefore set by the 32 kHz clock and a capacitor ratio, not by a pseudo-resistor, and it holds over process and temperature. At 1.8 V and 27 °C the part draws about 281 nW whenever it runs: 224 nW from vdda, 49 nW in the phase logic and 8 nW in the phase buffers on vddd (Power).
 
-A test mode raises the feedback rate sixteen times, which moves the corner from about 1 Hz to about 15 Hz, so that a tester can fit it from a 12 ms step capture on two buffered test pads.
+A two-bit setting selects one of four normal-mode corners from 0.25 Hz to 3.96 Hz by the feedback rate. A test mode raises the feedback rate to 4 kHz, sixteen times the specification's 250 Hz, which moves the corner from about 1 Hz to about 15 Hz, so that a tester can fit it from a 12 ms step capture on two buffered test pads.
 
 ```
  inp ──||── x_p ──┬── OTA with CT CMFB ──┬── outp ──► test buffer ──► tpp
@@ -77,12 +77,14 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a0
 | Test-mode corner | 12 ms step, fitted | 12.72 to 19.08 Hz | 14.38 Hz | 14.38 to 15.60 Hz (15.02 Hz at tt) | extracted core |
 | Test-mode corner over mismatch | 16 samples at tt | 12.72 to 19.08 Hz | 14.84 Hz | 14.84 to 15.21 Hz | extracted core |
 | Normal-mode corner | step on the model | 0.792 to 1.188 Hz | 0.947 Hz | 0.947 to 1.006 Hz | model |
+| Normal-mode corner, settings 01, 10 and 11 (own rows) | step on the model | nominal within 20 % | −6.2 % | −6.2 to +1.0 % | model |
 | Model against transistors | test-mode corner | at most 10 % | 0.99 % | 0.60 to 0.99 % | model and extracted core |
 | Spread of the 12 ms capture | steps 5.2 ms to 30 ms after reset | at most 1 % | 0.36 % | 0.24 to 0.36 % | model |
 | 12 ms capture against a 60 ms record | | at most 2 % | 0.32 % | 0.27 to 0.32 % | model |
 | THD | 300 mVrms differential output, 1 kHz | at most 1 % | 0.063 % | 0.060 to 0.063 % | extracted core |
 | Input noise | 100 Hz to 10 kHz, tt, .noise estimate | at most 40 µVrms | 18.5 µVrms | | extracted core |
 | Analog power | tt, clocks running, buffer off | at most 250 nW | 224 nW | | extracted core |
+| Logic power (own row) | tt, routed, activity after ready | at most 60 nW | 49.2 nW | | flow |
 | Differential phase margin | | at least 60° | 89.3° | 89.3 to 89.3° | extracted core |
 | Common-mode phase margin | | at least 45° | 65.6° | 65.6 to 84.7° | extracted core |
 | Test buffer phase margin | 50 pF and 1 MΩ | at least 45° | 59.9° | 59.9 to 78.6° | schematic buffer, extracted core |
@@ -90,6 +92,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a0
 | Reference settling | after the ramp | at most 1000 µs | 70 µs | 8 to 70 µs | schematic bias |
 | x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 0.77 mV | 0.14 to 0.77 mV | extracted core |
 | x's steady state against vx | test mode, and 250 Hz with the leakage | −20 to 20 mV | −7.5 mV | −7.5 to 0.9 mV | extracted core |
+| x's steady state against vx | 500 Hz, 1 kHz and 62.5 Hz settings, with the leakage (own rows) | −20 to 20 mV | −17.0 mV | −17.0 to 1.0 mV | extracted core |
 | Smaller input window at x's steady state | | at least 50 mV | 65.3 mV | 65.3 to 84.9 mV | extracted core |
 | Output offset before the step | 16 samples at tt | −30 to 30 mV | −26.1 mV | −26.1 to 21.7 mV | extracted core |
 | Settled output offset | 16 samples at tt, test mode | −30 to 30 mV | 21.2 mV | −10.1 to 21.2 mV | extracted core |
@@ -102,7 +105,18 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a0
 | Logic testbench and reset test | RTL in Icarus | 0 failures | 0 | | RTL |
 | Stock flow on sky130hd | slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 19.38 ns, hold 0.114 ns | | flow |
 
-The core measures 228 µm by 294 µm (66,969 µm²). The logic is 58 flip-flops of sky130_fd_sc_hd.
+The core measures 228 µm by 294 µm (66,969 µm²). The logic is 71 flip-flops and 3 clock gates of sky130_fd_sc_hd.
+
+### Power
+
+| Part | Supply | Power at tt | How it is measured |
+|---|---|---|---|
+| Amplifier, bias and the test buffer off | vdda | 224 nW | power bench, mean vdda current from 1 ms to 5 ms after hold falls in normal mode |
+| Phase logic, routed | vddd | 49.2 nW | flow bench, OpenROAD's report with the tt Liberty, the routed parasitics and the activity of a gate-level simulation of 64 ms of normal mode after ready |
+| Phase buffers and the bias-good flag's last stages | vddd | 7.9 nW | power bench, on the line through its means at the fast settle's 8 kHz and 4 kHz rates, taken to 250 Hz |
+| Always-on total | | 281 nW | |
+
+The logic's 49.2 nW is 29.2 nW in its flip-flops, 7.0 nW in its clock tree, 10.9 nW in its gates and 2.1 nW of leakage (doc/logic_power.md). Before its clocks were gated it drew 240 nW. The registers that change at most once a sample period take gated clocks from the kit's clock-gate cell, and the tree is eleven clkbuf_2 on the gated clocks alone. The switches' gate drivers sit on vdda, so they count in the analog figure. The benches give the power at tt alone, and the logic's figure has not been checked against a transistor-level run of its cells.
 
 ## Test-mode procedure
 
@@ -132,6 +146,7 @@ model/crusa_model.sv is a real-number SystemVerilog model of the whole amplifier
 | Plusarg | Meaning | Default |
 |---|---|---|
 | test | 1 for test mode, 0 for normal mode | 1 |
+| corner | the corner setting, 0 to 3 for codes 00 to 11 | 0 |
 | step_s, step_v | time and size of a differential input step | 5.2 ms, 0 V |
 | tone_hz, tone_v | frequency and differential peak of an input tone from time 0 | 1 kHz, 0 V |
 | stop_s | length of the run | 17.3 ms |
@@ -147,14 +162,21 @@ In the run of the results table the model bench gave the following.
 | ss_cold | 0.947 Hz | 14.30 Hz | 14.38 Hz | 0.60 % |
 | ff_hot | 1.006 Hz | 15.49 Hz | 15.60 Hz | 0.69 % |
 
-`make records` runs the records that are too long for transistors on the tt parameters in model/params_tt.txt, and writes doc/model_records.md. The parameters come from the model_alone bench at tt in the run of the results table, and the records ran on the same commit, with that run's xeq figures for comparison.
+The model_alone bench runs the model in normal mode at each of the other settings too, with a step after ready and a record of several time constants (SETTINGS_TABLE_RUN).
+
+| corner[1:0] | f_fb | Nominal | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+SETTINGS_TABLE
+
+`make records` runs the records that are too long for transistors on the tt parameters in model/params_tt.txt, and the lowest setting's power-up on the ff_hot parameters in model/params_ff_hot.txt, and writes doc/model_records.md. The parameters come from the model_alone bench of the run on commit 0a29493, and the records ran on commit da557f3 with that run's xeq figures for comparison. The logic's clock gating came after them and changes no output of the logic (doc/logic_power.md).
 
 | Record | Result |
 |---|---|
-| Normal-mode power-up | x's common mode 1.40 mV above vx after 10 s, against 0.84 mV from the xeq bench on the transistors, and the differential output offset within 0.1 mV of its final 4.3 mV after 0.37 s |
-| THD at 1 kHz, 50 to 500 mVrms output | 0.002 % to 0.007 % (the model's only nonlinearity is the input pair's tanh, so the transistors give more) |
-| Offset from a 250 Hz tone at 300 mVrms | −5.7 mV dithered, 153.5 mV with the transfer fixed |
-| Offset from a 1 kHz tone at 300 mVrms | 6.0 mV dithered, −37.1 mV with the transfer fixed |
+| Normal-mode power-up | x's common mode 1.40 mV above vx over the last of 10 s, against 0.84 mV from the xeq bench on the transistors, and the differential output offset within 0.1 mV of its final 4.3 mV after 0.24 s |
+| Power-up at 62.5 Hz, ff_hot | x's common mode 16.92 mV below vx over the last of 10 s, against 16.99 mV from the xeq bench, within 1 mV of its final level after 3.9 s, and the output offset at 8.4 mV |
+| THD at 1 kHz, 50 to 500 mVrms output | 0.009 % to 0.013 % (the model's only nonlinearity is the input pair's tanh, so the transistors give more) |
+| Offset from a 250 Hz tone at 300 mVrms | −3.5 mV dithered, 153.5 mV with the transfer fixed |
+| Offset from a 1 kHz tone at 300 mVrms | 8.4 mV dithered, −37.1 mV with the transfer fixed |
 
 The runs with the transfer fixed use a copy of the logic in build/ patched by model/no_dither.patch, so the product has no switch for it.
 
@@ -181,7 +203,8 @@ The spectrum covers the four whole cycles from which the THD figure is taken. Th
 - The output offset before the step is taken about 3 ms after hold falls, when the differential loop has settled only part of the way to its DC value. The settled offset in the results table is the level that the step's record of the outputs settles to under the fitted corner's poles. On the model at tt this estimate read 5.52 mV against 5.18 mV from a 300 ms run without a step (the model with model/params_tt.txt on commit a049c94).
 - The OTA's offset reaches the output multiplied by about (1 + C_m/C_C), about 5, because the restoring units return x to vx at every transfer.
 - The noise figure is an estimate from .noise with the switches held static, because ngspice has no periodic noise analysis. It leaves out the sampled noise of the SAFR.
-- The normal-mode corner is known from the model only. A transistor run would need seconds of circuit time.
+- The normal-mode corner is known from the model only, at every setting. A transistor run would need seconds of circuit time.
+- The logic's power comes from OpenROAD's report with the kit's Liberty and has not been checked against a transistor-level run of the routed cells, because ngspice did not get through the 506 cells of the kit's cell SPICE in the time tried.
 - Mismatch is run for the test-mode corner and the output offset only, at tt, over 16 samples.
 - The model's THD is far below the transistors', because it models only the input pair's nonlinearity. Use the transistor figure.
-- In normal mode a difference ΔI between the two sides' leakage out of x moves the settled output by ΔI/(f_fb·C_C), about 0.25 mV per femtoampere at 250 Hz, because the SAFR is the output's only DC path to x. The kit's mismatch models gave the two sides under 1 aA of difference over 8 samples at ff_hot, where each side leaks about 58 fA, and they do not vary junction leakage.
+- In normal mode a difference ΔI between the two sides' leakage out of x moves the settled output by ΔI/(f_fb·C_C), about 0.25 mV per femtoampere at 250 Hz and 1 mV at 62.5 Hz, because the SAFR is the output's only DC path to x. The kit's mismatch models gave the two sides under 1 aA of difference over 8 samples at ff_hot, where each side leaks about 58 fA, and they do not vary junction leakage.
