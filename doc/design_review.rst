@@ -183,8 +183,8 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - H4
      - The logic's power was measured nowhere (234 nW by OpenROAD's report on the routed logic at tt), so the always-on power is about twice the datasheet's analog figure.
      - high
-     - Not done yet. It stands on the pending list (logic_power).
-     - None yet.
+     - Fixed. The registers that change at most once a sample period take gated clocks from the kit's clock-gate cell, their next state is worked out for the sample-period boundary alone, the LFSR steps once a feedback period, the settle counter rests once hold has fallen, and the tree is eleven clkbuf_2 on the gated clocks alone (doc/logic_power.md, attempts in doc/attempts/logic-power-1.md to -3.md). The routed logic drew 240.3 nW before the gating and 49.2 nW after it. The outputs are those of the ungated logic at every clock edge (benches/logic/equivalence.sh, 520,799 comparisons). The phase buffers and the bias-good flag's last stages draw 7.9 nW from vddd, so the always-on total at tt is 281 nW. The check of the logic's figure against a transistor-level run of its cells was not made, because ngspice did not get through the expansion of the 506 cells (doc/failures/logic-spice-expansion.md), and it stands on the pending list (logic_power_check).
+     - The flow bench's p_logic_nw from OpenROAD's report_power at tt, with the routed SPEF and the activity of a gate-level simulation of 64 ms of normal mode after ready, and its row logic_power (at most 60 nW). The power bench's p_drivers_nw. The logic bench for the behaviour.
    * - H5
      - The drawn core couples hold, xfer and cmfb into the two sides unequally and has no guard rings.
      - medium
@@ -208,8 +208,8 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - P2
      - About 57 fA leaks out of each x at ff_hot, which moved x's common mode by about 14 mV at 250 Hz with the restoring strength of the time, and the model had no leakage term.
      - high
-     - Fixed for the 250 Hz rate. With about 72 fF returning x to vx at ff_hot the leakage moves x by 3 mV at 250 Hz. The model carries each side's leakage, read from the OTA deck. The lower normal-mode rates of a corner setting are not built.
-     - xeq at every corner, which measures the leakage with the switches static.
+     - Fixed. With about 72 fF returning x to vx at ff_hot the leakage moves x by 3 mV at 250 Hz and 12.7 mV at 62.5 Hz, the lowest rate that the corner setting offers, so x settles 17.0 mV below vx there. The model carries each side's leakage, read from the OTA deck, and its 10 s power-up at 62.5 Hz on the ff_hot parameters ends 0.07 mV from xeq's equilibrium (doc/model_records.md).
+     - xeq at every corner, which measures the leakage with the switches static and prints the equilibrium at every rate as a row. The model's records at the lowest setting.
    * - P3
      - 100 CPU-minutes could not hold the plan's own benches, and the C_F fault reran the model bench's transistor step at every corner.
      - medium
@@ -226,3 +226,28 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
      - Fixed. The step bench prints the differential output offset over the feedback period before the step, and the level that its record of the outputs settles to under the fitted poles (settled_mv). In the run on commit a049c94 the offset before the step was −26.1 to 21.7 mV over the 16 samples and the settled offset −10.1 to 21.2 mV, so the offset before the step still carried part of the fast settle's own transient. On the model at tt the settled estimate read 5.52 mV against 5.18 mV from a 300 ms run.
      - step over the 16 mismatch samples at tt, both within 30 mV.
 
+
+Power and the corner setting
+----------------------------
+
+These cases were found while the logic's power was cut and the corner setting was built. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - Q1
+     - corner's two bits may settle on different clock edges when both change, so a plain two-flop synchroniser can hand the logic the code between the old and the new one for a clock period, and a boundary there starts a feedback period at the wrong rate.
+     - medium
+     - Fixed in the design. The synchronised code is taken only once two edges in a row have read it.
+     - The logic bench, which changes both bits one at a time across an edge and for a single edge, and fails when a code read by one edge alone acts.
+   * - Q2
+     - On the model at the 500 Hz and 1 kHz settings, a record spaced 0.25 ms apart led the fit to keep a second pole, and it read 1 % and 8 % low.
+     - low
+     - Fixed. Those settings are recorded every 31 µs, and the 62.5 Hz setting every 125 µs, where the fits agree within 0.1 % with finer runs (doc/failures/model-setting-record-spacing.md).
+     - model_alone at every corner, with a row for each setting's corner.

@@ -12,6 +12,6 @@ No run got that far. ngspice's subcircuit and parameter expansion grows much fas
 
 The counts come from decks that stop after the expansion, with KLU and only the cells that the netlist uses. A deck of all 506 cells with `uic` and supplies ramped from 0 V, which skips the operating point, did not print within 500 s either. A first deck with the operating point ran 400 s without reaching 0.1 ms of circuit time.
 
-Cause: not confirmed. Each MOS device of a kit cell is a subcircuit around the kit's binned models, which ngspice expands one by one with its parameters, and the time per device rose with the size of the netlist in the runs above.
+Cause: in the kit's ngspice models each MOS device type is a subcircuit that holds its own binned model cards, with parameters worked out from the device's size (sky130_fd_pr__nfet_01v8 is 5,330 lines with 48 model cards in models_fet.spice). ngspice expands that subcircuit once for every device, so the netlist's several thousand devices become tens of millions of lines before the simulation starts. This was read from the model file and is consistent with the times above. It was not profiled.
 
-Fix: not found. The check stands open in signoff/pending (logic_power_check). Flattening the cells into plain MOS lines with the bins resolved beforehand, or running the netlist in parts that share their boundary nets, are the ways left to try. No deck of this check is kept, because none has printed its figure.
+Fix: not found. The check stands open in signoff/pending (logic_power_check). Plain model cards written once for each device size of the netlist, with the bins resolved beforehand, would avoid the expansion, and are the way left to try. No deck of this check is kept, because none has printed its figure.
