@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 
 RTL := rtl/crusa_ctrl.sv rtl/crusa_ctrl_cosim.sv
 
-.PHONY: all gds plot plots venv test logic signoff crossings flow records records-settle records-lowest records-thd records-offset clean
+.PHONY: all gds plot plots venv test logic logic-check signoff crossings flow records records-settle records-lowest records-thd records-offset clean
 
 all: build/crusa_ctrl.vvp build/crusa_model.vvp build/gds/crusa_core.gds
 
@@ -62,6 +62,11 @@ crossings: all venv
 # Run the logic through the stock OpenROAD flow and time it at both corners
 flow: venv
 	bash tools/flow.sh
+
+# Check the routed logic's power once at transistor level, outside CI, after make flow
+# The window lies in the fast settle, because a run to ready would take hours.
+logic-check: venv
+	$(PYTHON) tools/logic_spice.py build/flow/results/sky130hd/crusa_ctrl/base --start 2.5m --stop 3.5m
 
 # Run the model records that are too long for the transistors, outside CI
 # The power-up records are compared with the xeq bench's runs at tt and at ff_hot, by default

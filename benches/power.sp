@@ -1,7 +1,19 @@
 Crusa analog power in normal mode
 .include $ROOT/circuit/crusa.spice
 .param testlevel=0
-.include $ROOT/benches/include/drive.spice
+.include $ROOT/benches/include/drive_inputs.spice
+
+* Amplifier with next-stage and tester loads, corner tied low
+* A meter on its vddd pin keeps the deck's own buffers out of the part's vddd power. It is in
+* this deck alone, because with it KLU crawled in two of the step deck's mismatch samples.
+xdut inp inn outp outn tpp tpn clk rst_n test 0 0 ready vdda 0 vddd_ip 0 crusa
+vmeter vddd vddd_ip 0
+cop outp 0 1p
+con outn 0 1p
+ctpp tpp 0 50p
+rtpp tpp 0 1meg
+ctpn tpn 0 50p
+rtpn tpn 0 1meg
 
 * Quiet input through 1 kOhm
 vinp inp0 0 {vdd/2}

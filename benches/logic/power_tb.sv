@@ -7,7 +7,11 @@ module power_tb;
     localparam longint HALF = 15625;
     localparam longint MS = 1000000;
     localparam longint READY_LIMIT = 80 * MS;
+`ifdef POWER_WINDOW_NS
+    localparam longint WINDOW = `POWER_WINDOW_NS;
+`else
     localparam longint WINDOW = 64 * MS;
+`endif
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -40,6 +44,15 @@ module power_tb;
         #(HALF / 2) rst_n = 1'b0;
         #(2 * HALF) rst_n = 1'b1;
 
+`ifdef POWER_FROM_NS
+        // Start a fixed window after hold, as the transistor-level check does
+        #(`POWER_FROM_NS - $time);
+        start = $time;
+        if (hold !== 1'b0) begin
+            $display("power_tb: hold is still high at the window's start");
+            $fatal(1);
+        end
+`else
         // Wait for ready, then start the window on a falling edge
         fork
             wait (ready === 1'b1);
@@ -54,13 +67,18 @@ module power_tb;
         @(negedge clk);
         #(HALF / 2);
         start = $time;
+`endif
 
         // Dump the routed netlist's nets over the window alone
         $dumpfile(`POWER_VCD);
         $dumpvars(0, dut);
         #WINDOW;
         $dumpoff;
+`ifdef POWER_FROM_NS
+        if (hold !== 1'b0) begin
+`else
         if (ready !== 1'b1 || hold !== 1'b0) begin
+`endif
             $display("power_tb: the logic left normal mode in the window");
             $fatal(1);
         end
