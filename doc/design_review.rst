@@ -183,7 +183,7 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - H4
      - The logic's power was measured nowhere (234 nW by OpenROAD's report on the routed logic at tt), so the always-on power is about twice the datasheet's analog figure.
      - high
-     - Fixed. The registers that change at most once a sample period take gated clocks from the kit's clock-gate cell, their next state is worked out for the sample-period boundary alone, the LFSR steps once a feedback period, the settle counter rests once hold has fallen, and the tree is eleven clkbuf_2 on the gated clocks alone (doc/logic_power.md, attempts in doc/attempts/logic-power-1.md to -3.md). The routed logic drew 240.3 nW before the gating and 49.2 nW after it. The outputs are those of the ungated logic at every clock edge (benches/logic/equivalence.sh, 520,799 comparisons). The phase buffers and the bias-good flag's last stages draw 7.9 nW from vddd, so the always-on total at tt is 281 nW. The check of the logic's figure against a transistor-level run of its cells was not made, because ngspice did not get through the expansion of the 506 cells (doc/failures/logic-spice-expansion.md), and it stands on the pending list (logic_power_check).
+     - Fixed. The registers that change at most once a sample period take gated clocks from the kit's clock-gate cell, their next state is worked out for the sample-period boundary alone, the LFSR steps once a feedback period, the settle counter rests once hold has fallen, and the tree is eleven clkbuf_2 on the gated clocks alone (doc/logic_power.md, attempts in doc/attempts/logic-power-1.md to -3.md). The routed logic drew 240.3 nW before the gating and 49.2 nW after it. The outputs are those of the ungated logic at every clock edge (benches/logic/equivalence.sh, 520,799 comparisons). The phase buffers and the bias-good flag's last stages draw 7.9 nW from vddd, so the always-on total at tt is 281 nW. Over a 1 ms window in the fast settle the report read 120.4 nW and the routed cells at transistor level in ngspice 80.9 nW (tools/logic_spice.py, which writes the kit's model cards once a device size because ngspice's expansion of the 506 cells did not finish, doc/failures/logic-spice-expansion.md).
      - The flow bench's p_logic_nw from OpenROAD's report_power at tt, with the routed SPEF and the activity of a gate-level simulation of 64 ms of normal mode after ready, and its row logic_power (at most 60 nW). The power bench's p_drivers_nw. The logic bench for the behaviour.
    * - H5
      - The drawn core couples hold, xfer and cmfb into the two sides unequally and has no guard rings.

@@ -19,11 +19,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Asynchronous inputs
-# rst_n, bias_good and test change at any time and each enters a two-flop synchroniser, so
+# rst_n, bias_good, test and corner change at any time and each enters a two-flop synchroniser, so
 # they have no hold check. The bound keeps the wires into the first stage short.
-set_input_delay 0 -clock clk [get_ports {rst_n bias_good test}]
-set_max_delay 20 -ignore_clock_latency -from [get_ports {rst_n bias_good test}]
-set_false_path -hold -from [get_ports {rst_n bias_good test}]
+set_input_delay 0 -clock clk [get_ports {rst_n bias_good test corner[*]}]
+set_max_delay 20 -ignore_clock_latency -from [get_ports {rst_n bias_good test corner[*]}]
+set_false_path -hold -from [get_ports {rst_n bias_good test corner[*]}]
 
 # Phase outputs
 set_output_delay 0 -clock clk [all_outputs]

@@ -1,13 +1,13 @@
 # Crusa
 
-Crusa is an always-on acoustic front end in SKY130. A fully differential, capacitively coupled amplifier gives a microphone signal 20 dB of gain, and each side's DC feedback is a sample-and-average feedback resistor (SAFR), so the high-pass corner is set by a clock and a capacitor ratio. A test mode raises the corner sixteen times so that a tester can fit it from a 12 ms step capture. doc/datasheet.md is the user guide, with the pins, the operating conditions, the results, the test-mode procedure and the model.
+Crusa is an always-on acoustic front end in SKY130. A fully differential, capacitively coupled amplifier gives a microphone signal 20 dB of gain, and each side's DC feedback is a sample-and-average feedback resistor (SAFR), so the high-pass corner is set by a clock and a capacitor ratio. A two-bit setting selects one of four normal-mode corners from 0.25 Hz to 3.96 Hz by the feedback rate, and a test mode raises the corner sixteen times over the specification's so that a tester can fit it from a 12 ms step capture. At tt the part draws about 281 nW whenever it runs: 224 nW from vdda, 49 nW in the logic and 8 nW in the phase buffers on vddd. doc/datasheet.md is the user guide, with the pins, the operating conditions, the results, the test-mode procedure and the model.
 
 ```
  inp ──||── x_p ──┬── OTA with CT CMFB ──┬── outp ──► test buffer ──► tpp
        C_in       ├──||── C_F ───────────┤ (fbp)
                   └── SAFR ◄─────────────┘      (outn mirrors outp)
  bias: beta multiplier ──► tails, cascodes, vcm, vx, buffer bias, bias_good
- logic: 32 kHz clock, bias_good ──► s1, s1b, chg, xfer, hold, bufen, ready
+ logic: 32 kHz clock, corner[1:0], bias_good ──► s1, s1b, chg, xfer, hold, bufen, ready
 ```
 
 ## Results
@@ -26,6 +26,7 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.063 % | tt | 0.060 to 0.063 | extracted core |
 | Input noise, 100 Hz to 10 kHz, estimate | at most 40 µVrms | 18.5 µVrms | tt | | extracted core |
 | Analog power, clocks running, buffer off | at most 250 nW | 224 nW | tt | | extracted core |
+| Routed logic's power, normal mode after ready (own row) | at most 60 nW | 49.2 nW | tt | | sky130hd flow, gate-level activity |
 | Differential phase margin | at least 60° | 89.3° | ff_hot | 89.3 to 89.3 | extracted core |
 | Common-mode phase margin | at least 45° | 65.6° | ff_hot | 65.6 to 84.7 | extracted core |
 | Test buffer phase margin | at least 45° | 59.9° | ff_hot | 59.9 to 78.6 | schematic buffer, extracted core |
@@ -33,6 +34,9 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | Reference settling after the ramp | at most 1000 µs | 70 µs | tt | 8 to 70 | schematic bias |
 | Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.947 Hz | ss_cold | 0.947 to 1.006 | model, parameters from the extracted core |
 | The same, model_alone bench (own row) | 0.792 to 1.188 Hz | 0.947 Hz | ss_cold | 0.947 to 1.006 | model, parameters from the extracted core |
+| Normal-mode corner, setting 01, 500 Hz (own row) | 1.584 to 2.376 Hz | 1.880 Hz | ss_cold | 1.880 to 2.013 | model, parameters from the extracted core |
+| Normal-mode corner, setting 10, 1 kHz (own row) | 3.168 to 4.752 Hz | 3.716 Hz | ss_cold | 3.716 to 4.000 | model, parameters from the extracted core |
+| Normal-mode corner, setting 11, 62.5 Hz (own row) | 0.198 to 0.297 Hz | 0.2355 Hz | ss_cold | 0.2355 to 0.2501 | model, parameters from the extracted core |
 | Model against transistors, test-mode corner | at most 10 % | 0.99 % | tt | 0.60 to 0.99 | model and extracted core |
 | Logic testbench and reset test failures | 0 | 0 | | | RTL in Icarus |
 | Violations after the stock flow | 0 | 0 | | | sky130hd flow |
@@ -45,6 +49,9 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | x against vx at release, 1 ms ramp (own row) | at most 10 mV | 0.77 mV | tt | 0.64 to 0.77 | extracted core |
 | x's steady state against vx, test mode (own row) | -20 to 20 mV | -4.5 mV | ff_hot | -4.5 to 0.9 | extracted core |
 | x's steady state against vx, 250 Hz with leakage (own row) | -20 to 20 mV | -7.5 mV | ff_hot | -7.5 to 0.8 | extracted core |
+| x's steady state against vx, 500 Hz with leakage (own row) | -20 to 20 mV | -5.9 mV | ff_hot | -5.9 to 0.9 | extracted core |
+| x's steady state against vx, 1 kHz with leakage (own row) | -20 to 20 mV | -5.1 mV | ff_hot | -5.1 to 0.9 | extracted core |
+| x's steady state against vx, 62.5 Hz with leakage (own row) | -20 to 20 mV | -17.0 mV | ff_hot | -17.0 to 0.6 | extracted core |
 | Smaller input window at x's steady state (own row) | at least 50 mV | 65.3 mV | ss_cold | 65.3 to 84.9 | extracted core |
 | Output offset before the step, 16 mismatch samples (own row) | -30 to 30 mV | -26.1 mV | tt, sample 5 | -26.1 to 21.7 | extracted core |
 | Settled output offset, 16 mismatch samples (own row) | -30 to 30 mV | 21.2 mV | tt, sample 6 | -10.1 to 21.2 | extracted core |
@@ -198,9 +205,12 @@ Both take about 8 s of CPU together. The figures are those of `make logic` on co
 |---|---|---|
 | violations | DRC violations of the final detailed route, antenna violations of the routed layout, and slew, capacitance and fanout violations at each corner | 0 |
 | setup_slack_ns | Worst setup or recovery slack of both corners | 19.39 ns |
-| hold_slack_ns | Worst hold or removal slack of both corners | 0.128 ns |
+| hold_slack_ns | Worst hold or removal slack of both corners | 0.113 ns |
+| p_logic_nw | The routed logic's power at tt, from OpenROAD's report_power with the tt Liberty, the routed SPEF and the activity of a gate-level simulation of 64 ms of normal mode after ready | 49.25 nW |
 
-rst_n and test are asynchronous, so each has a 20 ns bound into its synchroniser and no hold check. That bound gives the worst setup slack, because every path between registers has at least half a clock period. With the fast settle and the dither (58 registers) the whole script takes about 2 minutes on two threads.
+rst_n, test and corner are asynchronous, so each has a 20 ns bound into its synchroniser and no hold check. That bound gives the worst setup slack, because every path between registers has at least half a clock period. After timing, the script compiles the routed netlist with the kit's cell models in Icarus, runs benches/logic/power_tb.sv, which resets the logic with test and corner low and dumps the 64 ms after ready to a VCD, and has OpenROAD read the VCD and report the power at tt. tools/logic_power.py fails the bench when a pin has no activity from the simulation or the report does not add up, and prints p_logic_nw with its parts. The flow builds the clock trees on the three gated clocks alone, with clkbuf_2 and no dummy loads. The logic is 71 flip-flops and 3 clock gates, and the whole script takes about 4 minutes on two threads.
+
+`make logic-check`, outside CI, runs the routed netlist at transistor level in ngspice over a 1 ms window of the fast settle, and the gate-level testbench can run the same window. On commit d8fd8e8 the report gave 120.4 nW and ngspice 80.9 nW there (doc/logic_power.md).
 
 ## Model
 
@@ -212,7 +222,16 @@ model/crusa_model.sv is a real-number SystemVerilog model that contains rtl/crus
 | ss_cold | 0.947 Hz | 14.30 Hz | 14.38 Hz | 0.60 % |
 | ff_hot | 1.006 Hz | 15.49 Hz | 15.60 Hz | 0.69 % |
 
-The model carries each side's leakage out of x, read from the OTA deck, and the charge that the transfer switch's middle node returns from x to vx, from a transfer deck with x held off vx (63.5 fF at tt). With C_C it returns 79.3 fF at tt, against the 77.9 fF that the xeq bench finds on the whole circuit. `make records` runs the model for 10 s at 250 Hz and compares where x's common mode settles with xeq's equilibrium (doc/model_records.md).
+The model carries each side's leakage out of x, read from the OTA deck, and the charge that the transfer switch's middle node returns from x to vx, from a transfer deck with x held off vx (63.5 fF at tt). With C_C it returns 79.3 fF at tt, against the 77.9 fF that the xeq bench finds on the whole circuit.
 
-`make records` runs the model's records that are too long for the transistors (the power-up settle, THD against level and the offset from coherent tones with and without dither) and writes doc/model_records.md. Its last run predates the restoring path and was not repeated, so its power-up record of x's common mode no longer describes the circuit. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side. It targets the normal-mode row of the model_alone bench, which takes the same figure from the same block simulations and model run but runs no transistor step, and in the last whole run that figure rose to 1.25 to 1.32 Hz over the corners.
+The model takes the corner setting as `+corner=` (0 to 3 for 00 to 11), and the model_alone bench fits the normal-mode corner at each setting. Each setting's row allows its nominal corner within 20 %.
+
+| Setting | f_fb | Nominal | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 00 | 250 Hz | 0.99 Hz | 0.974 Hz | 0.946 Hz | 1.005 Hz |
+| 01 | 500 Hz | 1.98 Hz | 1.952 Hz | 1.880 Hz | 2.013 Hz |
+| 10 | 1 kHz | 3.96 Hz | 3.854 Hz | 3.716 Hz | 4.000 Hz |
+| 11 | 62.5 Hz | 0.2475 Hz | 0.2425 Hz | 0.2355 Hz | 0.2501 Hz |
+
+`make records` runs the model's records that are too long for the transistors and writes doc/model_records.md: the power-up settle at 250 Hz on the tt parameters, compared with xeq's equilibrium, the power-up at 62.5 Hz on the ff_hot parameters, where the leakage acts longest, compared with xeq's equilibrium for that rate, THD against level and the offset from coherent tones with and without dither. Its last run was on commit da557f3: x settled 0.56 mV from xeq's figure at 250 Hz and 0.07 mV from it at 62.5 Hz. The planted fault tests/faults/feedback_units_short.patch draws and netlists C_F with 44 units a side. It targets the normal-mode row of the model_alone bench, which takes the same figure from the same block simulations and model run but runs no transistor step, and in the last whole run that figure rose to 1.25 to 1.32 Hz over the corners.
 

@@ -116,7 +116,7 @@ The core measures 228 µm by 294 µm (66,969 µm²). The logic is 71 flip-flops 
 | Phase buffers and the bias-good flag's last stages | vddd | 7.9 nW | power bench, on the line through its means at the fast settle's 8 kHz and 4 kHz rates, taken to 250 Hz |
 | Always-on total | | 281 nW | |
 
-The logic's 49.2 nW is 29.2 nW in its flip-flops, 7.0 nW in its clock tree, 10.9 nW in its gates and 2.1 nW of leakage (doc/logic_power.md). Before its clocks were gated it drew 240 nW. The registers that change at most once a sample period take gated clocks from the kit's clock-gate cell, and the tree is eleven clkbuf_2 on the gated clocks alone. The switches' gate drivers sit on vdda, so they count in the analog figure. The benches give the power at tt alone, and the logic's figure has not been checked against a transistor-level run of its cells.
+The logic's 49.2 nW is 29.2 nW in its flip-flops, 7.0 nW in its clock tree, 10.9 nW in its gates and 2.1 nW of leakage (doc/logic_power.md). Before its clocks were gated it drew 240 nW. The registers that change at most once a sample period take gated clocks from the kit's clock-gate cell, and the tree is eleven clkbuf_2 on the gated clocks alone. The switches' gate drivers sit on vdda, so they count in the analog figure. The benches give the power at tt alone. Over a 1 ms window in the fast settle, the report read 120.4 nW against 80.9 nW from the routed cells at transistor level in ngspice, so the report may overstate the logic's power (doc/logic_power.md).
 
 ## Test-mode procedure
 
@@ -166,7 +166,10 @@ The model_alone bench runs the model in normal mode at each of the other setting
 
 | corner[1:0] | f_fb | Nominal | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-SETTINGS_TABLE
+| 00 | 250 Hz | 0.99 Hz | 0.974 Hz | 0.946 Hz | 1.005 Hz | 0.792 to 1.188 Hz |
+| 01 | 500 Hz | 1.98 Hz | 1.952 Hz | 1.880 Hz | 2.013 Hz | 1.584 to 2.376 Hz |
+| 10 | 1 kHz | 3.96 Hz | 3.854 Hz | 3.716 Hz | 4.000 Hz | 3.168 to 4.752 Hz |
+| 11 | 62.5 Hz | 0.2475 Hz | 0.2425 Hz | 0.2355 Hz | 0.2501 Hz | 0.198 to 0.297 Hz |
 
 `make records` runs the records that are too long for transistors on the tt parameters in model/params_tt.txt, and the lowest setting's power-up on the ff_hot parameters in model/params_ff_hot.txt, and writes doc/model_records.md. The parameters come from the model_alone bench of the run on commit 0a29493, and the records ran on commit da557f3 with that run's xeq figures for comparison. The logic's clock gating came after them and changes no output of the logic (doc/logic_power.md).
 
@@ -204,7 +207,7 @@ The spectrum covers the four whole cycles from which the THD figure is taken. Th
 - The OTA's offset reaches the output multiplied by about (1 + C_m/C_C), about 5, because the restoring units return x to vx at every transfer.
 - The noise figure is an estimate from .noise with the switches held static, because ngspice has no periodic noise analysis. It leaves out the sampled noise of the SAFR.
 - The normal-mode corner is known from the model only, at every setting. A transistor run would need seconds of circuit time.
-- The logic's power comes from OpenROAD's report with the kit's Liberty and has not been checked against a transistor-level run of the routed cells, because ngspice did not get through the 506 cells of the kit's cell SPICE in the time tried.
+- The logic's power comes from OpenROAD's report with the kit's Liberty. In the one window run at transistor level, in the fast settle, the report read 49 % above ngspice. No transistor run was made after ready.
 - Mismatch is run for the test-mode corner and the output offset only, at tt, over 16 samples.
 - The model's THD is far below the transistors', because it models only the input pair's nonlinearity. Use the transistor figure.
 - In normal mode a difference ΔI between the two sides' leakage out of x moves the settled output by ΔI/(f_fb·C_C), about 0.25 mV per femtoampere at 250 Hz and 1 mV at 62.5 Hz, because the SAFR is the output's only DC path to x. The kit's mismatch models gave the two sides under 1 aA of difference over 8 samples at ff_hot, where each side leaks about 58 fA, and they do not vary junction leakage.

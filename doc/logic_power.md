@@ -31,7 +31,18 @@ The ungated logic's tree was nine clkbuf_16 with two bufinv_16 dummy loads. The 
 
 ## Transistor-level check
 
-The figure has not been checked against a transistor-level run yet. A deck that runs the routed netlist as the kit's cell SPICE in ngspice, with each net's SPEF capacitance lumped to ground and the inputs driven as in the gate-level testbench, was tried and did not reach 0.1 ms within 400 s of CPU, while parts of up to 50 cells ran 1 µs in 2 s. Because a run to ready (65 ms) is out of reach, the check is to use a fixed 1 ms window in normal mode after hold (for example 2.5 ms to 3.5 ms) in both the gate-level and the ngspice run.
+tools/logic_spice.py (`make logic-check`, after `make flow`) runs the routed netlist as the kit's cell SPICE in ngspice at tt (1.8 V, 27 °C), with each net's SPEF capacitance lumped to ground, 10 fF on each output as in the SDC, and the inputs driven as in the gate-level testbench. Every node starts at 0 V with the supplies ramping up in 2 µs, and vddd's current is averaged over a fixed window of 1 ms.
+
+In the kit's models each MOS device is a subcircuit that holds its binned model cards, and ngspice expanded that subcircuit for every one of the netlist's devices, which took longer than 500 s of CPU before the simulation could start (doc/failures/logic-spice-expansion.md). The script therefore lets ngspice expand one device of each of the 14 sizes that the cells use, writes those model cards once a size with the size's own parameters, and puts each device on its size's cards. An inverter and a flip-flop gave the same output level and supply current both ways, to the six digits printed. The expansion of the whole netlist then takes 2.3 s.
+
+A run to ready and 1 ms after it would take hours at about 0.1 s a time point, so the window is 2.5 ms to 3.5 ms after the start, in the fast settle after hold has fallen, where the transfers come every one or two sample periods. The gate-level testbench runs the same window when POWER_FROM_NS and POWER_WINDOW_NS are defined, and the flow's power script reads its VCD.
+
+| Window 2.5 ms to 3.5 ms, tt | Power on vddd |
+|---|---|
+| OpenROAD's report, tt Liberty, gate-level activity | 120.4 nW |
+| ngspice, the kit's cell SPICE | 80.9 nW |
+
+The report reads 49 % above the transistors in this window. The cause was not isolated. The unit-delay gate-level simulation counts glitches that the routed cells need not make, and the Liberty tables' internal power is characterised apart from this netlist's loads, so either can differ. No transistor run was made after ready, where the logic_power row judges the report. These runs were made on commit d8fd8e8, with the routed netlist of `make flow` on commit 6b56f6f, whose logic is the same. The ngspice run took about 1,100 s of CPU and 10,752 time points.
 
 ## Equivalence with the ungated RTL
 

@@ -14,4 +14,4 @@ The counts come from decks that stop after the expansion, with KLU and only the 
 
 Cause: in the kit's ngspice models each MOS device type is a subcircuit that holds its own binned model cards, with parameters worked out from the device's size (sky130_fd_pr__nfet_01v8 is 5,330 lines with 48 model cards in models_fet.spice). ngspice expands that subcircuit once for every device, so the netlist's several thousand devices become tens of millions of lines before the simulation starts. This was read from the model file and is consistent with the times above. It was not profiled.
 
-Fix: not found. The check stands open in signoff/pending (logic_power_check). Plain model cards written once for each device size of the netlist, with the bins resolved beforehand, would avoid the expansion, and are the way left to try. No deck of this check is kept, because none has printed its figure.
+Fix: tools/logic_spice.py lets ngspice expand one device of each of the 14 sizes that the cells use, writes their model cards once a size with the size's parameters put in, and puts every device of the netlist on its size's cards. The whole netlist then expands in 2.3 s, and the check runs (doc/logic_power.md).
