@@ -12,7 +12,7 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit 0a29493 with an empty HOME. It took 16 minutes on 8 cores and 106.5 CPU-minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 39 of its 40 rows met at every corner of their rows and all four of its planted faults caught. The row that it missed, vdda_dip_ready, stands in signoff/pending with its best figure and reason, and so do CI's cost and the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off. The runs on commits a049c94 and 4f38e43 gave the same verdicts and the same table to the last digit.
+The last whole run was `.ci/run` on a clean clone of commit a58404e with an empty HOME. It took 23 minutes on 8 cores and 141.3 CPU-minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 48 of its 49 rows met at every corner of their rows and all five of its planted faults caught. The row that it missed, vdda_dip_ready, stands in signoff/pending with its best figure and reason, and so do CI's cost, which was over its 120 CPU-minutes in this run, and the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off.
 
 In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
 
@@ -23,10 +23,10 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | Test-mode corner at tt from a 12 ms step | 12.72 to 19.08 Hz | 15.02 Hz | tt | | extracted core |
 | Test-mode corner from a 12 ms step | 12.72 to 19.08 Hz | 14.38 Hz | ss_cold | 14.38 to 15.60 | extracted core |
 | Test-mode corner, 16 mismatch samples at tt | 12.72 to 19.08 Hz | 14.84 Hz | tt, sample 13 | 14.84 to 15.21 | extracted core |
-| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.063 % | tt | 0.060 to 0.063 | extracted core |
+| THD at 300 mVrms differential, 1 kHz | at most 1 % | 0.081 % | tt | 0.078 to 0.081 | extracted core |
 | Input noise, 100 Hz to 10 kHz, estimate | at most 40 µVrms | 18.5 µVrms | tt | | extracted core |
 | Analog power, clocks running, buffer off | at most 250 nW | 224 nW | tt | | extracted core |
-| Routed logic's power, normal mode after ready (own row) | at most 60 nW | 49.2 nW | tt | | sky130hd flow, gate-level activity |
+| Routed logic's power, normal mode after ready (own row) | at most 60 nW | 49.0 nW | tt | | sky130hd flow, gate-level activity |
 | Differential phase margin | at least 60° | 89.3° | ff_hot | 89.3 to 89.3 | extracted core |
 | Common-mode phase margin | at least 45° | 65.6° | ff_hot | 65.6 to 84.7 | extracted core |
 | Test buffer phase margin | at least 45° | 59.9° | ff_hot | 59.9 to 78.6 | schematic buffer, extracted core |
@@ -40,19 +40,19 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | Model against transistors, test-mode corner | at most 10 % | 0.99 % | tt | 0.60 to 0.99 | model and extracted core |
 | Logic testbench and reset test failures | 0 | 0 | | | RTL in Icarus |
 | Violations after the stock flow | 0 | 0 | | | sky130hd flow |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 19.38 ns | | | sky130hd flow |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.114 ns | | | sky130hd flow |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 19.42 ns | | | sky130hd flow |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.116 ns | | | sky130hd flow |
 | Test-mode corner, 70 °C over 0 °C (stretch) | at most 1.1 | 1.005 | tt | | extracted core |
 | Input noise (stretch) | at most 30 µVrms | 18.5 µVrms | tt | | extracted core |
 | CM sense error over ±260 mV (own row) | at most 20 mV | 14.8 mV | ss_cold | 8.2 to 14.8 | schematic OTA cell, sense alone |
 | x against vx at release, 10 µs ramp (own row) | at most 10 mV | 0.74 mV | tt | 0.14 to 0.74 | extracted core |
-| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 0.77 mV | tt | 0.64 to 0.77 | extracted core |
+| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 1.30 mV | ff_hot | 0.70 to 1.30 | extracted core |
 | x's steady state against vx, test mode (own row) | -20 to 20 mV | -4.5 mV | ff_hot | -4.5 to 0.9 | extracted core |
 | x's steady state against vx, 250 Hz with leakage (own row) | -20 to 20 mV | -7.5 mV | ff_hot | -7.5 to 0.8 | extracted core |
 | x's steady state against vx, 500 Hz with leakage (own row) | -20 to 20 mV | -5.9 mV | ff_hot | -5.9 to 0.9 | extracted core |
 | x's steady state against vx, 1 kHz with leakage (own row) | -20 to 20 mV | -5.1 mV | ff_hot | -5.1 to 0.9 | extracted core |
 | x's steady state against vx, 62.5 Hz with leakage (own row) | -20 to 20 mV | -17.0 mV | ff_hot | -17.0 to 0.6 | extracted core |
-| Smaller input window at x's steady state (own row) | at least 50 mV | 65.3 mV | ss_cold | 65.3 to 84.9 | extracted core |
+| Smaller input window at x's steady state, every rate (own row) | at least 50 mV | 65.1 mV | ss_cold | 65.1 to 77.3 | extracted core |
 | Output offset before the step, 16 mismatch samples (own row) | -30 to 30 mV | -26.1 mV | tt, sample 5 | -26.1 to 21.7 | extracted core |
 | Settled output offset, 16 mismatch samples (own row) | -30 to 30 mV | 21.2 mV | tt, sample 6 | -10.1 to 21.2 | extracted core |
 | Spread of the 12 ms captures, steps 5.2 to 30 ms after reset (own row) | at most 1 % | 0.36 % | ss_cold | 0.24 to 0.36 | model |
@@ -102,28 +102,28 @@ Each bench is a plain ngspice deck under benches/, or a command that writes and 
 
 | Bench | Figures | Method | Time of one run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|---|
-| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 1 to 2 s | 3 | 0.1 |
+| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 1 to 4 s | 3 | 0.1 |
 | noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 1 s | 1 | 0.0 |
-| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 6 to 8 s | 3 | 0.3 |
-| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 0 to 2 s | 3 | 0.1 |
-| step | fhp_hz, fp_hz, direct_pct, offset_mv, settled_mv | Whole circuit in test mode, a 20 mV differential step at 5.45 ms, the test pads' 12 ms fitted by tools/fit_corner.py, the differential output offset over the feedback period before the step, and the level that the outputs' record settles to under the fitted poles | 138 to 186 s | 19 | 45.4 |
-| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 244 s | 1 | 7.4 |
-| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 109 to 112 s | 3 | 5.0 |
-| power | p_analog_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release | 54 s | 1 | 0.8 |
-| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 5 to 179 s | 3 | 2.8 |
-| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, three transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 200 to 228 s | 3 | 12.4 |
-| model_alone | fhp_normal_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 77 to 79 s | 3 | 4.6 |
-| xeq | x_eq_test_mv, x_eq_normal_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 63 to 74 s | 3 | 3.3 |
-| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 16 to 163 s | 3 each | 3.9 |
-| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V 2.2 ms after rst_n rises | 33 to 36 s | 3 | 1.6 |
-| late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 24 to 26 s | 3 | 1.1 |
-| vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 55 to 58 s | 3 | 2.6 |
-| logic | failures | The logic's testbench and reset test in Icarus | 3 s | 1 | 0.0 |
-| flow | violations, setup_slack_ns, hold_slack_ns | The stock flow and its timing at both corners, on two threads | 156 s | 1 | 4.7 |
-| planted faults | | start-up, model_alone and late_vdda at three corners each and the logic bench, side by side | 148 s of wall time together | 10 | 9.0 |
-| rest of CI | | installing, building, the tests and signoff/core.toml, not timed and estimated at 1.5 CPU-minutes | | | 1.4 |
+| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 8 to 10 s | 3 | 0.4 |
+| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1 s | 3 | 0.0 |
+| step | fhp_hz, fp_hz, direct_pct, offset_mv, settled_mv | Whole circuit in test mode, a 20 mV differential step at 5.45 ms, the test pads' 12 ms fitted by tools/fit_corner.py, the differential output offset over the feedback period before the step, and the level that the outputs' record settles to under the fitted poles | 178 to 263 s | 19 | 62.8 |
+| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 303 s | 1 | 8.9 |
+| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 134 to 146 s | 3 | 6.1 |
+| power | p_analog_nw, p_drivers_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release, and the part's own vddd current at the fast settle's 8 kHz and 4 kHz rates, taken to 250 Hz on the line through them | 76 s | 1 | 1.1 |
+| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 6 to 211 s | 3 | 3.3 |
+| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, three transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 265 to 274 s | 3 | 15.3 |
+| model_alone | fhp_normal_hz, fhp_normal_500hz_hz, fhp_normal_1khz_hz, fhp_normal_62hz_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode at each corner setting, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 107 to 113 s | 3 | 6.2 |
+| xeq | x_eq_test_mv, x_eq_normal_mv, x_eq_500hz_mv, x_eq_1khz_mv, x_eq_62hz_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 86 to 90 s | 3 | 4.2 |
+| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 20 to 221 s | 3 each | 5.0 |
+| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V 2.2 ms after rst_n rises | 48 to 53 s | 3 | 2.2 |
+| late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 30 to 40 s | 3 | 1.5 |
+| vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 65 to 71 s | 3 | 3.0 |
+| logic | failures | The logic's testbench and reset test in Icarus | 10 s | 1 | 0.1 |
+| flow | violations, setup_slack_ns, hold_slack_ns, p_logic_nw | The stock flow and its timing at both corners, on two threads, and the routed logic's power at tt from a gate-level run | 264 s | 1 | 7.7 |
+| planted faults | | start-up, model_alone and late_vdda at three corners each and the logic bench twice, side by side | 260 s of wall time together | 11 | 12.0 |
+| rest of CI | | installing, building, the tests and signoff/core.toml, not timed and estimated at 1.5 CPU-minutes | | | 1.3 |
 
-The whole of `.ci/run` in that run took 6,311 s of user time and 82 s of system time (`/usr/bin/time` around it), 106.5 CPU-minutes, within its limit of 120, and the last column shares that total out. Each bench's share starts from its wall times with the factors above, about 118 CPU-minutes in all, and is scaled by 0.90 so that the column sums to the measured total. The faults' share counts each of their runs at the bench's own time. The wall times overstate each run's CPU while 8 runs share 8 cores. The step run is still over its own 150 s: on its own at tt it took 149 to 171 s of CPU, and its 16 mismatch samples took 152 s a run on two threads (doc/attempts/ci-cost-4.md), which stands in signoff/pending. At ff_hot the slow early-release run took 163 s and the start-up run 179 s, because the first microseconds of a ramp take nanosecond time steps there.
+The whole of `.ci/run` in that run took 8,367 s of user time and 110 s of system time (`/usr/bin/time` around it), 141.3 CPU-minutes, over its limit of 120, and the last column shares that total out. Each bench's share starts from its wall times with the factors above, about 161 CPU-minutes in all, and is scaled by 0.88 so that the column sums to the measured total. The faults' share counts each of their runs at the bench's own time. Benches that this change left alone, such as thd, power and the supply benches, took 1.3 to 1.6 times their wall times of the run on commit 0a29493 (106.5 CPU-minutes), so the machine ran slower in this run, and part of the rise is the new settings on the model_alone bench (about 40 s a run) and the flow's gate-level power (about 1 minute). The step run alone at tt took 179 s of CPU on the finished commit, against its 150 s and the 149 to 171 s measured before. This stands in signoff/pending (ci_cost). At ff_hot the slow early-release run took 221 s and the start-up run 211 s, because the first microseconds of a ramp take nanosecond time steps there.
 
 The step deck runs with KLU, Gear integration, a 10 µs print step and `set xtrtol=7`, which restores the truncation tolerance that ngspice lowers from 7 to 1 whenever XSPICE devices are present. Against the trapezoidal rule and a 1 µs print step this moved the fitted corner by 0.02 % at tt, 0.11 % at ss_cold and 0.13 % at ff_hot, and KLU moved no figure of the 16 mismatch samples (doc/attempts/ci-cost-4.md). About two thirds of its time points fall within 10 ns after a clock edge, so the print step and the saved vectors no longer matter. The power deck uses xtrtol and a 10 µs print step, the fast early-release deck KLU, Gear, xtrtol and a 5 µs print step, the slow one KLU and xtrtol with the trapezoidal rule, the start-up deck KLU and Gear, and the supply decks KLU, Gear, xtrtol and a 5 µs print step, which took late_vdda at ff_hot from over 20 minutes to about 2. The start-up deck is slow at one corner whatever the integration: with the trapezoidal rule at tt, with Gear at ff_hot (doc/attempts/ci-cost-8.md). The thd deck keeps the default solver, because every other setting moved its THD from 0.073 % to about 0.088 %. The model bench's transistor step is the step deck itself, and the C_F fault reruns the model_alone bench, so no fault reruns a transistor step. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 
@@ -204,9 +204,9 @@ Both take about 8 s of CPU together. The figures are those of `make logic` on co
 | Figure | What it counts | Last run |
 |---|---|---|
 | violations | DRC violations of the final detailed route, antenna violations of the routed layout, and slew, capacitance and fanout violations at each corner | 0 |
-| setup_slack_ns | Worst setup or recovery slack of both corners | 19.39 ns |
-| hold_slack_ns | Worst hold or removal slack of both corners | 0.113 ns |
-| p_logic_nw | The routed logic's power at tt, from OpenROAD's report_power with the tt Liberty, the routed SPEF and the activity of a gate-level simulation of 64 ms of normal mode after ready | 49.25 nW |
+| setup_slack_ns | Worst setup or recovery slack of both corners | 19.42 ns |
+| hold_slack_ns | Worst hold or removal slack of both corners | 0.116 ns |
+| p_logic_nw | The routed logic's power at tt, from OpenROAD's report_power with the tt Liberty, the routed SPEF and the activity of a gate-level simulation of 64 ms of normal mode after ready | 48.97 nW |
 
 rst_n, test and corner are asynchronous, so each has a 20 ns bound into its synchroniser and no hold check. That bound gives the worst setup slack, because every path between registers has at least half a clock period. After timing, the script compiles the routed netlist with the kit's cell models in Icarus, runs benches/logic/power_tb.sv, which resets the logic with test and corner low and dumps the 64 ms after ready to a VCD, and has OpenROAD read the VCD and report the power at tt. tools/logic_power.py fails the bench when a pin has no activity from the simulation or the report does not add up, and prints p_logic_nw with its parts. The flow builds the clock trees on the three gated clocks alone, with clkbuf_2 and no dummy loads. The logic is 71 flip-flops and 3 clock gates, and the whole script takes about 4 minutes on two threads.
 

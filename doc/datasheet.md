@@ -68,7 +68,7 @@ Each transfer also returns x's common mode to vx. The middle node of the transfe
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a049c94, which ran `signoff run` on both sign-off configurations. The runs on commits 4f38e43 and 0a29493, after changes to scripts that moved no figure, gave the same table. signoff/core.toml ended SIGNOFF PASS, and signoff/crusa.toml ended SIGNOFF OPEN with one row missed, which the table marks, so the design is not signed off. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a58404e, which ran `signoff run` on both sign-off configurations. The THD and the 1 ms ramp's release moved from the run on commit 0a29493 (0.063 % and 0.77 mV at worst). The logic's LFSR now steps once a feedback period, which changes the normal-mode dither that the THD deck runs, but neither change was isolated. signoff/core.toml ended SIGNOFF PASS, and signoff/crusa.toml ended SIGNOFF OPEN with one row missed, which the table marks, so the design is not signed off. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
 
 | Parameter | Condition | Limit | Worst | Range over the corners | Source |
 |---|---|---|---|---|---|
@@ -77,23 +77,23 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a0
 | Test-mode corner | 12 ms step, fitted | 12.72 to 19.08 Hz | 14.38 Hz | 14.38 to 15.60 Hz (15.02 Hz at tt) | extracted core |
 | Test-mode corner over mismatch | 16 samples at tt | 12.72 to 19.08 Hz | 14.84 Hz | 14.84 to 15.21 Hz | extracted core |
 | Normal-mode corner | step on the model | 0.792 to 1.188 Hz | 0.947 Hz | 0.947 to 1.006 Hz | model |
-| Normal-mode corner, settings 01, 10 and 11 (own rows) | step on the model | nominal within 20 % | −6.2 % | −6.2 to +1.0 % | model |
+| Normal-mode corner, settings 01, 10 and 11 (own rows) | step on the model | nominal within 20 % | −6.2 % | −6.2 to +1.7 % | model |
 | Model against transistors | test-mode corner | at most 10 % | 0.99 % | 0.60 to 0.99 % | model and extracted core |
 | Spread of the 12 ms capture | steps 5.2 ms to 30 ms after reset | at most 1 % | 0.36 % | 0.24 to 0.36 % | model |
 | 12 ms capture against a 60 ms record | | at most 2 % | 0.32 % | 0.27 to 0.32 % | model |
-| THD | 300 mVrms differential output, 1 kHz | at most 1 % | 0.063 % | 0.060 to 0.063 % | extracted core |
+| THD | 300 mVrms differential output, 1 kHz | at most 1 % | 0.081 % | 0.078 to 0.081 % | extracted core |
 | Input noise | 100 Hz to 10 kHz, tt, .noise estimate | at most 40 µVrms | 18.5 µVrms | | extracted core |
 | Analog power | tt, clocks running, buffer off | at most 250 nW | 224 nW | | extracted core |
-| Logic power (own row) | tt, routed, activity after ready | at most 60 nW | 49.2 nW | | flow |
+| Logic power (own row) | tt, routed, activity after ready | at most 60 nW | 49.0 nW | | flow |
 | Differential phase margin | | at least 60° | 89.3° | 89.3 to 89.3° | extracted core |
 | Common-mode phase margin | | at least 45° | 65.6° | 65.6 to 84.7° | extracted core |
 | Test buffer phase margin | 50 pF and 1 MΩ | at least 45° | 59.9° | 59.9 to 78.6° | schematic buffer, extracted core |
 | Reference current | after 10 µs and 1 ms supply ramps | at least 2 nA | 7.67 nA | 7.67 to 12.44 nA | schematic bias |
 | Reference settling | after the ramp | at most 1000 µs | 70 µs | 8 to 70 µs | schematic bias |
-| x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 0.77 mV | 0.14 to 0.77 mV | extracted core |
+| x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 1.30 mV | 0.14 to 1.30 mV | extracted core |
 | x's steady state against vx | test mode, and 250 Hz with the leakage | −20 to 20 mV | −7.5 mV | −7.5 to 0.9 mV | extracted core |
-| x's steady state against vx | 500 Hz, 1 kHz and 62.5 Hz settings, with the leakage (own rows) | −20 to 20 mV | −17.0 mV | −17.0 to 1.0 mV | extracted core |
-| Smaller input window at x's steady state | | at least 50 mV | 65.3 mV | 65.3 to 84.9 mV | extracted core |
+| x's steady state against vx | 500 Hz, 1 kHz and 62.5 Hz settings, with the leakage (own rows) | −20 to 20 mV | −17.0 mV | −17.0 to 0.9 mV | extracted core |
+| Smaller input window at x's steady state | every rate | at least 50 mV | 65.1 mV | 65.1 to 77.3 mV | extracted core |
 | Output offset before the step | 16 samples at tt | −30 to 30 mV | −26.1 mV | −26.1 to 21.7 mV | extracted core |
 | Settled output offset | 16 samples at tt, test mode | −30 to 30 mV | 21.2 mV | −10.1 to 21.2 mV | extracted core |
 | x against vx as hold falls | vdda late, vddd late, vdda dip | at most 10 mV | 0.77 mV | 0.04 to 0.77 mV | extracted core |
@@ -103,7 +103,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a0
 | vdda's current with vddd at 0 V | over its current in reset | at most 100 nA | 7.1 nA | 6.3 to 7.1 nA | extracted core |
 | Test-mode corner, 70 °C over 0 °C | tt | at most 1.1 (stretch) | 1.005 | | extracted core |
 | Logic testbench and reset test | RTL in Icarus | 0 failures | 0 | | RTL |
-| Stock flow on sky130hd | slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 19.38 ns, hold 0.114 ns | | flow |
+| Stock flow on sky130hd | slow and fast corners, 5 % derate | 0 violations, slack at least 0 | 0 violations, setup 19.42 ns, hold 0.116 ns | | flow |
 
 The core measures 228 µm by 294 µm (66,969 µm²). The logic is 71 flip-flops and 3 clock gates of sky130_fd_sc_hd.
 
@@ -112,11 +112,11 @@ The core measures 228 µm by 294 µm (66,969 µm²). The logic is 71 flip-flops 
 | Part | Supply | Power at tt | How it is measured |
 |---|---|---|---|
 | Amplifier, bias and the test buffer off | vdda | 224 nW | power bench, mean vdda current from 1 ms to 5 ms after hold falls in normal mode |
-| Phase logic, routed | vddd | 49.2 nW | flow bench, OpenROAD's report with the tt Liberty, the routed parasitics and the activity of a gate-level simulation of 64 ms of normal mode after ready |
+| Phase logic, routed | vddd | 49.0 nW | flow bench, OpenROAD's report with the tt Liberty, the routed parasitics and the activity of a gate-level simulation of 64 ms of normal mode after ready |
 | Phase buffers and the bias-good flag's last stages | vddd | 7.9 nW | power bench, on the line through its means at the fast settle's 8 kHz and 4 kHz rates, taken to 250 Hz |
 | Always-on total | | 281 nW | |
 
-The logic's 49.2 nW is 29.2 nW in its flip-flops, 7.0 nW in its clock tree, 10.9 nW in its gates and 2.1 nW of leakage (doc/logic_power.md). Before its clocks were gated it drew 240 nW. The registers that change at most once a sample period take gated clocks from the kit's clock-gate cell, and the tree is eleven clkbuf_2 on the gated clocks alone. The switches' gate drivers sit on vdda, so they count in the analog figure. The benches give the power at tt alone. Over a 1 ms window in the fast settle, the report read 120.4 nW against 80.9 nW from the routed cells at transistor level in ngspice, so the report may overstate the logic's power (doc/logic_power.md).
+The logic's 49.0 nW is 29.1 nW in its flip-flops, 7.0 nW in its clock tree, 10.7 nW in its gates and 2.1 nW of leakage (doc/logic_power.md). Before its clocks were gated it drew 240 nW. The registers that change at most once a sample period take gated clocks from the kit's clock-gate cell, and the tree is eleven clkbuf_2 on the gated clocks alone. The switches' gate drivers sit on vdda, so they count in the analog figure. The benches give the power at tt alone. Over a 1 ms window in the fast settle, the report read 120.4 nW against 80.9 nW from the routed cells at transistor level in ngspice, so the report may overstate the logic's power (doc/logic_power.md).
 
 ## Test-mode procedure
 
@@ -162,7 +162,7 @@ In the run of the results table the model bench gave the following.
 | ss_cold | 0.947 Hz | 14.30 Hz | 14.38 Hz | 0.60 % |
 | ff_hot | 1.006 Hz | 15.49 Hz | 15.60 Hz | 0.69 % |
 
-The model_alone bench runs the model in normal mode at each of the other settings too, with a step after ready and a record of several time constants (SETTINGS_TABLE_RUN).
+The model_alone bench runs the model in normal mode at each of the other settings too, with a step after ready and a record of several time constants (the run of the results table).
 
 | corner[1:0] | f_fb | Nominal | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|

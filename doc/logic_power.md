@@ -21,13 +21,13 @@ The flow bench runs the routed netlist (6_final.v) in Icarus with the kit's cell
 
 | Part | Ungated logic | Gated logic |
 |---|---|---|
-| Sequential | 100.6 nW | 29.2 nW |
+| Sequential | 100.6 nW | 29.1 nW |
 | Clock tree | 108.6 nW | 7.0 nW |
-| Combinational | 29.2 nW | 10.9 nW |
+| Combinational | 29.2 nW | 10.7 nW |
 | Leakage | 1.9 nW | 2.1 nW |
-| Total (flow.p_logic_nw) | 240.3 nW | 49.2 nW |
+| Total (flow.p_logic_nw) | 240.3 nW | 49.0 nW |
 
-The ungated logic's tree was nine clkbuf_16 with two bufinv_16 dummy loads. The gated logic has eleven clkbuf_2 cells, all on gated clocks, and three dlclkp_1. The flow's timing of the gated logic at its slow and fast corners gave a setup slack of 19.44 ns, a hold slack of 0.113 ns and no violations. A net that holds its level over the window is counted with half a transition, because the VCD's first value reads as one, and this adds about 0.02 % to each net's activity.
+The ungated logic's tree was nine clkbuf_16 with two bufinv_16 dummy loads. The gated logic has eleven clkbuf_2 cells, all on gated clocks, and three dlclkp_1. The flow's timing of the gated logic at its slow and fast corners gave a setup slack of 19.42 ns, a hold slack of 0.116 ns and no violations, in the run of `.ci/run` on a clean clone of commit a58404e, which also gave the gated column. The ungated column comes from a flow run on commit b3cf213. A net that holds its level over the window is counted with half a transition, because the VCD's first value reads as one, and this adds about 0.02 % to each net's activity.
 
 ## Transistor-level check
 
