@@ -68,7 +68,7 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | vdda back up to hold's fall after a dip (own row) | at least 2 ms | 2.08 ms | ff_hot | 2.08 to 2.20 | extracted core |
 | ready high with vdda under 1.5 V in a dip (own row) | 0 µs | 1.30 µs, missed | ss_cold | 0 to 1.30 | extracted core |
 
-The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. The flow rows come from one run of the stock flow, which times its own slow and fast corners. The output offset before the step is taken over the feedback period before it, about 3 ms after hold falls, when the differential loop has not settled. The settled offset is the level that the step bench's record of the outputs settles to, fitted with any mix of the decays of the corner's two poles (tools/fit_corner.py --level-record), so what is left of the offset's own settling does not count. The datasheet's Known limits give its accuracy on the model. In the same run signoff planted the four faults of signoff/crusa.toml and caught each: a shorted start-up injector in the bias (startup_current fell to 0.0004 nA), a transfer slot picked again at every sample period in the logic (13,959 failures), C_F drawn and netlisted with 44 units (the normal-mode corner on the model_alone bench rose to 1.25 to 1.32 Hz), and a hold that ignores the bias-good flag (hold fell 0.15 ms before vdda was up in late_vdda). signoff/core.toml caught its own, a missing via on C_C's lower plate in the drawing script (lvs).
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C). The noise figure is an estimate from .noise with the switches held static, so it leaves out sampled noise. The CM sense row sweeps the sense's subcircuit from the OTA's schematic, because the extracted core is flat. The flow rows come from one run of the stock flow, which times its own slow and fast corners. The output offset before the step is taken over the feedback period before it, about 3 ms after hold falls, when the differential loop has not settled. The settled offset is the level that the step bench's record of the outputs settles to, fitted with any mix of the decays of the corner's two poles (tools/fit_corner.py --level-record), so what is left of the offset's own settling does not count. The datasheet's Known limits give its accuracy on the model. In the same run signoff planted the five faults of signoff/crusa.toml and caught each: a shorted start-up injector in the bias (startup_current fell to 0.0004 nA), a transfer slot picked again at every sample period in the logic (75,436 failures), the rates of the corner settings 01 and 10 swapped (12,242 failures), C_F drawn and netlisted with 44 units (the normal-mode corner on the model_alone bench rose to 1.25 to 1.32 Hz), and a hold that ignores the bias-good flag (hold fell 0.15 ms before vdda was up in late_vdda). signoff/core.toml caught its own, a missing via on C_C's lower plate in the drawing script (lvs).
 
 Test mode's transfer in the first sample period raised the tt corner from 14.74 Hz to 15.57 Hz (`signoff sim` of the step bench on commit 750e8c8), and the restoring units, the balance devices and the re-centred vx then took it to 15.18 Hz. The fit's free zero, which carries the loop's small direct part (Test-mode procedure in doc/datasheet.md), reads 15.02 Hz from the same kind of record, 0.2 % from a 60 ms fit of a longer run, where the earlier form read 1.2 % high at tt and 2.7 % at ss_cold (doc/attempts/capture-error-2.md).
 
