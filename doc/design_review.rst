@@ -200,6 +200,11 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
      - low
      - Fixed. mask_next is assigned on every path, and the datasheet says that bufen is low in reset.
      - The logic bench, the flow, and `read_verilog -sv` with Yosys's own reader.
+   * - H8
+     - The documents promised hold's 2 ms wait for any late vdda, but the flag rises before a slowly ramping vdda reaches 1.62 V, so the wait is shorter.
+     - low
+     - The documents give the 10 µs edge.
+     - late_vdda.
    * - P1
      - vx was set low so that x would ride up on the parasitic. With x held on vx the lower input window was 40 mV at ss_cold and 49 mV at tt.
      - high

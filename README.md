@@ -58,7 +58,7 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | Spread of the 12 ms captures, steps 5.2 to 30 ms after reset (own row) | at most 1 % | 0.36 % | ss_cold | 0.24 to 0.36 | model |
 | Error of the 12 ms capture against a 60 ms record (own row) | at most 2 % | 0.32 % | ss_cold | 0.27 to 0.32 | model |
 | x against vx as hold falls, vdda 2.2 ms after rst_n (own row) | at most 10 mV | 0.77 mV | tt | 0.04 to 0.77 | extracted core |
-| vdda up to hold's fall, vdda late (own row) | at least 2 ms | 2.06 ms | ff_hot | 2.06 to 2.13 | extracted core |
+| vdda up to hold's fall, vdda late with a 10 µs edge (own row) | at least 2 ms | 2.06 ms | ff_hot | 2.06 to 2.13 | extracted core |
 | ready high with vdda under 1.5 V, vdda late (own row) | 0 µs | 0 µs | | | extracted core |
 | x against vx as hold falls, vddd late (own row) | at most 10 mV | 0.69 mV | tt | 0.51 to 0.69 | extracted core |
 | vdda up to hold's fall, vddd late (own row) | at least 2 ms | 4.46 ms | ss_cold | 4.46 to 4.46 | extracted core |
@@ -115,7 +115,7 @@ Each bench is a plain ngspice deck under benches/, or a command that writes and 
 | model_alone | fhp_normal_hz, fhp_normal_500hz_hz, fhp_normal_1khz_hz, fhp_normal_62hz_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode at each corner setting, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 107 to 113 s | 3 | 6.2 |
 | xeq | x_eq_test_mv, x_eq_normal_mv, x_eq_500hz_mv, x_eq_1khz_mv, x_eq_62hz_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 86 to 90 s | 3 | 4.2 |
 | early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 20 to 221 s | 3 each | 5.0 |
-| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V 2.2 ms after rst_n rises | 48 to 53 s | 3 | 2.2 |
+| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V in 10 µs, 2.2 ms after rst_n rises | 48 to 53 s | 3 | 2.2 |
 | late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 30 to 40 s | 3 | 1.5 |
 | vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 65 to 71 s | 3 | 3.0 |
 | logic | failures | The logic's testbench and reset test in Icarus | 10 s | 1 | 0.1 |

@@ -46,7 +46,7 @@ There is no trim. Every figure below is untrimmed.
 
 While rst_n is low, every node is held at its operating point: each input node x is held at vx, outp is shorted to outn, the SAFR's capacitors sit on the outputs and the test buffer is off (bufen is low in reset). After rst_n rises, a two-flop synchroniser releases the logic, and hold stays high for a further 2 ms so that the bias can start and x can settle. Drive the input common mode to its final level before hold falls, because only the SAFR moves it afterwards, with a time constant of seconds in normal mode.
 
-The bias block gives the logic a bias-good flag, which is low while its reference is not running, with vdda at 0 V too, and which it pulls low when vdda falls faster than a copy of its level over the last 5 µs. A low flag resets the logic as rst_n does, and hold ends 2 ms after the later of the two rises. vdda may therefore come up before or after rst_n is released, and a dip of vdda puts the part back in hold, after which the sequence starts over. vddd must be up before rst_n is released, and rst_n must be low whenever vddd is below 1.62 V, as for any logic reset. With vddd at 0 V and vdda up, no switch conducts, and vdda draws within 10 nA of its current in reset. Keep the clock running whenever vdda is up, because without transfers x's common mode drifts by leakage (about 7 mV/s at 70 °C, an estimate), and reset the part after the clock has stopped.
+The bias block gives the logic a bias-good flag, which is low while its reference is not running, with vdda at 0 V too, and which it pulls low when vdda falls faster than a copy of its level over the last 5 µs. A low flag resets the logic as rst_n does, and hold ends 2 ms after the later of the two rises. The flag rises once the reference runs, before vdda reaches 1.62 V, so when vdda ramps slowly after rst_n is released (over 1 ms, for example), hold falls less than 2 ms after vdda is in its range. vdda may therefore come up before or after rst_n is released, and a dip of vdda puts the part back in hold, after which the sequence starts over. vddd must be up before rst_n is released, and rst_n must be low whenever vddd is below 1.62 V, as for any logic reset. With vddd at 0 V and vdda up, no switch conducts, and vdda draws within 10 nA of its current in reset. Keep the clock running whenever vdda is up, because without transfers x's common mode drifts by leakage (about 7 mV/s at 70 °C, an estimate), and reset the part after the clock has stopped.
 
 When hold falls, the feedback rate f_fb starts at 16 kHz and halves after every 16 transfers until it reaches its final rate. ready then rises and stays high until the next reset.
 
@@ -97,7 +97,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a5
 | Output offset before the step | 16 samples at tt | −30 to 30 mV | −26.1 mV | −26.1 to 21.7 mV | extracted core |
 | Settled output offset | 16 samples at tt, test mode | −30 to 30 mV | 21.2 mV | −10.1 to 21.2 mV | extracted core |
 | x against vx as hold falls | vdda late, vddd late, vdda dip | at most 10 mV | 0.77 mV | 0.04 to 0.77 mV | extracted core |
-| vdda up to hold's fall | vdda late, vddd late, vdda dip | at least 2 ms | 2.06 ms | 2.06 to 4.46 ms | extracted core |
+| vdda up to hold's fall | vdda late with a 10 µs edge, vddd late, vdda dip | at least 2 ms | 2.06 ms | 2.06 to 4.46 ms | extracted core |
 | ready high with vdda under 1.5 V | vdda late and vddd late | 0 µs | 0 µs | | extracted core |
 | ready high with vdda under 1.5 V | vdda to 0 V in 10 µs for 200 µs | 0 µs | 1.30 µs, missed | 0 to 1.30 µs | extracted core |
 | vdda's current with vddd at 0 V | over its current in reset | at most 100 nA | 7.1 nA | 6.3 to 7.1 nA | extracted core |
