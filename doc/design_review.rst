@@ -193,7 +193,7 @@ The signed-off design was reviewed again as a part that runs for hours, with sup
    * - H6
      - CI took about 160 CPU-minutes, mostly in step runs of 260 s, against 120 CPU-minutes for a machine of 2 cores.
      - medium
-     - Partly fixed. The step deck runs with KLU, Gear integration, a 10 µs print step and ngspice's truncation tolerance restored, and the C_F fault reruns the model_alone bench, which has no transistor step. The whole of `.ci/run` on a clean clone of commit 0a29493 took 106.5 CPU-minutes by /usr/bin/time (16 minutes on 8 cores), within its 120, and the run on commit a58404e, with the corner settings and the logic's power, 141.3, over it, while benches that the change left alone ran 1.3 to 1.6 times longer. The step run alone took 179 s of CPU at tt on a58404e against its 150 s, which stands on the pending list (ci_cost) with eight attempts in doc/attempts/ci-cost-1.md to -8.md.
+     - Partly fixed. The step deck runs with KLU, Gear integration, a 10 µs print step and ngspice's truncation tolerance restored, and the C_F fault reruns the model_alone bench, which has no transistor step. The whole of `.ci/run` on a clean clone of commit 0a29493 took 106.5 CPU-minutes by /usr/bin/time (16 minutes on 8 cores), within its 120, and the run on commit a58404e, with the corner settings and the logic's power, 141.3, over it, while benches that the change left alone ran 1.3 to 1.6 times longer. Two runs of commit b26300f, which changed only documents, took 123.4 and 127.9. The step run alone took 179 s of CPU at tt on a58404e against its 150 s, which stands on the pending list (ci_cost) with eight attempts in doc/attempts/ci-cost-1.md to -8.md.
      - The README's table of each bench's CPU time.
    * - H7
      - mask_next was assigned only when a feedback period ended, so Yosys's own reader took the logic as a latch, and the datasheet said that the test buffer follows test during reset.

@@ -12,7 +12,7 @@ Crusa is an always-on acoustic front end in SKY130. A fully differential, capaci
 
 ## Results
 
-The last whole run was `.ci/run` on a clean clone of commit a58404e with an empty HOME. It took 23 minutes on 8 cores and 141.3 CPU-minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 48 of its 49 rows met at every corner of their rows and all five of its planted faults caught. The row that it missed, vdda_dip_ready, stands in signoff/pending with its best figure and reason, and so do CI's cost, which was over its 120 CPU-minutes in this run, and the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off.
+The last whole run was `.ci/run` on a clean clone of commit b26300f, beside the project's shared lock, with an empty HOME. It took 20 minutes on 8 cores and 127.9 CPU-minutes, and exited 0. Both configurations' lock checks passed, and signoff/core.toml ended SIGNOFF PASS. signoff/crusa.toml ended SIGNOFF OPEN, with 48 of its 49 rows met at every corner of their rows and all five of its planted faults caught. The row that it missed, vdda_dip_ready, stands in signoff/pending with its best figure and reason, and so do CI's cost, which was over its 120 CPU-minutes in this run, and the parts not built yet. Only a last line of SIGNOFF PASS is signed off, so this design is not signed off.
 
 In that run every bench simulated crusa_core from its drawn layout, extracted by Magic with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases are simulated from their schematics, so signoff's own table reads "met on the schematic". The Source column below says which.
 
@@ -32,8 +32,8 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | Test buffer phase margin | at least 45° | 59.9° | ff_hot | 59.9 to 78.6 | schematic buffer, extracted core |
 | Reference current after start-up | at least 2 nA | 7.67 nA | ss_cold | 7.67 to 12.44 | schematic bias |
 | Reference settling after the ramp | at most 1000 µs | 70 µs | tt | 8 to 70 | schematic bias |
-| Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.947 Hz | ss_cold | 0.947 to 1.006 | model, parameters from the extracted core |
-| The same, model_alone bench (own row) | 0.792 to 1.188 Hz | 0.947 Hz | ss_cold | 0.947 to 1.006 | model, parameters from the extracted core |
+| Normal-mode corner on the model | 0.792 to 1.188 Hz | 0.946 Hz | ss_cold | 0.946 to 1.005 | model, parameters from the extracted core |
+| The same, model_alone bench (own row) | 0.792 to 1.188 Hz | 0.946 Hz | ss_cold | 0.946 to 1.005 | model, parameters from the extracted core |
 | Normal-mode corner, setting 01, 500 Hz (own row) | 1.584 to 2.376 Hz | 1.880 Hz | ss_cold | 1.880 to 2.013 | model, parameters from the extracted core |
 | Normal-mode corner, setting 10, 1 kHz (own row) | 3.168 to 4.752 Hz | 3.716 Hz | ss_cold | 3.716 to 4.000 | model, parameters from the extracted core |
 | Normal-mode corner, setting 11, 62.5 Hz (own row) | 0.198 to 0.297 Hz | 0.2355 Hz | ss_cold | 0.2355 to 0.2501 | model, parameters from the extracted core |
@@ -46,7 +46,7 @@ In that run every bench simulated crusa_core from its drawn layout, extracted by
 | Input noise (stretch) | at most 30 µVrms | 18.5 µVrms | tt | | extracted core |
 | CM sense error over ±260 mV (own row) | at most 20 mV | 14.8 mV | ss_cold | 8.2 to 14.8 | schematic OTA cell, sense alone |
 | x against vx at release, 10 µs ramp (own row) | at most 10 mV | 0.74 mV | tt | 0.14 to 0.74 | extracted core |
-| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 1.30 mV | ff_hot | 0.70 to 1.30 | extracted core |
+| x against vx at release, 1 ms ramp (own row) | at most 10 mV | 0.77 mV | tt | 0.64 to 0.77 | extracted core |
 | x's steady state against vx, test mode (own row) | -20 to 20 mV | -4.5 mV | ff_hot | -4.5 to 0.9 | extracted core |
 | x's steady state against vx, 250 Hz with leakage (own row) | -20 to 20 mV | -7.5 mV | ff_hot | -7.5 to 0.8 | extracted core |
 | x's steady state against vx, 500 Hz with leakage (own row) | -20 to 20 mV | -5.9 mV | ff_hot | -5.9 to 0.9 | extracted core |
@@ -98,32 +98,32 @@ Run the sign-off:
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/, or a command that writes and runs its own decks, that `signoff run` simulates at the corners of its rows. The times below come from the last whole run (Results). Each is the wall time of one run, read from the times of its files, while 8 runs shared 8 cores, and each ngspice run is one thread. Where a command runs two simulations side by side, its CPU in CI is counted as about 1.3 times its wall time for the model benches, 2 times for tempco and 1.1 times for xeq (whose second deck takes seconds). These factors are estimates. The runs in CI count each corner of the bench's rows and the 16 mismatch samples of the step bench at tt.
+Each bench is a plain ngspice deck under benches/, or a command that writes and runs its own decks, that `signoff run` simulates at the corners of its rows. The times below come from the last whole run (Results). Each is the wall time of one run, read from the times of its files, while 8 runs shared 8 cores, and each ngspice run is one thread. Where a command runs two simulations side by side, its CPU in CI is counted as about 1.3 times its wall time for the model benches, 2 times for tempco and 1.1 times for xeq (whose second deck takes seconds), and the flow, on two threads, as 2 times. These factors are estimates. The runs in CI count each corner of the bench's rows and the 16 mismatch samples of the step bench at tt.
 
 | Bench | Figures | Method | Time of one run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|---|
-| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 1 to 4 s | 3 | 0.1 |
+| response | gain_db, bw_hz | .ac of the amplifier with the switches static | 1 to 3 s | 3 | 0.1 |
 | noise | vn_uvrms | .noise of the same circuit, integrated from 100 Hz to 10 kHz and referred to the input | 1 s | 1 | 0.0 |
-| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 8 to 10 s | 3 | 0.4 |
-| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1 s | 3 | 0.0 |
-| step | fhp_hz, fp_hz, direct_pct, offset_mv, settled_mv | Whole circuit in test mode, a 20 mV differential step at 5.45 ms, the test pads' 12 ms fitted by tools/fit_corner.py, the differential output offset over the feedback period before the step, and the level that the outputs' record settles to under the fitted poles | 178 to 263 s | 19 | 62.8 |
-| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 303 s | 1 | 8.9 |
-| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 134 to 146 s | 3 | 6.1 |
-| power | p_analog_nw, p_drivers_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release, and the part's own vddd current at the fast settle's 8 kHz and 4 kHz rates, taken to 250 Hz on the line through them | 76 s | 1 | 1.1 |
-| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 6 to 211 s | 3 | 3.3 |
-| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, three transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 265 to 274 s | 3 | 15.3 |
-| model_alone | fhp_normal_hz, fhp_normal_500hz_hz, fhp_normal_1khz_hz, fhp_normal_62hz_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode at each corner setting, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 107 to 113 s | 3 | 6.2 |
-| xeq | x_eq_test_mv, x_eq_normal_mv, x_eq_500hz_mv, x_eq_1khz_mv, x_eq_62hz_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 86 to 90 s | 3 | 4.2 |
-| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 20 to 221 s | 3 each | 5.0 |
-| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V in 10 µs, 2.2 ms after rst_n rises | 48 to 53 s | 3 | 2.2 |
-| late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 30 to 40 s | 3 | 1.5 |
-| vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 65 to 71 s | 3 | 3.0 |
-| logic | failures | The logic's testbench and reset test in Icarus | 10 s | 1 | 0.1 |
-| flow | violations, setup_slack_ns, hold_slack_ns, p_logic_nw | The stock flow and its timing at both corners, on two threads, and the routed logic's power at tt from a gate-level run | 264 s | 1 | 7.7 |
-| planted faults | | start-up, model_alone and late_vdda at three corners each and the logic bench twice, side by side | 260 s of wall time together | 11 | 12.0 |
+| loop | pm_dm_deg, pm_cm_deg, pm_buf_deg | Tian's method, with both loops broken between outp and fbp and between outn and fbn, and a buffer unit broken between its output and its feedback input, in test mode | 7 to 8 s | 3 | 0.3 |
+| cmsense | cm_error_mv | DC sweep of the CM sense alone with fbp and fbn at vcm ± d, d up to 260 mV | 1 to 2 s | 3 | 0.1 |
+| step | fhp_hz, fp_hz, direct_pct, offset_mv, settled_mv | Whole circuit in test mode, a 20 mV differential step at 5.45 ms, the test pads' 12 ms fitted by tools/fit_corner.py, the differential output offset over the feedback period before the step, and the level that the outputs' record settles to under the fitted poles | 149 to 219 s | 19 | 48.9 |
+| tempco | spread | The step deck at 0 °C and 70 °C, two ngspice runs side by side, by tools/tempco.py | 312 s | 1 | 9.1 |
+| thd | thd_pct | Whole circuit in normal mode, a 1 kHz tone from release, harmonics 2 to 9 over four cycles from 1 ms after release, by tools/thd.py | 117 to 122 s | 3 | 5.2 |
+| power | p_analog_nw, p_drivers_nw | Whole circuit in normal mode, mean vdda current from 1 ms to 5 ms after release, and the part's own vddd current at the fast settle's 8 kHz and 4 kHz rates, taken to 250 Hz on the line through them | 58 s | 1 | 0.8 |
+| startup | iref_na, time_us | 10 µs and 1 ms supply ramps, the reference read through a probe tail unit on vbn | 6 to 241 s | 3 | 3.7 |
+| model | fhp_normal_hz, fhp_test_model_hz, fhp_test_transistor_hz, agreement_pct | Block simulations of the extracted core (an .ac of the OTA and its loads, three transients of one transfer), the real-number model in test and normal mode, and the step deck beside them, by tools/model_bench.py | 258 to 265 s | 3 | 14.8 |
+| model_alone | fhp_normal_hz, fhp_normal_500hz_hz, fhp_normal_1khz_hz, fhp_normal_62hz_hz, capture_spread_pct, capture_error_pct | The same block simulations and the model in normal mode at each corner setting, and the production capture fitted on the model for steps from 5.2 ms to 30 ms after the model's reset and over a 60 ms record, with no transistor step, by `tools/model_bench.py --model-only` | 118 to 121 s | 3 | 6.8 |
+| xeq | x_eq_test_mv, x_eq_normal_mv, x_eq_500hz_mv, x_eq_1khz_mv, x_eq_62hz_mv, win_eq_mv | Whole circuit in test mode during the fast settle, with a 35 mV common-mode input step after the ninth transfer, so x's drift per transfer is seen at two levels, and an operating point with the switches static and x tied to vx for the leakage out of x and x's capacitance, by tools/xeq.py | 71 to 85 s | 3 | 3.7 |
+| early_release_fast, early_release_slow | x_error_mv | Whole circuit from 0 V on a 10 µs or 1 ms ramp, reset released 40 µs after the supply is up, x against vx 2 µs after hold falls | 24 to 192 s | 3 each | 4.8 |
+| late_vdda | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vddd and rst_n from the start, vdda from 0 V in 10 µs, 2.2 ms after rst_n rises | 38 to 42 s | 3 | 1.7 |
+| late_vddd | x_error_mv, hold_wait_ms, ready_high_us, idda_excess_na | Test mode, vdda from the start, vddd 2 ms later with rst_n low until it is up, and vdda's current with vddd at 0 V against its current in reset | 31 to 34 s | 3 | 1.4 |
+| vdda_dip | x_error_mv, hold_wait_ms, ready_high_us | Test mode, vdda at 0 V for 200 µs after ready, with 10 µs edges | 66 to 73 s | 3 | 3.1 |
+| logic | failures | The logic's testbench and reset test in Icarus | 10 s | 1 | 0.2 |
+| flow | violations, setup_slack_ns, hold_slack_ns, p_logic_nw | The stock flow and its timing at both corners, on two threads, and the routed logic's power at tt from a gate-level run | 267 s | 1 | 7.8 |
+| planted faults | | start-up, model_alone and late_vdda at three corners each and the logic bench twice, side by side | 263 s of wall time together | 11 | 14.1 |
 | rest of CI | | installing, building, the tests and signoff/core.toml, not timed and estimated at 1.5 CPU-minutes | | | 1.3 |
 
-The whole of `.ci/run` in that run took 8,367 s of user time and 110 s of system time (`/usr/bin/time` around it), 141.3 CPU-minutes, over its limit of 120, and the last column shares that total out. Each bench's share starts from its wall times with the factors above, about 161 CPU-minutes in all, and is scaled by 0.88 so that the column sums to the measured total. The faults' share counts each of their runs at the bench's own time. Benches that this change left alone, such as thd, power and the supply benches, took 1.3 to 1.6 times their wall times of the run on commit 0a29493 (106.5 CPU-minutes), so the machine ran slower in this run, and part of the rise is the new settings on the model_alone bench (about 40 s a run) and the flow's gate-level power (about 1 minute). The step run alone at tt took 179 s of CPU on the finished commit, against its 150 s and the 149 to 171 s measured before. This stands in signoff/pending (ci_cost). At ff_hot the slow early-release run took 221 s and the start-up run 211 s, because the first microseconds of a ramp take nanosecond time steps there.
+The whole of `.ci/run` in that run took 7,584 s of user time and 91 s of system time (`/usr/bin/time` around it), 127.9 CPU-minutes, over its limit of 120, and the last column shares that total out. Each bench's share starts from its wall times with the factors above, about 146 CPU-minutes in all, and is scaled by 0.875 so that the column sums to the measured total. The faults' share counts each of their runs at its own wall time, with the factors above. A run of the same commit on a clean clone outside the project's folder, where the lock could not be compared, took 123.4 CPU-minutes, so the total moves by a few CPU-minutes between runs of the same code. The run on commit 0a29493 took 106.5 CPU-minutes and the run on commit a58404e 141.3. The step run alone at tt took 179 s of CPU on commit a58404e, against its 150 s and the 149 to 171 s measured before. This stands in signoff/pending (ci_cost). At ff_hot the slow early-release run took 192 s and the start-up run 241 s, because the first microseconds of a ramp take nanosecond time steps there.
 
 The step deck runs with KLU, Gear integration, a 10 µs print step and `set xtrtol=7`, which restores the truncation tolerance that ngspice lowers from 7 to 1 whenever XSPICE devices are present. Against the trapezoidal rule and a 1 µs print step this moved the fitted corner by 0.02 % at tt, 0.11 % at ss_cold and 0.13 % at ff_hot, and KLU moved no figure of the 16 mismatch samples (doc/attempts/ci-cost-4.md). About two thirds of its time points fall within 10 ns after a clock edge, so the print step and the saved vectors no longer matter. The power deck uses xtrtol and a 10 µs print step, the fast early-release deck KLU, Gear, xtrtol and a 5 µs print step, the slow one KLU and xtrtol with the trapezoidal rule, the start-up deck KLU and Gear, and the supply decks KLU, Gear, xtrtol and a 5 µs print step, which took late_vdda at ff_hot from over 20 minutes to about 2. The start-up deck is slow at one corner whatever the integration: with the trapezoidal rule at tt, with Gear at ff_hot (doc/attempts/ci-cost-8.md). The thd deck keeps the default solver, because every other setting moved its THD from 0.073 % to about 0.088 %. The model bench's transistor step is the step deck itself, and the C_F fault reruns the model_alone bench, so no fault reruns a transistor step. The tempco bench is a command that writes its own decks from benches/step.sp, because the co-simulated logic can run only once in each ngspice process.
 
@@ -218,9 +218,9 @@ model/crusa_model.sv is a real-number SystemVerilog model that contains rtl/crus
 
 | Corner | Normal-mode corner, model | Test-mode corner, model | Test-mode corner, transistors | Agreement |
 |---|---|---|---|---|
-| tt | 0.975 Hz | 14.88 Hz | 15.02 Hz | 0.99 % |
-| ss_cold | 0.947 Hz | 14.30 Hz | 14.38 Hz | 0.60 % |
-| ff_hot | 1.006 Hz | 15.49 Hz | 15.60 Hz | 0.69 % |
+| tt | 0.974 Hz | 14.88 Hz | 15.02 Hz | 0.99 % |
+| ss_cold | 0.946 Hz | 14.30 Hz | 14.38 Hz | 0.60 % |
+| ff_hot | 1.005 Hz | 15.49 Hz | 15.60 Hz | 0.69 % |
 
 The model carries each side's leakage out of x, read from the OTA deck, and the charge that the transfer switch's middle node returns from x to vx, from a transfer deck with x held off vx (63.5 fF at tt). With C_C it returns 79.3 fF at tt, against the 77.9 fF that the xeq bench finds on the whole circuit.
 

@@ -68,7 +68,7 @@ Each transfer also returns x's common mode to vx. The middle node of the transfe
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a58404e, which ran `signoff run` on both sign-off configurations. The THD and the 1 ms ramp's release moved from the run on commit 0a29493 (0.063 % and 0.77 mV at worst). The logic's LFSR now steps once a feedback period, which changes the normal-mode dither that the THD deck runs, but neither change was isolated. signoff/core.toml ended SIGNOFF PASS, and signoff/crusa.toml ended SIGNOFF OPEN with one row missed, which the table marks, so the design is not signed off. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b26300f, which ran `signoff run` on both sign-off configurations. The THD moved from the run on commit 0a29493 (0.063 % at worst). The logic's LFSR now steps once a feedback period, which changes the normal-mode dither that the THD deck runs, but the change was not isolated. signoff/core.toml ended SIGNOFF PASS, and signoff/crusa.toml ended SIGNOFF OPEN with one row missed, which the table marks, so the design is not signed off. crusa_core (the OTA, every capacitor and the switches) was simulated from its drawn layout, extracted with capacitance only. The bias, the test buffer and the kit's buffer cells that drive the phases were simulated from their schematics at transistor level. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, high R and C) and ff_hot (ff, 1.98 V, 70 °C, low R and C).
 
 | Parameter | Condition | Limit | Worst | Range over the corners | Source |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a5
 | Upper −3 dB bandwidth | | at least 5 kHz | 6.07 kHz | 6.07 to 9.17 kHz | extracted core |
 | Test-mode corner | 12 ms step, fitted | 12.72 to 19.08 Hz | 14.38 Hz | 14.38 to 15.60 Hz (15.02 Hz at tt) | extracted core |
 | Test-mode corner over mismatch | 16 samples at tt | 12.72 to 19.08 Hz | 14.84 Hz | 14.84 to 15.21 Hz | extracted core |
-| Normal-mode corner | step on the model | 0.792 to 1.188 Hz | 0.947 Hz | 0.947 to 1.006 Hz | model |
+| Normal-mode corner | step on the model | 0.792 to 1.188 Hz | 0.946 Hz | 0.946 to 1.005 Hz | model |
 | Normal-mode corner, settings 01, 10 and 11 (own rows) | step on the model | nominal within 20 % | −6.2 % | −6.2 to +1.7 % | model |
 | Model against transistors | test-mode corner | at most 10 % | 0.99 % | 0.60 to 0.99 % | model and extracted core |
 | Spread of the 12 ms capture | steps 5.2 ms to 30 ms after reset | at most 1 % | 0.36 % | 0.24 to 0.36 % | model |
@@ -90,7 +90,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a5
 | Test buffer phase margin | 50 pF and 1 MΩ | at least 45° | 59.9° | 59.9 to 78.6° | schematic buffer, extracted core |
 | Reference current | after 10 µs and 1 ms supply ramps | at least 2 nA | 7.67 nA | 7.67 to 12.44 nA | schematic bias |
 | Reference settling | after the ramp | at most 1000 µs | 70 µs | 8 to 70 µs | schematic bias |
-| x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 1.30 mV | 0.14 to 1.30 mV | extracted core |
+| x against vx as hold falls | 10 µs and 1 ms ramps | at most 10 mV | 0.77 mV | 0.14 to 0.77 mV | extracted core |
 | x's steady state against vx | test mode, and 250 Hz with the leakage | −20 to 20 mV | −7.5 mV | −7.5 to 0.9 mV | extracted core |
 | x's steady state against vx | 500 Hz, 1 kHz and 62.5 Hz settings, with the leakage (own rows) | −20 to 20 mV | −17.0 mV | −17.0 to 0.9 mV | extracted core |
 | Smaller input window at x's steady state | every rate | at least 50 mV | 65.1 mV | 65.1 to 77.3 mV | extracted core |
@@ -158,9 +158,9 @@ In the run of the results table the model bench gave the following.
 
 | Corner | Normal-mode corner, model | Test-mode corner, model | Test-mode corner, transistors | Agreement |
 |---|---|---|---|---|
-| tt | 0.975 Hz | 14.88 Hz | 15.02 Hz | 0.99 % |
-| ss_cold | 0.947 Hz | 14.30 Hz | 14.38 Hz | 0.60 % |
-| ff_hot | 1.006 Hz | 15.49 Hz | 15.60 Hz | 0.69 % |
+| tt | 0.974 Hz | 14.88 Hz | 15.02 Hz | 0.99 % |
+| ss_cold | 0.946 Hz | 14.30 Hz | 14.38 Hz | 0.60 % |
+| ff_hot | 1.005 Hz | 15.49 Hz | 15.60 Hz | 0.69 % |
 
 The model_alone bench runs the model in normal mode at each of the other settings too, with a step after ready and a record of several time constants (the run of the results table).
 
