@@ -46,7 +46,7 @@ There is no trim. Every figure below is untrimmed.
 
 While rst_n is low, every node is held at its operating point: each input node x is held at vx, outp is shorted to outn, the SAFR's capacitors sit on the outputs and the test buffer is off (bufen is low in reset). After rst_n rises, a two-flop synchroniser releases the logic, and hold stays high for a further 2 ms so that the bias can start and x can settle. Drive the input common mode to its final level before hold falls, because only the SAFR moves it afterwards, with a time constant of seconds in normal mode.
 
-The bias block gives the logic a bias-good flag, which is low while its reference is not running, with vdda at 0 V too, and which it pulls low when vdda falls faster than a copy of its level over the last 5 µs. A low flag resets the logic as rst_n does, and hold ends 2 ms after the later of the two rises. The flag rises once the reference runs, before vdda reaches 1.62 V, so when vdda ramps slowly after rst_n is released (over 1 ms, for example), hold falls less than 2 ms after vdda is in its range. vdda may therefore come up before or after rst_n is released, and a dip of vdda puts the part back in hold, after which the sequence starts over. vddd must be up before rst_n is released, and rst_n must be low whenever vddd is below 1.62 V, as for any logic reset. With vddd at 0 V and vdda up, no switch conducts, and vdda draws within 10 nA of its current in reset. Keep the clock running whenever vdda is up, because without transfers x's common mode drifts by leakage (about 7 mV/s at 70 °C, an estimate), and reset the part after the clock has stopped.
+The bias block gives the logic a bias-good flag, which is low while its reference is not running, with vdda at 0 V too, and which it pulls low when vdda falls faster than a copy of its level over the last 5 µs. A low flag resets the logic as rst_n does, and hold ends 2 ms after the later of the two rises. The flag rises once the reference runs, before vdda reaches 1.62 V, so when vdda ramps slowly after rst_n is released (over 1 ms, for example), hold falls less than 2 ms after vdda is in its range. vdda may come up before or after rst_n is released, and a dip of vdda puts the part back in hold, after which the sequence starts over. vddd must be up before rst_n is released, and rst_n must be low whenever vddd is below 1.62 V, as for any logic reset. With vddd at 0 V and vdda up, no switch conducts, and vdda draws within 10 nA of its current in reset. Keep the clock running whenever vdda is up, because without transfers x's common mode drifts by leakage (about 7 mV/s at 70 °C, an estimate), and reset the part after the clock has stopped.
 
 When hold falls, the feedback rate f_fb starts at 16 kHz and halves after every 16 transfers until it reaches its final rate. ready then rises and stays high until the next reset.
 
